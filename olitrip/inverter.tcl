@@ -1,29 +1,8 @@
 # Thick-oxide inverter
 
-namespace eval olitrip {
-    variable stage_devices {nmos {nfet_g5v0d10v5} pmos {pfet_g5v0d10v5}}
-}
-
 proc olitrip::inverter_defaults {} {
     return {nmos nfet_g5v0d10v5 pmos pfet_g5v0d10v5
             wn 1.0 ln 0.5 nfn 1 wp 2.0 lp 0.5 nfp 1}
-}
-
-# Check one device of a stage and give back its mos parameters
-#
-# The keys name the stage's own parameters, so an error names the key that the
-# caller gave rather than the mos key behind it.
-proc olitrip::stage_device {generator p kind w_key l_key nf_key} {
-    variable stage_devices
-    variable mos_devices
-    need_choice $generator $kind [dict get $p $kind] [dict get $stage_devices $kind]
-    set device [dict get $p $kind]
-    set limits [dict get $mos_devices $device]
-    need_length $generator $w_key [dict get $p $w_key] [dict get $limits wmin]
-    need_length $generator $l_key [dict get $p $l_key] [dict get $limits lmin]
-    need_count $generator $nf_key [dict get $p $nf_key] 1 64
-    return [list device $device w [dict get $p $w_key] l [dict get $p $l_key] \
-                nf [dict get $p $nf_key]]
 }
 
 # Check the parameters and split them into the two devices
@@ -32,40 +11,6 @@ proc olitrip::inverter_check {params} {
     dict set p n [stage_device inverter $p nmos wn ln nfn]
     dict set p p [stage_device inverter $p pmos wp lp nfp]
     return $p
-}
-
-# Give back the drawn diffusion length of a mos cell
-#
-# olitrip::mos puts a contact column at each end and one between fingers, each
-# held off the gate by licon.11, and the diffusion encloses the end columns by
-# licon.5c.
-proc olitrip::stage_length {params} {
-    set column [expr {[rule licon_size] + 2 * [rule licon_to_gate]}]
-    set ends [expr {2 * [rule diff_over_licon] + [rule licon_size]}]
-    return [expr {$ends + [dict get $params nf] * ([dict get $params l] + $column)}]
-}
-
-# Give back one coordinate of a placed terminal
-proc olitrip::at {terminals port index} {
-    return [lindex [dict get $terminals $port] $index]
-}
-
-# Tie a placed device's source strap to its body tap on metal1
-proc olitrip::stage_tie {terminals} {
-    set half [expr {[rule licon_size] / 2.0 + [rule m1_over_mcon]}]
-    set x [at $terminals S 0]
-    set low [expr {min([at $terminals S 1], [at $terminals B 1])}]
-    set high [expr {max([at $terminals S 3], [at $terminals B 3])}]
-    rect metal1 [expr {$x - $half}] $low [expr {$x + $half}] $high
-}
-
-# Delete a stage and its device cells after a failed drawing
-proc olitrip::stage_discard {cells} {
-    foreach cell $cells {
-        if {$cell in [cellname list allcells]} {
-            cellname delete $cell
-        }
-    }
 }
 
 # Draw the inverter in a new cell and return its netlist

@@ -5,7 +5,7 @@ namespace eval olitrip {
 }
 
 # Load the parts
-foreach part {rules draw params netlist mos resarray guardring stack mimcap inverter schmitt} {
+foreach part {rules draw params netlist stage mos resarray guardring stack mimcap inverter schmitt} {
     source [file join $olitrip::root $part.tcl]
 }
 

@@ -4,7 +4,7 @@ source [file join [file dirname [info script]] setup.tcl]
 
 # Build a list of cells into a fresh folder and give back status, output and files
 proc build_case {list_file} {
-    set folder [file join $::project_root build tests build_case]
+    set folder [file join $::run_folder build_case]
     file delete -force $folder
     file mkdir $folder
     set rcfile [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]

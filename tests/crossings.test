@@ -4,7 +4,7 @@ source [file join [file dirname [info script]] setup.tcl]
 
 # Copy the crossing script into a scratch tree with one bench and its cells
 proc crossing_tree {deck cells} {
-    set tree [file join $::project_root build tests crossings]
+    set tree [file join $::run_folder crossings]
     file delete -force $tree
     file mkdir [file join $tree analysis] [file join $tree benches]
     file copy [file join $::project_root analysis crossings.tcl] [file join $tree analysis]

@@ -1,28 +1,13 @@
 # Guard-ring generator tests
 
 source [file join [file dirname [info script]] setup.tcl]
+set generator guardring
+set test_cell test_ring
 source [file join $project_root cells ringed_block.tcl]
-
-# Draw one cell and give back the error, or ok
-proc attempt {params} {
-    if {[catch {olitrip::guardring test_ring $params} message]} {
-        return $message
-    }
-    return ok
-}
-
-# Count Magic's full-rule errors in the edit cell
-proc drc_count {} {
-    magic::select top cell
-    magic::drc style drc(full)
-    magic::drc check
-    magic::drc catchup
-    return [magic::drc list count total]
-}
 
 # Save the edit cell and give back its rects on some layers, in grid steps
 proc saved_rects {name layers} {
-    set folder [file join $::project_root build tests guardring]
+    set folder [file join $::run_folder guardring]
     file mkdir $folder
     set here [pwd]
     cd $folder

@@ -1,33 +1,7 @@
 # Inverter generator tests
 
 source [file join [file dirname [info script]] setup.tcl]
-
-# Draw one cell and give back the error, or ok
-proc attempt {params} {
-    if {[catch {olitrip::inverter test_inverter $params} message]} {
-        return $message
-    }
-    return ok
-}
-
-# Count Magic's full-rule errors in the edit cell
-proc drc_count {} {
-    magic::select top cell
-    magic::drc style drc(full)
-    magic::drc check
-    magic::drc catchup
-    return [magic::drc list count total]
-}
-
-# Read the parameter sets of one generator from cells/primitives.tcl
-proc signed_off {generator} {
-    source [file join $::project_root cells primitives.tcl]
-    set found {}
-    foreach {kind cell params} $primitives {
-        if {$kind eq $generator} {lappend found $cell $params}
-    }
-    return $found
-}
+set generator inverter
 
 test inverter-default-draws {the default inverter draws clean} -body {
     list [attempt {}] [drc_count]
@@ -155,37 +129,6 @@ test inverter-netlist {the netlist joins both devices and their bodies} -body {
         [regexp -all {sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=3\n} $netlist]
 } -result {1 1 1 2 3}
 
-# Run a deck in a fresh folder under build and give back its output
-proc run_ngspice {folder deck} {
-    file delete -force $folder
-    file mkdir $folder
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set ngbehavior=hsa\nset num_threads=1\nset rndseed=1"
-    close $channel
-    set channel [open [file join $folder deck.sp] w]
-    puts $channel $deck
-    close $channel
-    set here [pwd]
-    cd $folder
-    set status [catch {exec ngspice -b deck.sp 2>@1} output]
-    cd $here
-    if {$status} {
-        error "ngspice failed: $output"
-    }
-    return $output
-}
-
-# Give back every "name = number" line of an ngspice run as a dict
-proc figures {output} {
-    set found {}
-    foreach line [split $output \n] {
-        if {[regexp {^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$} $line -> name value]} {
-            dict set found $name $value
-        }
-    }
-    return $found
-}
-
 # Run benches/inverter.sp on stand-in cells at one supply
 proc inverter_bench {case vdd} {
     set channel [open [file join $::project_root benches inverter.sp]]
@@ -193,7 +136,7 @@ proc inverter_bench {case vdd} {
     close $channel
     set stand_in [file join $::project_root tests cases inverter $case.spice]
     set deck "* inverter bench on $case\n.param vdd=$vdd\n.include $stand_in\n$body"
-    return [run_ngspice [file join $::project_root build tests inverter_bench] $deck]
+    return [run_ngspice inverter_bench $deck]
 }
 
 # Bench measurement
@@ -290,7 +233,7 @@ proc hand_run {} {
         append deck "meas dc vm_$set when v(y_$set)=v(a)\n"
     }
     append deck ".endc\n.end\n"
-    set folder [file join $::project_root build tests inverter_hand]
+    set folder [file join $::run_folder inverter_hand]
     set output [run_ngspice $folder $deck]
     set results [figures $output]
 

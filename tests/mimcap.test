@@ -1,23 +1,7 @@
 # MIM capacitor generator tests
 
 source [file join [file dirname [info script]] setup.tcl]
-
-# Draw one cell and give back the error, or ok
-proc attempt {params} {
-    if {[catch {olitrip::mimcap test_mimcap $params} message]} {
-        return $message
-    }
-    return ok
-}
-
-# Count Magic's full-rule errors in the edit cell
-proc drc_count {} {
-    magic::select top cell
-    magic::drc style drc(full)
-    magic::drc check
-    magic::drc catchup
-    return [magic::drc list count total]
-}
+set generator mimcap
 
 # Give back the rule texts of Magic's errors in the edit cell
 proc drc_rules {} {
@@ -31,7 +15,7 @@ proc drc_rules {} {
 
 # Save the edit cell under build and give back the lines of its .mag file
 proc saved_lines {name} {
-    set folder [file join $::project_root build tests mimcap]
+    set folder [file join $::run_folder mimcap]
     file mkdir $folder
     set here [pwd]
     cd $folder
@@ -233,26 +217,6 @@ proc hand_mim_ff {w l} {
     return [expr {$area_ff * ($w + $bias) * ($l + $bias)}]
 }
 
-# Run a deck in a fresh folder under build and give back its output
-proc run_ngspice {folder deck} {
-    file delete -force $folder
-    file mkdir $folder
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set ngbehavior=hsa\nset num_threads=1\nset rndseed=1"
-    close $channel
-    set channel [open [file join $folder deck.sp] w]
-    puts $channel $deck
-    close $channel
-    set here [pwd]
-    cd $folder
-    set status [catch {exec ngspice -b deck.sp 2>@1} output]
-    cd $here
-    if {$status} {
-        error "ngspice failed: $output"
-    }
-    return $output
-}
-
 test mimcap-hand-capacitance {ngspice on the netlist agrees with the hand value within 1%} -body {
     set library [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
     set deck "* mimcap hand comparison\n.lib $library tt\n.temp 25\n"
@@ -268,7 +232,7 @@ test mimcap-hand-capacitance {ngspice on the netlist agrees with the hand value 
         append deck "echo \"$tag = \$&c_$tag\"\n"
     }
     append deck ".endc\n.end\n"
-    set output [run_ngspice [file join $::project_root build tests mimcap_hand] $deck]
+    set output [run_ngspice mimcap_hand $deck]
 
     set results {}
     foreach {tag size} $sizes {

@@ -1,14 +1,7 @@
 # MOS generator tests
 
 source [file join [file dirname [info script]] setup.tcl]
-
-# Draw one cell and give back the error, or ok
-proc attempt {params} {
-    if {[catch {olitrip::mos test_mos $params} message]} {
-        return $message
-    }
-    return ok
-}
+set generator mos
 
 test mos-default-draws {the default device draws} -body {
     attempt {}

@@ -1,23 +1,7 @@
 # Resistor array generator tests
 
 source [file join [file dirname [info script]] setup.tcl]
-
-# Draw one cell and give back the error, or ok
-proc attempt {params} {
-    if {[catch {olitrip::resarray test_resarray $params} message]} {
-        return $message
-    }
-    return ok
-}
-
-# Count Magic's full-rule errors in the edit cell
-proc drc_count {} {
-    magic::select top cell
-    magic::drc style drc(full)
-    magic::drc check
-    magic::drc catchup
-    return [magic::drc list count total]
-}
+set generator resarray
 
 test resarray-default-draws {the default array draws} -body {
     attempt {}
@@ -256,7 +240,7 @@ proc changed_layers {first second} {
 }
 
 test resarray-trim-metal2-only {a new bypass and tap pattern changes metal2 alone} -body {
-    set folder [file join $::project_root build tests resarray_trim]
+    set folder [file join $::run_folder resarray_trim]
     file delete -force $folder
     olitrip::resarray trim_a {segments {8 2 2 2 2} unit 1 taps {A 0 B end}}
     set first [saved_layers trim_a $folder]
@@ -266,7 +250,7 @@ test resarray-trim-metal2-only {a new bypass and tap pattern changes metal2 alon
 } -result metal2
 
 test resarray-trim-length-seen {a new segment length changes more than metal2} -body {
-    set folder [file join $::project_root build tests resarray_trim]
+    set folder [file join $::run_folder resarray_trim]
     olitrip::resarray trim_c {segments {8 2 2 2 2} unit 1 taps {A 0 B end}}
     set first [saved_layers trim_c $folder]
     olitrip::resarray trim_d {segments {8 2 3 2 2} unit 1 taps {A 0 B end}}
@@ -290,26 +274,6 @@ proc hand_xhigh_ohms {w l} {
     return [expr {$body + 2 * $head}]
 }
 
-# Run a deck in a fresh folder under build and give back its output
-proc run_ngspice {folder deck} {
-    file delete -force $folder
-    file mkdir $folder
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set ngbehavior=hsa\nset num_threads=1\nset rndseed=1"
-    close $channel
-    set channel [open [file join $folder deck.sp] w]
-    puts $channel $deck
-    close $channel
-    set here [pwd]
-    cd $folder
-    set status [catch {exec ngspice -b deck.sp 2>@1} output]
-    cd $here
-    if {$status} {
-        error "ngspice failed: $output"
-    }
-    return $output
-}
-
 test resarray-hand-resistance {ngspice on the netlist agrees with the hand value within 1%} -body {
     set params {device res_xhigh_po_0p35 unit 2 segments {4 4 4 4 4 4 4 4}
                 taps {A 0 B end} bypass {2 5}}
@@ -327,7 +291,7 @@ test resarray-hand-resistance {ngspice on the netlist agrees with the hand value
     append deck [olitrip::resarray_netlist test_hand $params]
     append deck "Xdut a 0 0 test_hand\nVdrive a 0 0.05\n"
     append deck ".control\nop\nlet ohms = v(a) / -i(Vdrive)\necho \"ohms = \$&ohms\"\n.endc\n.end\n"
-    set output [run_ngspice [file join $::project_root build tests resarray_hand] $deck]
+    set output [run_ngspice resarray_hand $deck]
     if {![regexp {ohms = ([0-9.eE+-]+)} $output -> simulated]} {
         error "no resistance in the ngspice output: $output"
     }

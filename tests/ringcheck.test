@@ -4,7 +4,7 @@ source [file join [file dirname [info script]] setup.tcl]
 
 set check [file join $project_root checks ringcheck.tcl]
 set cases [file join $project_root tests cases ringcheck]
-set built [file join $project_root build tests ringcheck]
+set built [file join $run_folder cases]
 
 # Build every scripted case into a fresh folder
 file delete -force $built

@@ -1,33 +1,7 @@
 # Schmitt trigger generator tests
 
 source [file join [file dirname [info script]] setup.tcl]
-
-# Draw one cell and give back the error, or ok
-proc attempt {params} {
-    if {[catch {olitrip::schmitt test_schmitt $params} message]} {
-        return $message
-    }
-    return ok
-}
-
-# Count Magic's full-rule errors in the edit cell
-proc drc_count {} {
-    magic::select top cell
-    magic::drc style drc(full)
-    magic::drc check
-    magic::drc catchup
-    return [magic::drc list count total]
-}
-
-# Read the parameter sets of one generator from cells/primitives.tcl
-proc signed_off {generator} {
-    source [file join $::project_root cells primitives.tcl]
-    set found {}
-    foreach {kind cell params} $primitives {
-        if {$kind eq $generator} {lappend found $cell $params}
-    }
-    return $found
-}
+set generator schmitt
 
 test schmitt-default-draws {the default Schmitt trigger draws clean} -body {
     list [attempt {}] [drc_count]
@@ -137,37 +111,6 @@ test schmitt-netlist {the netlist holds the two stacks and both feedback devices
         [regexp {sky130_fd_pr__pfet_g5v0d10v5 L=3 W=0.5\n} $netlist]
 } -result {1 1 1 1 1 1 1 2 1 1}
 
-# Run a deck in a fresh folder under build and give back its output
-proc run_ngspice {folder deck} {
-    file delete -force $folder
-    file mkdir $folder
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set ngbehavior=hsa\nset num_threads=1\nset rndseed=1"
-    close $channel
-    set channel [open [file join $folder deck.sp] w]
-    puts $channel $deck
-    close $channel
-    set here [pwd]
-    cd $folder
-    set status [catch {exec ngspice -b deck.sp 2>@1} output]
-    cd $here
-    if {$status} {
-        error "ngspice failed: $output"
-    }
-    return $output
-}
-
-# Give back every "name = number" line of an ngspice run as a dict
-proc figures {output} {
-    set found {}
-    foreach line [split $output \n] {
-        if {[regexp {^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$} $line -> name value]} {
-            dict set found $name $value
-        }
-    }
-    return $found
-}
-
 # Run benches/schmitt.sp on given cells at one supply
 #
 # The header holds what signoff would supply: the supply, the models when
@@ -177,7 +120,7 @@ proc schmitt_bench {name cells vdd {models {}}} {
     set body [join [lrange [split [read $channel] \n] 1 end] \n]
     close $channel
     set deck "* schmitt bench on $name\n$models.param vdd=$vdd\n$cells\n$body"
-    return [run_ngspice [file join $::project_root build tests schmitt_bench] $deck]
+    return [run_ngspice schmitt_bench $deck]
 }
 
 # Run the bench on one stand-in case

@@ -1,23 +1,7 @@
 # Stacked pair generator tests
 
 source [file join [file dirname [info script]] setup.tcl]
-
-# Draw one cell and give back the error, or ok
-proc attempt {params} {
-    if {[catch {olitrip::stack test_stack $params} message]} {
-        return $message
-    }
-    return ok
-}
-
-# Count Magic's full-rule errors in the edit cell
-proc drc_count {} {
-    magic::select top cell
-    magic::drc style drc(full)
-    magic::drc check
-    magic::drc catchup
-    return [magic::drc list count total]
-}
+set generator stack
 
 # Give back the port indices of the edit cell by name
 proc port_indices {names} {
@@ -36,7 +20,7 @@ proc port_indices {names} {
 
 # Extract the edit cell under build and give back its device lines
 proc extracted_devices {name} {
-    set folder [file join $::project_root build tests stack_extract]
+    set folder [file join $::run_folder stack_extract]
     file delete -force $folder
     file mkdir $folder
     set here [pwd]

@@ -1,9 +1,14 @@
 # Ring-check case helpers
 
 # Each case script runs inside Magic from any folder and saves a flattened
-# text .mag under build/tests/ringcheck, named after the case.
+# text .mag named after the case, in the cases folder of the test run or, run
+# alone, under build/tests/ringcheck.
 set case_root [file normalize [file join [file dirname [info script]] .. .. ..]]
-set case_folder [file join $case_root build tests ringcheck]
+if {[info exists ::run_folder]} {
+    set case_folder [file join $::run_folder cases]
+} else {
+    set case_folder [file join $case_root build tests ringcheck]
+}
 if {$case_root ni $auto_path} {
     lappend auto_path $case_root
 }
