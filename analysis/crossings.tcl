@@ -61,11 +61,14 @@ foreach bench $benches {
         [file join $project build signoff $config spec $bench] tt*/cells.spice]]
     set cells [expr {[llength $found] > 0 ? [lindex $found 0] : \
         [file join $project build signoff $config spec $bench tt cells.spice]}]
-    foreach path [list $deck $cells] {
-        if {![file readable $path]} {
-            puts stderr "crossings: cannot read $path"
-            exit 1
-        }
+    if {![file readable $deck]} {
+        puts stderr "crossings: cannot read the bench deck $deck"
+        exit 1
+    }
+    if {![file readable $cells]} {
+        puts stderr "crossings: cannot read $cells, which signoff writes\
+            when it extracts the cells; run make test first"
+        exit 1
     }
 
     # Drop the title line, since the header brings its own

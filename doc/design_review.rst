@@ -17,11 +17,13 @@ specification, filed as an issue. They were found by reading alone, and nothing
 was simulated for them. Their fixes are recorded here for the benches and rows
 of release 0.2.
 
-Release 0.1 is under way. The mos, resarray and guardring generators, the
-ringed block and the ring check are built. The other generators and every part
-of the receiver are not built yet, so many of the tests and runs in the last
-column do not exist yet. Each of those entries names the part and the release
-that brings it.
+Release 0.1 is under way. All seven generators (mos, resarray, stack, mimcap,
+inverter, schmitt and guardring), the ringed block and the ring check are
+built. Release 0.1 is not cut yet, because the lone guard-ring cells have no
+LVS in signoff (a ``tool:`` row of ``signoff/pending``) and the inverter and
+Schmitt stages cannot be ringed yet. No part of the receiver is built, so many
+of the tests and runs in the last column do not exist yet. Each of those
+entries names the part and the release that brings it.
 
 .. list-table::
    :header-rows: 1

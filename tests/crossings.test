@@ -36,7 +36,13 @@ test crossings-no-arguments {a run without a bench fails} -body {
 test crossings-missing-cells {a bench without extracted cells fails} -body {
     set tree [crossing_tree $divider_deck ""]
     lassign [run_crossings $tree case case] status output
-    list $status [string match "*cannot read*cells.spice*" $output]
+    list $status [string match "*cannot read*cells.spice*run make test first*" $output]
+} -result {1 1}
+
+test crossings-missing-deck {a bench without its deck fails and names the deck} -body {
+    set tree [crossing_tree $divider_deck "* no cells\n"]
+    lassign [run_crossings $tree case nosuch] status output
+    list $status [string match "*cannot read the bench deck*nosuch.sp*" $output]
 } -result {1 1}
 
 test crossings-divider {a divider prints half the supply at each crossing} -body {

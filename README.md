@@ -27,7 +27,7 @@ On a fresh checkout these two commands do all the set-up:
 
 `make` builds every layout and netlist from source into `build/`, with Magic cells in `build/mag`, GDS in `build/gds` and netlists in `build/netlist`. Nothing under `build/` is committed.
 
-`make test` runs the tcltest suite through `tclsh tests/run.tcl`, which runs each `tests/*.test` file in its own Magic process and ends with the line `N passed, N failed`. It then runs the guard-ring check on the ringed block (see Checking the guard rings) and `signoff run` on `signoff/primitives.toml` and on `signoff/receiver.toml`, each of them whole. Both runs end in `SIGNOFF OPEN` for now, because the receiver is not built and the lone ring cells have no LVS (see the guardring section). The report of each run is written to `build/signoff/NAME/report.json`.
+`make test` runs the tcltest suite through `tclsh tests/run.tcl`. The driver starts each `tests/*.test` file in its own Magic process and run folder (`build/tests/NAME`), as many at once as the machine has cores (set `OLITRIP_JOBS` to change that), and ends with the line `N passed, N failed`. A set-up error, such as an unset `PDK_ROOT` or a missing `signoff/pending`, is no test result, so the driver prints it and exits 2 without a count. `make test` then runs the guard-ring check on the ringed block (see Checking the guard rings) and `signoff run` on `signoff/primitives.toml` and on `signoff/receiver.toml`, each of them whole. Both runs end in `SIGNOFF OPEN` for now, because the receiver is not built and the lone ring cells have no LVS (see the guardring section). The report of each run is written to `build/signoff/NAME/report.json`.
 
 `make crossings` runs the short benches once more at the crossing corners, where process, temperature, supply and the passives move against each other. It is not part of CI and needs the extraction of a `make test` run. Its figures are recorded in `doc/crossings.rst`.
 
@@ -37,14 +37,18 @@ If you run ngspice on the kit models yourself, outside signoff, put `set ngbehav
 
 ## Drawing a cell
 
-Start Magic with the kit's rc file, add your checkout to the package path and call a generator:
+Start Magic with the kit's rc file:
 
     magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
-    % lappend auto_path /path/to/olitrip-checkout
-    % package require olitrip
-    % set netlist [olitrip::mos my_nmos {device nfet_g5v0d10v5 w 1.25 l 1 nf 4}]
 
-The call draws the cell `my_nmos`, leaves it open as the edit cell and returns its subcircuit:
+Then add your checkout to the package path, load the package and call a generator. You can type these lines at Magic's prompt or paste them into its batch input:
+
+    lappend auto_path /path/to/olitrip-checkout
+    package require olitrip
+    set netlist [olitrip::mos my_nmos {device nfet_g5v0d10v5 w 1.25 l 1 nf 4}]
+    puts $netlist
+
+The call draws the cell `my_nmos`, leaves it open as the edit cell and returns its subcircuit, which `puts` prints:
 
     * my_nmos, written by the olitrip generator
     .subckt my_nmos D G S B
@@ -54,7 +58,16 @@ The call draws the cell `my_nmos`, leaves it open as the edit cell and returns i
     XM4 D G S B sky130_fd_pr__nfet_g5v0d10v5 L=1 W=1.25
     .ends my_nmos
 
-You can save the cell and write GDS with Magic's own commands (`save`, `gds write`), and write the netlist with `olitrip::write_netlist my_nmos.spice $netlist`. The netlist is written from the parameters and is never extracted from the layout, so LVS compares the drawing with what you asked for.
+Save the cell, write its GDS and write its netlist into the current folder with:
+
+    set netlist [olitrip::mos my_nmos {device nfet_g5v0d10v5 w 1.25 l 1 nf 4}]
+    save my_nmos
+    gds write my_nmos
+    olitrip::write_netlist my_nmos.spice $netlist
+
+The netlist is written from the parameters and is never extracted from the layout, so LVS compares the drawing with what you asked for. The examples in the sections below assume that the first two lines above have run.
+
+The inverter and schmitt cells hold their devices as subcells. `save` writes only the edit cell, so a saved stage cannot be read back without its children. Write the stage and every child with `writeall force`, naming the cells, as the inverter and schmitt examples show. Without names, `writeall force` also tries Magic's unnamed start-up cell and prints an error for it.
 
 A bad parameter stops the generator with an error that names the parameter, before anything is drawn. This covers an unknown key, a value below the kit minimum, a length off the 5 nm grid and a device that the kit lacks. For example, `w 0.4` gives:
 
@@ -104,7 +117,7 @@ Segment i runs from node i to node i + 1, counting from 0, so an array of N segm
 
 An R0 option chain with one coarse segment beside four fine ones, tapped after the coarse segment, is drawn with:
 
-    % olitrip::resarray r0_chain {device res_xhigh_po_0p35 unit 1 segments {16 2 2 2 2} taps {A 0 C 1 B end}}
+    olitrip::resarray r0_chain {device res_xhigh_po_0p35 unit 1 segments {16 2 2 2 2} taps {A 0 C 1 B end}}
 
 The netlist gives each segment as one kit device with its model length, and the four dummies with both ends on VSS. A bypassed segment stays in the netlist with both ends on one net, so LVS sees the strap. To move a trim, change bypass or taps. Only the met2 straps and links change in the layout, so a metal-option change in silicon is a single met2 mask.
 
@@ -132,6 +145,10 @@ stack draws two thick-oxide devices in series on one diffusion. The node between
 
 When the two widths differ, the middle node is drawn 0.325 um long instead of 0.25 um (poly.7 + poly.4), so the wider diffusion stops 0.075 um short of the narrower gate.
 
+A pair of long-channel NMOS devices with tied gates, two fingers wide, is drawn with:
+
+    olitrip::stack my_pair {device nfet_g5v0d10v5 w1 1 l1 2 nf 2 gates tied}
+
 ### mimcap
 
 mimcap draws one sky130_fd_pr__cap_mim_m3_1 plate, w wide in x and l long in y, with its met3 bottom plate reaching 0.14 um past the capm (capm.3) and its top plate brought up to met4 through a via3 array.
@@ -148,6 +165,11 @@ mimcap draws one sky130_fd_pr__cap_mim_m3_1 plate, w wide in x and l long in y, 
 | BOT | met3 | bottom plate |
 
 The size range is the kit device's own (wmin to wmax in sky130A.tcl), which is narrower than Magic's capm.1. The cell's FIXED_BBOX property lies 1.34 um outside the plate on every side (capm.11), and Magic writes it to GDS as the boundary layer 235/4. Other met3 may come up to that box, and a BOT wire may cross it to reach the rim. Note that `olitrip::bbox` and `select top cell` report the painted extent in a live session, which lies 1.2 um inside the box, so place a MIM cell by its property. The model gives C = 2 fF/um2 × (w + 0.15)(l + 0.15) at tt, so a 22.2 um square plate gives 999 fF. The extracted cell reads 4 to 5% higher, because Magic also extracts the met4 to met3 coupling over the plate.
+
+A plate of about 206 fF at tt is drawn and saved with:
+
+    olitrip::mimcap my_cap {w 10 l 10}
+    save my_cap
 
 ### inverter
 
@@ -167,6 +189,11 @@ inverter places two mos cells as subcells, with the NMOS at the bottom and its t
 | VDD | met1 | PMOS tap rail and source |
 | VSS | met1 | NMOS tap rail and source |
 
+A stage with a PMOS three times as wide as its NMOS is drawn, and saved with both of its device cells, with:
+
+    olitrip::inverter my_inv {wn 1 wp 3}
+    writeall force my_inv my_inv_n my_inv_p
+
 ### schmitt
 
 schmitt draws the usual six-transistor Schmitt trigger from mos cells. Two NMOS in series (MN1, MN2) and two PMOS in series (MP1, MP2) form the input stacks. The feedback NMOS MN3 runs from VDD to the NMOS middle node mid_n and the feedback PMOS MP3 from VSS to mid_p, both gated by Y. The subcells are NAME_nin, NAME_nfb, NAME_pin and NAME_pfb.
@@ -180,6 +207,11 @@ schmitt draws the usual six-transistor Schmitt trigger from mos cells. Two NMOS 
 | wp_fb, lp_fb, nfp_fb | as above | 1.0, 0.5, 1 | the feedback PMOS MP3 |
 
 The ports are those of the inverter. In addition, Y reaches both feedback gates through via1, VDD carries the MN3 drain and VSS the MP3 drain.
+
+A trigger with doubled feedback devices is drawn, and saved with its four device cells, with:
+
+    olitrip::schmitt my_trigger {wn 1 wp 2 wn_fb 1 nfn_fb 2 wp_fb 2 nfp_fb 2}
+    writeall force my_trigger {*}[cellname list children my_trigger]
 
 ### Stage figures
 
@@ -217,6 +249,10 @@ guardring draws a closed ring around a clear box. A p+ ring (kind pplus) is mvps
 
 The width minimum is the 0.17 um licon that the tap must hold, since Magic applies only difftap.1 (0.15 um) to a thick-oxide tap. The pitch minimum of 0.36 um is set by the mcon spacing (ct.2), because the mcons sit at the licon pitch. The maximum of 1.0 um keeps every contact gap under the 1.0 um that the ring check accepts. An n-well ring's well reaches 0.33 um past the outer edge of its diffusion (difftap.19).
 
+An n-well ring on VDD around a 4 um by 3 um box, with 0.5 um contact pitch, is drawn with:
+
+    olitrip::guardring my_well_ring {kind nwell box {0 0 4 3} pitch 0.5 net VDD}
+
 The netlist of a ring is a subcircuit with its one port and no devices. signoff refuses LVS on a cell whose schematic holds no device, so the six ring cells pass DRC and extraction in `signoff/primitives.toml` but their LVS items stay open on a `tool:` row of `signoff/pending`. Their wiring is compared in LVS inside `olitrip_ringed_block`, which holds two p+ rings and one n-well ring.
 
 ### The ringed block
@@ -242,6 +278,26 @@ A ring is open when its diffusion has a gap of any size (one 5 nm step is enough
 
 Each finding is one line with its place in um, sorted by kind and then place. The check exits 0 on a clean layout and 1 on any finding. It exits 2 when it cannot check, which covers a missing or empty file, a line that it does not understand, a layout with subcells, no devices or another tech.
 
+You can check a cell of your own in the same way. Flatten it in Magic, save the flat copy as text, and run the check on that file. For example, a bare inverter, which has no rings, is flattened with:
+
+    olitrip::inverter my_inv {wn 1 wp 3}
+    flatten my_inv_flat
+    load my_inv_flat
+    save my_inv_flat
+
+Then, from the same folder:
+
+    tclsh /path/to/olitrip-checkout/checks/ringcheck.tcl my_inv_flat.mag
+
+The check reports the three rings that the stage lacks and exits 1:
+
+    ringcheck: reading my_inv_flat.mag
+    ringcheck: 2 devices, 2 tap groups
+    ringcheck: domain ring missing around the pin domain at 0.000 0.000 1.070 5.270
+    ringcheck: nwell ring missing around pmos at 0.000 2.270 1.070 5.270
+    ringcheck: pplus ring missing around nmos at 0.000 0.000 1.070 1.000
+    ringcheck: my_inv_flat.mag has 3 findings
+
 `make ringcheck` runs the check on every block that must be ringed (the ringed block now, the receiver from release 0.2) and then the cases in `tests/ringcheck.test`. Bare primitive cells are not on that list, since they carry no ring. They appear only as cases that must report one. `make test` runs both.
 
 ## Generators and their state
@@ -263,16 +319,16 @@ Each finding is one line with its place in um, sorted by kind and then place. Th
 
 | path | contents |
 |---|---|
-| `olitrip/` | the Tcl package, with rules, drawing helpers, netlist writer and one file per generator |
-| `cells/` | parameter sets of the signed-off primitives and the Magic batch script that builds them |
+| `olitrip/` | the Tcl package, with rules, parameter checks, drawing and stage helpers, the netlist writer and one file per generator |
+| `cells/` | parameter sets of the signed-off primitives, the ringed block and the Magic batch script that builds them |
 | `checks/` | the guard-ring check |
-| `receiver/` | hand-written receiver schematic, layout script and strap pattern |
-| `benches/` | ngspice decks with control scripts |
-| `analysis/` | hand equations, device fit and threshold study |
-| `core/` | down-level stage and Verilog edge counter (release 0.3) |
+| `benches/` | ngspice decks of the primitive rows |
+| `analysis/` | the crossing-corner run |
 | `signoff/` | signoff configurations, locked limits and the pending list |
-| `tests/` | tcltest files, with the project's own inputs in `cases/`, files from elsewhere in `fixtures/` and fault patches in `faults/` |
-| `doc/` | datasheet, threshold study and the design review (`design_review.rst`) |
+| `tests/` | the test driver and tcltest files, with the project's own inputs in `cases/` and fault patches in `faults/` |
+| `doc/` | the design review (`design_review.rst`) and the crossing-corner figures (`crossings.rst`) |
+
+Release 0.2 adds `receiver/` with the receiver schematic, layout script and strap pattern, the receiver benches, the hand equations and threshold study under `analysis/`, and the datasheet and study under `doc/`. Release 0.3 adds `core/` with the down-level stage and the Verilog edge counter. Files taken from elsewhere for the tests will go in `tests/fixtures/`, which does not exist yet.
 
 ## Open items
 
