@@ -51,7 +51,7 @@ signoff: all
 
 # Run the benches at the crossing corners, after make test
 crossings:
-	tclsh analysis/crossings.tcl primitives mos resarray mimcap inverter schmitt
+	tclsh analysis/crossings.tcl primitives mos resarray stack mimcap inverter schmitt
 
 clean:
 	rm -rf build

@@ -1,57 +1,105 @@
-* Resistor array drawn length check
+* Resistor array tap-to-tap resistance
 
-* Each array is driven beside a chain of the same kit devices at the lengths
-* its parameters give, with both substrates at ground. A ratio of one means the
-* drawn bodies extract to the intended lengths, since process and temperature
-* act alike on both sides. The drive is a fixed 50 mV rather than vdd, because
-* the kit's substrate term depends on which end is r1 and Magic may extract a
-* segment either way round, which moved the ratio by 0.14% at 5.5 V.
+* Every pair of taps of each array is driven on its own instance, beside a
+* chain of the same kit devices at the lengths that lie between those taps.
+* The third tap of an array floats. A ratio of one means the drawn bodies,
+* taps and bypass straps extract to what the parameters give, since process
+* and temperature act alike on both sides. The drive is a fixed 50 mV rather
+* than vdd, because the kit's substrate term depends on which end is r1 and
+* Magic may extract a segment either way round, which moved the ratio by
+* 0.14% at 5.5 V.
+Vdrive drive 0 0.05
 
-* Eight 8 um segments, segments 2 and 5 bypassed
-Xeight a1 m1 0 0 olitrip_res_xhigh_eight
-Va1 drive a1 0
-Xref1a drive r1a 0 sky130_fd_pr__res_xhigh_po_0p35 L=8
-Xref1b r1a r1b 0 sky130_fd_pr__res_xhigh_po_0p35 L=8
-Xref1c r1b r1c 0 sky130_fd_pr__res_xhigh_po_0p35 L=8
-Xref1d r1c r1d 0 sky130_fd_pr__res_xhigh_po_0p35 L=8
-Xref1e r1d r1e 0 sky130_fd_pr__res_xhigh_po_0p35 L=8
-Xref1f r1e ref1 0 sky130_fd_pr__res_xhigh_po_0p35 L=8
-Vref1 ref1 0 0
+* Eight 8 um segments, M on node 4, segments 2 and 5 bypassed
+Xxhigh_eight_am xhigh_eight_am 0 xhigh_eight_am_b 0 olitrip_res_xhigh_eight
+Vxhigh_eight_am drive xhigh_eight_am 0
+XRxhigh_eight_am1 drive xhigh_eight_am_r1 0 sky130_fd_pr__res_xhigh_po_0p35 L=8
+XRxhigh_eight_am2 xhigh_eight_am_r1 xhigh_eight_am_r2 0 sky130_fd_pr__res_xhigh_po_0p35 L=8
+XRxhigh_eight_am3 xhigh_eight_am_r2 xhigh_eight_am_ref 0 sky130_fd_pr__res_xhigh_po_0p35 L=8
+VRxhigh_eight_am xhigh_eight_am_ref 0 0
+
+Xxhigh_eight_mb xhigh_eight_mb_a xhigh_eight_mb 0 0 olitrip_res_xhigh_eight
+Vxhigh_eight_mb drive xhigh_eight_mb 0
+XRxhigh_eight_mb1 drive xhigh_eight_mb_r1 0 sky130_fd_pr__res_xhigh_po_0p35 L=8
+XRxhigh_eight_mb2 xhigh_eight_mb_r1 xhigh_eight_mb_r2 0 sky130_fd_pr__res_xhigh_po_0p35 L=8
+XRxhigh_eight_mb3 xhigh_eight_mb_r2 xhigh_eight_mb_ref 0 sky130_fd_pr__res_xhigh_po_0p35 L=8
+VRxhigh_eight_mb xhigh_eight_mb_ref 0 0
+
+Xxhigh_eight_ab xhigh_eight_ab xhigh_eight_ab_m 0 0 olitrip_res_xhigh_eight
+Vxhigh_eight_ab drive xhigh_eight_ab 0
+XRxhigh_eight_ab1 drive xhigh_eight_ab_r1 0 sky130_fd_pr__res_xhigh_po_0p35 L=8
+XRxhigh_eight_ab2 xhigh_eight_ab_r1 xhigh_eight_ab_r2 0 sky130_fd_pr__res_xhigh_po_0p35 L=8
+XRxhigh_eight_ab3 xhigh_eight_ab_r2 xhigh_eight_ab_r3 0 sky130_fd_pr__res_xhigh_po_0p35 L=8
+XRxhigh_eight_ab4 xhigh_eight_ab_r3 xhigh_eight_ab_r4 0 sky130_fd_pr__res_xhigh_po_0p35 L=8
+XRxhigh_eight_ab5 xhigh_eight_ab_r4 xhigh_eight_ab_r5 0 sky130_fd_pr__res_xhigh_po_0p35 L=8
+XRxhigh_eight_ab6 xhigh_eight_ab_r5 xhigh_eight_ab_ref 0 sky130_fd_pr__res_xhigh_po_0p35 L=8
+VRxhigh_eight_ab xhigh_eight_ab_ref 0 0
 
 * Four 5 um segments of res_high_po_0p69
-Xhigh a2 0 0 olitrip_res_high_0p69
-Va2 drive a2 0
-Xref2a drive r2a 0 sky130_fd_pr__res_high_po_0p69 L=5
-Xref2b r2a r2b 0 sky130_fd_pr__res_high_po_0p69 L=5
-Xref2c r2b r2c 0 sky130_fd_pr__res_high_po_0p69 L=5
-Xref2d r2c ref2 0 sky130_fd_pr__res_high_po_0p69 L=5
-Vref2 ref2 0 0
+Xhigh_0p69_ab high_0p69_ab 0 0 olitrip_res_high_0p69
+Vhigh_0p69_ab drive high_0p69_ab 0
+XRhigh_0p69_ab1 drive high_0p69_ab_r1 0 sky130_fd_pr__res_high_po_0p69 L=5
+XRhigh_0p69_ab2 high_0p69_ab_r1 high_0p69_ab_r2 0 sky130_fd_pr__res_high_po_0p69 L=5
+XRhigh_0p69_ab3 high_0p69_ab_r2 high_0p69_ab_r3 0 sky130_fd_pr__res_high_po_0p69 L=5
+XRhigh_0p69_ab4 high_0p69_ab_r3 high_0p69_ab_ref 0 sky130_fd_pr__res_high_po_0p69 L=5
+VRhigh_0p69_ab high_0p69_ab_ref 0 0
 
-* One 16 um coarse segment and four 2 um fine ones
-Xcoarse a3 c3 0 0 olitrip_res_coarse_fine
-Va3 drive a3 0
-Xref3a drive r3a 0 sky130_fd_pr__res_xhigh_po_0p35 L=16
-Xref3b r3a r3b 0 sky130_fd_pr__res_xhigh_po_0p35 L=2
-Xref3c r3b r3c 0 sky130_fd_pr__res_xhigh_po_0p35 L=2
-Xref3d r3c r3d 0 sky130_fd_pr__res_xhigh_po_0p35 L=2
-Xref3e r3d ref3 0 sky130_fd_pr__res_xhigh_po_0p35 L=2
-Vref3 ref3 0 0
+* One 16 um coarse segment and four 2 um fine ones, C on node 1
+Xcoarse_fine_ac coarse_fine_ac 0 coarse_fine_ac_b 0 olitrip_res_coarse_fine
+Vcoarse_fine_ac drive coarse_fine_ac 0
+XRcoarse_fine_ac1 drive coarse_fine_ac_ref 0 sky130_fd_pr__res_xhigh_po_0p35 L=16
+VRcoarse_fine_ac coarse_fine_ac_ref 0 0
 
-Vdrive drive 0 0.05
+Xcoarse_fine_cb coarse_fine_cb_a coarse_fine_cb 0 0 olitrip_res_coarse_fine
+Vcoarse_fine_cb drive coarse_fine_cb 0
+XRcoarse_fine_cb1 drive coarse_fine_cb_r1 0 sky130_fd_pr__res_xhigh_po_0p35 L=2
+XRcoarse_fine_cb2 coarse_fine_cb_r1 coarse_fine_cb_r2 0 sky130_fd_pr__res_xhigh_po_0p35 L=2
+XRcoarse_fine_cb3 coarse_fine_cb_r2 coarse_fine_cb_r3 0 sky130_fd_pr__res_xhigh_po_0p35 L=2
+XRcoarse_fine_cb4 coarse_fine_cb_r3 coarse_fine_cb_ref 0 sky130_fd_pr__res_xhigh_po_0p35 L=2
+VRcoarse_fine_cb coarse_fine_cb_ref 0 0
+
+Xcoarse_fine_ab coarse_fine_ab coarse_fine_ab_c 0 0 olitrip_res_coarse_fine
+Vcoarse_fine_ab drive coarse_fine_ab 0
+XRcoarse_fine_ab1 drive coarse_fine_ab_r1 0 sky130_fd_pr__res_xhigh_po_0p35 L=16
+XRcoarse_fine_ab2 coarse_fine_ab_r1 coarse_fine_ab_r2 0 sky130_fd_pr__res_xhigh_po_0p35 L=2
+XRcoarse_fine_ab3 coarse_fine_ab_r2 coarse_fine_ab_r3 0 sky130_fd_pr__res_xhigh_po_0p35 L=2
+XRcoarse_fine_ab4 coarse_fine_ab_r3 coarse_fine_ab_r4 0 sky130_fd_pr__res_xhigh_po_0p35 L=2
+XRcoarse_fine_ab5 coarse_fine_ab_r4 coarse_fine_ab_ref 0 sky130_fd_pr__res_xhigh_po_0p35 L=2
+VRcoarse_fine_ab coarse_fine_ab_ref 0 0
 
 .control
 op
-let xhigh_eight_kohm = v(drive) / i(Va1) / 1000
-let high_0p69_kohm = v(drive) / i(Va2) / 1000
-let coarse_fine_kohm = v(drive) / i(Va3) / 1000
-let xhigh_eight_ratio = i(Vref1) / i(Va1)
-let high_0p69_ratio = i(Vref2) / i(Va2)
-let coarse_fine_ratio = i(Vref3) / i(Va3)
-echo "xhigh_eight_kohm = $&xhigh_eight_kohm"
-echo "high_0p69_kohm = $&high_0p69_kohm"
-echo "coarse_fine_kohm = $&coarse_fine_kohm"
-echo "xhigh_eight_ratio = $&xhigh_eight_ratio"
-echo "high_0p69_ratio = $&high_0p69_ratio"
-echo "coarse_fine_ratio = $&coarse_fine_ratio"
+
+* Print each pair's resistance and its ratio to the kit chain
+let xhigh_eight_am_kohm = v(drive) / i(Vxhigh_eight_am) / 1000
+let xhigh_eight_am_ratio = i(VRxhigh_eight_am) / i(Vxhigh_eight_am)
+echo "xhigh_eight_am_kohm = $&xhigh_eight_am_kohm"
+echo "xhigh_eight_am_ratio = $&xhigh_eight_am_ratio"
+let xhigh_eight_mb_kohm = v(drive) / i(Vxhigh_eight_mb) / 1000
+let xhigh_eight_mb_ratio = i(VRxhigh_eight_mb) / i(Vxhigh_eight_mb)
+echo "xhigh_eight_mb_kohm = $&xhigh_eight_mb_kohm"
+echo "xhigh_eight_mb_ratio = $&xhigh_eight_mb_ratio"
+let xhigh_eight_ab_kohm = v(drive) / i(Vxhigh_eight_ab) / 1000
+let xhigh_eight_ab_ratio = i(VRxhigh_eight_ab) / i(Vxhigh_eight_ab)
+echo "xhigh_eight_ab_kohm = $&xhigh_eight_ab_kohm"
+echo "xhigh_eight_ab_ratio = $&xhigh_eight_ab_ratio"
+
+let high_0p69_ab_kohm = v(drive) / i(Vhigh_0p69_ab) / 1000
+let high_0p69_ab_ratio = i(VRhigh_0p69_ab) / i(Vhigh_0p69_ab)
+echo "high_0p69_ab_kohm = $&high_0p69_ab_kohm"
+echo "high_0p69_ab_ratio = $&high_0p69_ab_ratio"
+
+let coarse_fine_ac_kohm = v(drive) / i(Vcoarse_fine_ac) / 1000
+let coarse_fine_ac_ratio = i(VRcoarse_fine_ac) / i(Vcoarse_fine_ac)
+echo "coarse_fine_ac_kohm = $&coarse_fine_ac_kohm"
+echo "coarse_fine_ac_ratio = $&coarse_fine_ac_ratio"
+let coarse_fine_cb_kohm = v(drive) / i(Vcoarse_fine_cb) / 1000
+let coarse_fine_cb_ratio = i(VRcoarse_fine_cb) / i(Vcoarse_fine_cb)
+echo "coarse_fine_cb_kohm = $&coarse_fine_cb_kohm"
+echo "coarse_fine_cb_ratio = $&coarse_fine_cb_ratio"
+let coarse_fine_ab_kohm = v(drive) / i(Vcoarse_fine_ab) / 1000
+let coarse_fine_ab_ratio = i(VRcoarse_fine_ab) / i(Vcoarse_fine_ab)
+echo "coarse_fine_ab_kohm = $&coarse_fine_ab_kohm"
+echo "coarse_fine_ab_ratio = $&coarse_fine_ab_ratio"
 .endc
 .end
