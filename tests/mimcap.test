@@ -218,8 +218,7 @@ proc hand_mim_ff {w l} {
 }
 
 test mimcap-hand-capacitance {ngspice on the netlist agrees with the hand value within 1%} -body {
-    set library [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-    set deck "* mimcap hand comparison\n.lib $library tt\n.temp 25\n"
+    set deck "* mimcap hand comparison\n[kit_models tt 25]"
     set sizes {one {22.2 22.2} two {2 2}}
     foreach {tag size} $sizes {
         lassign $size w l

@@ -116,11 +116,8 @@ test schmitt-netlist {the netlist holds the two stacks and both feedback devices
 # The header holds what signoff would supply: the supply, the models when
 # the cells need them, and the cells.
 proc schmitt_bench {name cells vdd {models {}}} {
-    set channel [open [file join $::project_root benches schmitt.sp]]
-    set body [join [lrange [split [read $channel] \n] 1 end] \n]
-    close $channel
-    set deck "* schmitt bench on $name\n$models.param vdd=$vdd\n$cells\n$body"
-    return [run_ngspice schmitt_bench $deck]
+    return [run_bench schmitt schmitt_bench "schmitt bench on $name" \
+        "$models.param vdd=$vdd\n$cells\n"]
 }
 
 # Run the bench on one stand-in case
@@ -172,12 +169,7 @@ test schmitt-bench-returned {an output back high at the top of the ramp is an er
 } -match glob -result {{{error: narrow did not switch once on each ramp (2 edges,*}} 0}
 
 test schmitt-hysteresis {every signed-off netlist has hysteresis at tt and 3.7 V} -body {
-    set library [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-    set cells ""
-    foreach {cell params} [signed_off schmitt] {
-        append cells [olitrip::schmitt_netlist $cell $params]
-    }
-    set output [schmitt_bench netlists $cells 3.7 ".lib $library tt\n.temp 25\n"]
+    set output [schmitt_bench netlists [bench_cells schmitt] 3.7 [kit_models tt 25]]
     set found [figures $output]
     set result [list [bench_errors $output]]
     foreach set {small wide narrow} {
