@@ -274,20 +274,30 @@ proc hand_xhigh_ohms {w l} {
     return [expr {$body + 2 * $head}]
 }
 
+# Give back the hand resistance between two nodes of an res_xhigh_po array
+proc hand_between {params first last} {
+    set device [dict get $params device]
+    if {![regexp {^res_xhigh_po_(\d)p(\d+)$} $device -> whole fraction]} {
+        error "no hand formula for $device"
+    }
+    set width $whole.$fraction
+    set bypass [expr {[dict exists $params bypass] ? [dict get $params bypass] : {}}]
+    set ohms 0.0
+    for {set index $first} {$index < $last} {incr index} {
+        if {$index ni $bypass} {
+            set length [expr {[lindex [dict get $params segments] $index] * [dict get $params unit]}]
+            set ohms [expr {$ohms + [hand_xhigh_ohms $width $length]}]
+        }
+    }
+    return $ohms
+}
+
 test resarray-hand-resistance {ngspice on the netlist agrees with the hand value within 1%} -body {
     set params {device res_xhigh_po_0p35 unit 2 segments {4 4 4 4 4 4 4 4}
                 taps {A 0 B end} bypass {2 5}}
-    set hand 0.0
-    set index 0
-    foreach units [dict get $params segments] {
-        if {$index ni [dict get $params bypass]} {
-            set hand [expr {$hand + [hand_xhigh_ohms 0.35 [expr {$units * 2.0}]]}]
-        }
-        incr index
-    }
+    set hand [hand_between $params 0 8]
 
-    set library [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-    set deck "* resarray hand comparison\n.lib $library tt\n.temp 25\n"
+    set deck "* resarray hand comparison\n[kit_models tt 25]"
     append deck [olitrip::resarray_netlist test_hand $params]
     append deck "Xdut a 0 0 test_hand\nVdrive a 0 0.05\n"
     append deck ".control\nop\nlet ohms = v(a) / -i(Vdrive)\necho \"ohms = \$&ohms\"\n.endc\n.end\n"
@@ -298,5 +308,55 @@ test resarray-hand-resistance {ngspice on the netlist agrees with the hand value
     puts "resarray-hand-resistance: ngspice $simulated ohm, hand [format %.1f $hand] ohm"
     expr {abs($simulated / $hand - 1) < 0.01}
 } -result 1
+
+# Bench measurement
+#
+# The bench prints the resistance of every pair of taps at tt, which must
+# match the hand value of the segments between them within 0.1%.
+test resarray-bench-hand {the bench resistance of every res_xhigh_po pair agrees with the hand value} -body {
+    set output [run_bench resarray resarray_bench_hand "resarray bench at tt" \
+        "[kit_models tt 25].param vdd=3.7\n[bench_cells resarray]"]
+    set found [figures $output]
+    set sets [signed_off resarray]
+    set result {}
+    foreach {cell pair first last} {
+        olitrip_res_xhigh_eight xhigh_eight_am 0 4
+        olitrip_res_xhigh_eight xhigh_eight_mb 4 8
+        olitrip_res_xhigh_eight xhigh_eight_ab 0 8
+        olitrip_res_coarse_fine coarse_fine_ac 0 1
+        olitrip_res_coarse_fine coarse_fine_cb 1 5
+        olitrip_res_coarse_fine coarse_fine_ab 0 5
+    } {
+        set hand [expr {[hand_between [dict get $sets $cell] $first $last] / 1000}]
+        set printed [dict get $found ${pair}_kohm]
+        puts [format "resarray-bench-hand: %s %.3f kohm printed, %.3f kohm by hand" $pair $printed $hand]
+        lappend result $pair [expr {abs($printed / $hand - 1) < 0.001}]
+    }
+    set result
+} -result {xhigh_eight_am 1 xhigh_eight_mb 1 xhigh_eight_ab 1 coarse_fine_ac 1 coarse_fine_cb 1 coarse_fine_ab 1}
+
+test resarray-bench-right {every signed-off array meets each of its rows at tt} -body {
+    set cells [bench_cells resarray]
+    set result {}
+    foreach {cell params} [signed_off resarray] {
+        lappend result $cell [rows_missed $cell resarray $cells]
+    }
+    set result
+} -result {olitrip_res_xhigh_eight {} olitrip_res_high_0p69 {} olitrip_res_coarse_fine {}}
+
+# Wrong arrays, each a stand-in of tests/cases/resarray
+foreach {case cell expected} {
+    xhigh_eight_tap_moved olitrip_res_xhigh_eight
+        {{res_xhigh_eight_am_ratio 3.7 below} {res_xhigh_eight_mb_ratio 3.7 above}}
+    xhigh_eight_bypass_moved olitrip_res_xhigh_eight
+        {{res_xhigh_eight_am_ratio 3.7 above} {res_xhigh_eight_mb_ratio 3.7 below}}
+    coarse_fine_tap_moved olitrip_res_coarse_fine
+        {{res_coarse_fine_ac_ratio 3.7 above} {res_coarse_fine_cb_ratio 3.7 below}}
+} {
+    test resarray-bench-$case "the rows of $cell reject the stand-in $case" -body {
+        set stand_in [file join $::project_root tests cases resarray $case.spice]
+        rows_missed $cell resarray [bench_cells resarray $stand_in]
+    } -result $expected
+}
 
 finish
