@@ -131,30 +131,45 @@ test inverter-netlist {the netlist joins both devices and their bodies} -body {
 
 # Run benches/inverter.sp on stand-in cells at one supply
 proc inverter_bench {case vdd} {
-    set channel [open [file join $::project_root benches inverter.sp]]
-    set body [join [lrange [split [read $channel] \n] 1 end] \n]
-    close $channel
     set stand_in [file join $::project_root tests cases inverter $case.spice]
-    set deck "* inverter bench on $case\n.param vdd=$vdd\n.include $stand_in\n$body"
-    return [run_ngspice inverter_bench $deck]
+    return [run_bench inverter inverter_bench "inverter bench on $case" \
+        ".param vdd=$vdd\n.include $stand_in\n"]
 }
 
 # Bench measurement
 test inverter-bench-thresholds {the bench gives each stand-in its own known threshold} -body {
     set found [figures [inverter_bench linear 2.0]]
     set result {}
-    foreach {name expected} {balanced_vm 0.9 skew_high_vm 1.3 strong_vm 1.1} {
-        lappend result $name [expr {abs([dict get $found $name] - $expected) < 0.001}]
+    foreach {name expected tolerance} {
+        balanced_vm 0.9 0.001 skew_high_vm 1.3 0.001 strong_vm 1.1 0.001
+        balanced_pct 45 0.05 skew_high_pct 65 0.05 strong_pct 55 0.05
+        skew_high_shift 400 1
+    } {
+        lappend result $name [expr {abs([dict get $found $name] - $expected) < $tolerance}]
     }
     set result
-} -result {balanced_vm 1 skew_high_vm 1 strong_vm 1}
+} -result {balanced_vm 1 skew_high_vm 1 strong_vm 1 balanced_pct 1 skew_high_pct 1 strong_pct 1 skew_high_shift 1}
 
 test inverter-bench-no-crossing {an output that never meets its input gives no threshold} -body {
     set output [inverter_bench buffer 2.0]
     set found [figures $output]
     list [dict exists $found balanced_vm] [dict exists $found strong_vm] \
-        [regexp -nocase {strong_vm[^\n]*failed} $output]
-} -result {1 0 1}
+        [dict exists $found strong_pct] [regexp -nocase {strong_vm[^\n]*failed} $output]
+} -result {1 0 0 1}
+
+test inverter-bench-right {every signed-off inverter meets each of its rows at tt} -body {
+    set cells [bench_cells inverter]
+    set result {}
+    foreach {cell params} [signed_off inverter] {
+        lappend result $cell [rows_missed $cell inverter $cells]
+    }
+    set result
+} -result {olitrip_inv_balanced {} olitrip_inv_skew_high {} olitrip_inv_strong {}}
+
+test inverter-bench-skew-as-balanced {the skew rows reject a balanced stage in place of the skewed one} -body {
+    set stand_in [file join $::project_root tests cases inverter skew_as_balanced.spice]
+    rows_missed olitrip_inv_skew_high inverter [bench_cells inverter $stand_in]
+} -result {{inv_skew_high_vm_5v5 5.5 below} {inv_skew_high_shift_2v0 2.0 below} {inv_skew_high_shift_5v5 5.5 below}}
 
 # Compare the threshold with a square-law hand calculation at tt
 #
@@ -209,8 +224,7 @@ proc hand_run {} {
     if {[info exists hand_results]} {
         return $hand_results
     }
-    set library [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-    set deck "* inverter hand comparison\n.lib $library tt\n.temp 25\n"
+    set deck "* inverter hand comparison\n[kit_models tt 25]"
     append deck "Vdd vdd 0 $hand_vdd\nVfit fn 0 0\nEfit fp 0 vdd fn 1\nVa a 0 0\n"
     set columns {}
     dict for {set params} $hand_sets {
