@@ -77,4 +77,29 @@ test mos-bad-name-draws-nothing {a bad parameter leaves no cell behind} -body {
     expr {"test_nothing" in [cellname list allcells]}
 } -result 0
 
+# Bench measurement
+test mos-bench-right {every signed-off device meets each of its rows at tt} -body {
+    set cells [bench_cells mos]
+    set result {}
+    foreach {cell params} [signed_off mos] {
+        lappend result $cell [rows_missed $cell mos $cells]
+    }
+    set result
+} -result {olitrip_nmos_min {} olitrip_nmos_w5_l1 {} olitrip_pmos_w12 {} olitrip_pmos_l4 {} olitrip_nmos_core {} olitrip_pmos_core {}}
+
+# Wrong widths, from the stand-ins of tests/cases/mos
+foreach {case cell expected} {
+    half_width olitrip_nmos_w5_l1 {{nmos_w5_l1_drive 3.7 below}}
+    half_width olitrip_pmos_w12 {{pmos_w12_drive 3.7 below}}
+    half_width olitrip_pmos_l4 {{pmos_l4_drive 3.7 below}}
+    half_width olitrip_nmos_core {{nmos_core_drive 3.7 below}}
+    half_width olitrip_pmos_core {{pmos_core_drive 3.7 below}}
+    double_width olitrip_nmos_min {{nmos_min_drive 3.7 above}}
+} {
+    test mos-bench-$case-$cell "the rows of $cell reject the stand-in of $case" -body {
+        set stand_in [file join $::project_root tests cases mos $case.spice]
+        rows_missed $cell mos [bench_cells mos $stand_in]
+    } -result $expected
+}
+
 finish
