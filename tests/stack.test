@@ -224,4 +224,27 @@ test stack-extracted-pairs {Magic extracts three series pairs with three middle 
     list $drain_side $source_side [llength [lsort -unique $middles]] [lsort -unique $shared]
 } -result {3 3 3 2}
 
+# Bench measurement
+test stack-bench-right {every signed-off stack meets each of its rows at tt} -body {
+    set cells [bench_cells stack]
+    set result {}
+    foreach {cell params} [signed_off stack] {
+        lappend result $cell [rows_missed $cell stack $cells]
+    }
+    set result
+} -result {olitrip_stack_nmos_min {} olitrip_stack_nmos_long {} olitrip_stack_pmos_four {} olitrip_stack_nmos_three {}}
+
+# Wrong widths, from the stand-ins of tests/cases/stack
+foreach {case cell expected} {
+    half_width olitrip_stack_nmos_long {{stack_nmos_long_drive 3.7 below}}
+    half_width olitrip_stack_pmos_four {{stack_pmos_four_drive 3.7 below}}
+    double_width olitrip_stack_nmos_min {{stack_nmos_min_drive 3.7 above}}
+    double_width olitrip_stack_nmos_three {{stack_nmos_three_drive 3.7 above}}
+} {
+    test stack-bench-$case-$cell "the rows of $cell reject the stand-in of $case" -body {
+        set stand_in [file join $::project_root tests cases stack $case.spice]
+        rows_missed $cell stack [bench_cells stack $stand_in]
+    } -result $expected
+}
+
 finish
