@@ -11,9 +11,11 @@ an error line.
 Primitive cells
 ---------------
 
-The figures below were printed by ``tclsh analysis/crossings.tcl primitives
-mos resarray`` on 2026-12-25, on the extracted cells of the signoff run made
-just before it. The last column repeats the ss corner of
+The figures below were printed by ``make crossings``, which runs ``tclsh
+analysis/crossings.tcl primitives mos resarray stack mimcap inverter
+schmitt``, on 2026-12-25. It ran on the extracted cells of the whole
+``signoff run signoff/primitives.toml`` made just before it at commit
+e34f3af. The last column of the first two tables repeats the ss corner of
 ``signoff/primitives.toml`` (2.0 V, -40 C, res high), and it matches the
 values that signoff printed for that corner.
 
@@ -71,49 +73,89 @@ Gate voltages are in V.
      - 0.9734
      - 0.5459
      - 0.9472
-   * - xhigh_eight_ratio
-     - 0.99 to 1.01
-     - 1
-     - 1
-     - 1
-     - 1
-     - 1
-   * - high_0p69_ratio
-     - 0.99 to 1.01
-     - 1
-     - 1
-     - 1
-     - 1
-     - 1
-   * - coarse_fine_ratio
-     - 0.99 to 1.01
-     - 1
-     - 1
-     - 1
-     - 1
-     - 1
 
-Every figure stays inside its window. The PMOS gate voltages are closest to
-their limits at the mixed corners, because a slow PMOS meets the cold
+Every gate voltage stays inside its window. The PMOS gate voltages are closest
+to their limits at the mixed corners, because a slow PMOS meets the cold
 temperature at sf and a fast PMOS meets the hot one at fs. The 12 um PMOS keeps
 47 mV above 0.75 V at fs, 85 C, which is less than the 85 mV that the window
 leaves at the three signed-off corners. The run also printed the same figures
 at ss, -40 C, 2.0 V with res low and at ff, 85 C, 5.5 V with res high. They
 equal the columns beside them, since the gate-voltage deck does not depend on
-the supply and the ratios do not depend on the resistor corner.
+the supply.
 
-The array resistance of ``olitrip_res_xhigh_eight`` is 299.9 kOhm with res low
-and 405.5 kOhm with res high, at both -40 C and 85 C. The kit's res_xhigh_po
-model holds its value over temperature to within 0.03% from -40 C to 85 C at
-tt, while res_high_po_0p69 rises by 5.8% over the same span.
+Every ratio that the rows hold printed 1 at all seven crossings, to the six
+digits that the decks print. These are the drive ratios of the six mos cells
+and the four stacks against the kit devices of their sizes (window 0.98 to
+1.02) and the resistance ratios of the seven tap pairs of the arrays against
+their kit chains (window 0.99 to 1.01). Both sides of each ratio use one
+model, so no corner moves it.
+
+The tap-pair resistances below, in kOhm, are printed beside the ratios and
+gate nothing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ss, -40 C, 5.5 V, res low
+     - ff, 85 C, 2.0 V, res high
+     - sf, -40 C, 2.0 V, res low
+     - fs, 85 C, 5.5 V, res high
+     - ss, -40 C, 2.0 V, res high
+   * - xhigh_eight_am_kohm
+     - 149.9
+     - 202.8
+     - 149.9
+     - 202.8
+     - 202.8
+   * - xhigh_eight_mb_kohm
+     - 149.9
+     - 202.8
+     - 149.9
+     - 202.8
+     - 202.8
+   * - xhigh_eight_ab_kohm
+     - 299.9
+     - 405.5
+     - 299.9
+     - 405.5
+     - 405.6
+   * - high_0p69_ab_kohm
+     - 9.470
+     - 13.69
+     - 9.617
+     - 13.47
+     - 12.58
+   * - coarse_fine_ac_kohm
+     - 100.1
+     - 135.4
+     - 100.1
+     - 135.4
+     - 135.5
+   * - coarse_fine_cb_kohm
+     - 49.43
+     - 66.78
+     - 49.43
+     - 66.78
+     - 66.83
+   * - coarse_fine_ab_kohm
+     - 149.6
+     - 202.2
+     - 149.6
+     - 202.2
+     - 202.3
+
+The res_xhigh_po pairs follow the resistor corner alone. The res_high_po_0p69
+pair also moves with the process corner, from 9.470 kOhm at ss to 9.617 kOhm
+at sf (both -40 C, res low), because its model widens the body by
+``sw_polycd``, which the kit sets in each process's FET parameter file.
 
 Stages and the MIM capacitor
 ----------------------------
 
-The same run, extended to ``tclsh analysis/crossings.tcl primitives mos
-resarray mimcap inverter schmitt`` on 2026-12-25 after the signoff run of that
-day, gave the figures below. Thresholds are in V and hysteresis in mV. The
-windows are those of the stretch rows in ``signoff/primitives.toml``.
+The same run gave the figures below. Thresholds are in V, shares in % of VDD
+and the shift and hysteresis in mV. Each column runs at one supply, so an
+inverter figure is judged against the window of that supply.
 
 .. list-table::
    :header-rows: 1
@@ -124,24 +166,30 @@ windows are those of the stretch rows in ``signoff/primitives.toml``.
      - ff, 85 C, 2.0 V, res high
      - sf, -40 C, 2.0 V, res low
      - fs, 85 C, 5.5 V, res high
-   * - inv_balanced_vm
-     - 0.8 to 3.3
-     - 2.872
-     - 0.9584
-     - 0.8071
-     - 3.036
-   * - inv_skew_high_vm
-     - 0.9 to 4.675
-     - 3.998
-     - 1.204
-     - 0.9206
-     - 4.332
-   * - inv_strong_vm
-     - 0.8 to 3.3
-     - 2.892
-     - 0.9562
-     - 0.8074
-     - 3.065
+   * - balanced_pct
+     - 38 to 50 at 2.0 V, 50 to 58 at 5.5 V
+     - 52.22
+     - 47.92
+     - 40.35
+     - 55.19
+   * - skew_high_pct
+     - 44 to 63 at 2.0 V, 70 to 81 at 5.5 V
+     - 72.69
+     - 60.18
+     - 46.03
+     - 78.77
+   * - strong_pct
+     - 38 to 50 at 2.0 V, 50 to 58 at 5.5 V
+     - 52.58
+     - 47.81
+     - 40.37
+     - 55.73
+   * - skew_high_shift
+     - 35 to 350 at 2.0 V, 900 to 1600 at 5.5 V
+     - 1126
+     - 245.2
+     - 113.5
+     - 1296
    * - schmitt_small rising / falling
      - 1.0 to 4.95 / 0.2 to 2.75
      - 3.328 / 2.151
@@ -180,10 +228,13 @@ windows are those of the stretch rows in ``signoff/primitives.toml``.
      - 114.5
 
 Every figure stays inside its window. The sf corner at -40 C and 2.0 V brings
-the balanced and strong inverters to 0.807 V, 7 mV above the lower bound,
-because a fast PMOS meets a slow NMOS there. The narrow Schmitt set keeps
-114.5 mV of hysteresis at fs, 85 C, 5.5 V and 322.4 mV at sf, -40 C, 2.0 V,
-so it has its least hysteresis at the hot corner with a fast NMOS.
+the balanced and strong inverters to 40.4% of VDD, 2.4 points above the lower
+bound, and the fs corner at 85 C and 5.5 V brings the strong inverter to
+55.7%, 2.3 points below the upper bound. The skewed stage's shift is least at
+ss, -40 C and 2.0 V, where it was 70 mV (the same as at the signed-off ss
+corner), twice the lower bound of 35 mV. The narrow Schmitt set keeps 114.5 mV
+of hysteresis at fs, 85 C, 5.5 V and 322.4 mV at sf, -40 C, 2.0 V, so it has
+its least hysteresis at the hot corner with a fast NMOS.
 
 The MIM capacitance follows the cap corner alone. The three plates gave
 7.936 fF, 923.9 fF and 283.8 fF with cap low and 11.66 fF, 1166 fF and

@@ -132,6 +132,8 @@ stack draws two thick-oxide devices in series on one diffusion. The node between
 
 When the two widths differ, the middle node is drawn 0.325 um long instead of 0.25 um (poly.7 + poly.4), so the wider diffusion stops 0.075 um short of the narrower gate.
 
+The bench `benches/stack.sp` holds each signed-off stack at 1.5 V on its gates and drain beside two kit devices in series per finger of the same sizes, and its rows in `signoff/primitives.toml` hold the ratio of the two currents close to one. The ratio was 1.000 for every stack at every corner in the signoff run of 2026-12-25 (commit e34f3af), while a stack of half or twice the width gives 0.5 or 2 (see `tests/stack.test`).
+
 ### mimcap
 
 mimcap draws one sky130_fd_pr__cap_mim_m3_1 plate, w wide in x and l long in y, with its met3 bottom plate reaching 0.14 um past the capm (capm.3) and its top plate brought up to met4 through a via3 array.
@@ -183,13 +185,16 @@ The ports are those of the inverter. In addition, Y reaches both feedback gates 
 
 ### Stage figures
 
-The short benches `benches/inverter.sp` and `benches/schmitt.sp` measure the switching threshold of each inverter set and the rising and falling thresholds and hysteresis of each Schmitt set. They run at the three corners at VDD 2.0 V and 5.5 V, on the extracted layouts, as stretch rows of `signoff/primitives.toml`, which are printed but gate nothing. The Schmitt bench ramps the input up and down over 200 us and prints an error line, which voids the run, when the output does not switch exactly once on each ramp. The figures below were printed by the `signoff run signoff/primitives.toml` of 2026-12-25.
+The short benches `benches/inverter.sp` and `benches/schmitt.sp` measure the switching threshold of each inverter set and the rising and falling thresholds and hysteresis of each Schmitt set. They run at the three corners at VDD 2.0 V and 5.5 V, on the extracted layouts, and every row of `signoff/primitives.toml` that they feed gates the run. The inverter rows hold each threshold as a share of VDD, with one window at 2.0 V and another at 5.5 V. The skewed stage is also held to its shift from the balanced stage, which the bench measures in the same run, because near 2.0 V both devices run close to threshold and its share overlaps that of the balanced stage. The windows and their reasons are given beside the rows.
+
+The Schmitt bench ramps the input up and down over 200 us and prints an error line, which voids the run, when the output does not switch exactly once on each ramp. The figures below were printed by the `signoff run signoff/primitives.toml` of 2026-12-25 at commit e34f3af.
 
 | cell | figure | tt 2.0 V | tt 5.5 V | ss 2.0 V | ss 5.5 V | ff 2.0 V | ff 5.5 V |
 |---|---|---|---|---|---|---|---|
-| olitrip_inv_balanced | threshold (V) | 0.941 | 2.881 | 0.927 | 2.872 | 0.958 | 2.913 |
-| olitrip_inv_skew_high | threshold (V) | 1.094 | 4.131 | 0.997 | 3.998 | 1.204 | 4.259 |
-| olitrip_inv_strong | threshold (V) | 0.934 | 2.919 | 0.917 | 2.892 | 0.956 | 2.967 |
+| olitrip_inv_balanced | threshold (% of VDD) | 47.06 | 52.38 | 46.35 | 52.22 | 47.92 | 52.97 |
+| olitrip_inv_skew_high | threshold (% of VDD) | 54.71 | 75.11 | 49.86 | 72.69 | 60.18 | 77.44 |
+| olitrip_inv_skew_high | shift from balanced (mV) | 153 | 1250 | 70 | 1126 | 245 | 1346 |
+| olitrip_inv_strong | threshold (% of VDD) | 46.70 | 53.08 | 45.83 | 52.58 | 47.81 | 53.95 |
 | olitrip_schmitt_small | rising / falling (V) | 1.273 / 0.706 | 3.293 / 2.177 | 1.301 / 0.651 | 3.328 / 2.151 | 1.275 / 0.743 | 3.264 / 2.207 |
 | olitrip_schmitt_small | hysteresis (mV) | 567 | 1116 | 650 | 1177 | 532 | 1057 |
 | olitrip_schmitt_wide | rising / falling (V) | 1.327 / 0.585 | 3.874 / 1.573 | 1.390 / 0.532 | 3.931 / 1.529 | 1.344 / 0.596 | 3.830 / 1.601 |
@@ -197,7 +202,7 @@ The short benches `benches/inverter.sp` and `benches/schmitt.sp` measure the swi
 | olitrip_schmitt_narrow | rising / falling (V) | 1.099 / 0.854 | 2.633 / 2.492 | 1.150 / 0.765 | 2.645 / 2.470 | 1.053 / 0.901 | 2.638 / 2.509 |
 | olitrip_schmitt_narrow | hysteresis (mV) | 245 | 141 | 385 | 175 | 152 | 130 |
 
-The skew of olitrip_inv_skew_high shows only at 5.5 V, because near 2.0 V both devices run close to threshold. Halving the ramp rate at tt moved the thresholds of the wide set at 2.0 V by about 4 mV and every other figure by 1.5 mV or less, and that lag is left in the figures.
+A balanced stage in place of the skewed one falls below the skewed stage's 5.5 V window and gives a shift of zero, which `tests/inverter.test` checks on a stand-in netlist. Halving the ramp rate at tt moved the thresholds of the wide Schmitt set at 2.0 V by about 4 mV and every other figure by 1.5 mV or less, and that lag is left in the figures.
 
 ### guardring
 
