@@ -157,19 +157,31 @@ test inverter-bench-no-crossing {an output that never meets its input gives no t
         [dict exists $found strong_pct] [regexp -nocase {strong_vm[^\n]*failed} $output]
 } -result {1 0 0 1}
 
-test inverter-bench-right {every signed-off inverter meets each of its rows at tt} -body {
-    set cells [bench_cells inverter]
+# Skew of the signed-off stages and of a balanced stand-in
+#
+# The skewed stage switches well above the balanced one at both supplies at
+# tt. A balanced stage in its place shows no shift at all, which the old
+# window of 0.9 V to 4.675 V on the threshold alone could not see.
+test inverter-bench-right {the signed-off skewed stage switches above the balanced one at tt} -body {
     set result {}
-    foreach {cell params} [signed_off inverter] {
-        lappend result $cell [rows_missed $cell inverter $cells]
+    foreach vdd {2.0 5.5} {
+        set found [bench_figures inverter [bench_cells inverter] $vdd]
+        lappend result $vdd [expr {[dict get $found skew_high_shift] > 0.02 * $vdd * 1000}] \
+            [expr {[dict get $found skew_high_pct] - [dict get $found balanced_pct] > 2}]
     }
     set result
-} -result {olitrip_inv_balanced {} olitrip_inv_skew_high {} olitrip_inv_strong {}}
+} -result {2.0 1 1 5.5 1 1}
 
-test inverter-bench-skew-as-balanced {the skew rows reject a balanced stage in place of the skewed one} -body {
+test inverter-bench-skew-as-balanced {a balanced stage in place of the skewed one shows no shift} -body {
     set stand_in [file join $::project_root tests cases inverter skew_as_balanced.spice]
-    rows_missed olitrip_inv_skew_high inverter [bench_cells inverter $stand_in]
-} -result {{inv_skew_high_vm_5v5 5.5 below} {inv_skew_high_shift_2v0 2.0 below} {inv_skew_high_shift_5v5 5.5 below}}
+    set result {}
+    foreach vdd {2.0 5.5} {
+        set found [bench_figures inverter [bench_cells inverter $stand_in] $vdd]
+        lappend result $vdd [expr {abs([dict get $found skew_high_shift]) < 1}] \
+            [expr {abs([dict get $found skew_high_pct] - [dict get $found balanced_pct]) < 0.05}]
+    }
+    set result
+} -result {2.0 1 1 5.5 1 1}
 
 # Compare the threshold with a square-law hand calculation at tt
 #

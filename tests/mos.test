@@ -78,28 +78,22 @@ test mos-bad-name-draws-nothing {a bad parameter leaves no cell behind} -body {
 } -result 0
 
 # Bench measurement
-test mos-bench-right {every signed-off device meets each of its rows at tt} -body {
-    set cells [bench_cells mos]
-    set result {}
-    foreach {cell params} [signed_off mos] {
-        lappend result $cell [rows_missed $cell mos $cells]
-    }
-    set result
-} -result {olitrip_nmos_min {} olitrip_nmos_w5_l1 {} olitrip_pmos_w12 {} olitrip_pmos_l4 {} olitrip_nmos_core {} olitrip_pmos_core {}}
+#
+# The drive figure is the cell's current over that of the kit devices of its
+# size, so it reads one for the signed-off sizes and follows the width of a
+# stand-in, which a gate voltage of the diode-connected bench barely shows.
+test mos-bench-right {every signed-off device drives as the kit devices of its size at tt} -body {
+    figures_ending [bench_figures mos [bench_cells mos]] _drive 2
+} -result {nmos_core_drive 1.00 nmos_min_drive 1.00 nmos_w5_l1_drive 1.00 pmos_core_drive 1.00 pmos_l4_drive 1.00 pmos_w12_drive 1.00}
 
-# Wrong widths, from the stand-ins of tests/cases/mos
-foreach {case cell expected} {
-    half_width olitrip_nmos_w5_l1 {{nmos_w5_l1_drive 3.7 below}}
-    half_width olitrip_pmos_w12 {{pmos_w12_drive 3.7 below}}
-    half_width olitrip_pmos_l4 {{pmos_l4_drive 3.7 below}}
-    half_width olitrip_nmos_core {{nmos_core_drive 3.7 below}}
-    half_width olitrip_pmos_core {{pmos_core_drive 3.7 below}}
-    double_width olitrip_nmos_min {{nmos_min_drive 3.7 above}}
-} {
-    test mos-bench-$case-$cell "the rows of $cell reject the stand-in of $case" -body {
-        set stand_in [file join $::project_root tests cases mos $case.spice]
-        rows_missed $cell mos [bench_cells mos $stand_in]
-    } -result $expected
-}
+test mos-bench-half-width {the drive of every device drawn at half its width reads a half} -body {
+    set stand_in [file join $::project_root tests cases mos half_width.spice]
+    figures_ending [bench_figures mos [bench_cells mos $stand_in]] _drive 1
+} -result {nmos_core_drive 0.5 nmos_min_drive 1.0 nmos_w5_l1_drive 0.5 pmos_core_drive 0.5 pmos_l4_drive 0.5 pmos_w12_drive 0.5}
+
+test mos-bench-double-width {the drive of the minimum device drawn at twice its width reads two} -body {
+    set stand_in [file join $::project_root tests cases mos double_width.spice]
+    format %.2f [dict get [bench_figures mos [bench_cells mos $stand_in]] nmos_min_drive]
+} -result 2.00
 
 finish

@@ -329,33 +329,59 @@ test resarray-bench-hand {the bench resistance of every res_xhigh_po pair agrees
     } {
         set hand [expr {[hand_between [dict get $sets $cell] $first $last] / 1000}]
         set printed [dict get $found ${pair}_kohm]
-        puts [format "resarray-bench-hand: %s %.3f kohm printed, %.3f kohm by hand" $pair $printed $hand]
+        puts [format "resarray-bench-hand: %s %.3f kohm printed, %.3f kohm from the hand formula" $pair $printed $hand]
         lappend result $pair [expr {abs($printed / $hand - 1) < 0.001}]
     }
     set result
 } -result {xhigh_eight_am 1 xhigh_eight_mb 1 xhigh_eight_ab 1 coarse_fine_ac 1 coarse_fine_cb 1 coarse_fine_ab 1}
 
-test resarray-bench-right {every signed-off array meets each of its rows at tt} -body {
-    set cells [bench_cells resarray]
-    set result {}
-    foreach {cell params} [signed_off resarray] {
-        lappend result $cell [rows_missed $cell resarray $cells]
-    }
-    set result
-} -result {olitrip_res_xhigh_eight {} olitrip_res_high_0p69 {} olitrip_res_coarse_fine {}}
+test resarray-bench-right {every tap pair of every signed-off array reads one at tt} -body {
+    figures_ending [bench_figures resarray [bench_cells resarray]] _ratio 3
+} -result {coarse_fine_ab_ratio 1.000 coarse_fine_ac_ratio 1.000 coarse_fine_cb_ratio 1.000 high_0p69_ab_ratio 1.000 xhigh_eight_ab_ratio 1.000 xhigh_eight_am_ratio 1.000 xhigh_eight_mb_ratio 1.000}
 
-# Wrong arrays, each a stand-in of tests/cases/resarray
-foreach {case cell expected} {
-    xhigh_eight_tap_moved olitrip_res_xhigh_eight
-        {{res_xhigh_eight_am_ratio 3.7 below} {res_xhigh_eight_mb_ratio 3.7 above}}
-    xhigh_eight_bypass_moved olitrip_res_xhigh_eight
-        {{res_xhigh_eight_am_ratio 3.7 above} {res_xhigh_eight_mb_ratio 3.7 below}}
-    coarse_fine_tap_moved olitrip_res_coarse_fine
-        {{res_coarse_fine_ac_ratio 3.7 above} {res_coarse_fine_cb_ratio 3.7 below}}
+# Give back the node of a tap in a parameter set
+proc tap_node {params name} {
+    set node [dict get [dict get $params taps] $name]
+    if {$node eq "end"} {
+        set node [llength [dict get $params segments]]
+    }
+    return $node
+}
+
+# Wrong arrays, each drawn by the generator with one strap or tap moved
+#
+# Each pair ratio must read the hand resistance of the wrong array between
+# the two taps over that of the signed-off one, within 0.5%, and must stand
+# more than 5% from one where the pair holds other segments. A to B keeps its
+# segments in every case.
+foreach {case cell change expected} {
+    xhigh_eight_tap_moved    olitrip_res_xhigh_eight {taps {A 0 M 3 B end}}
+        {xhigh_eight_am 1 1 xhigh_eight_mb 1 1 xhigh_eight_ab 1 0}
+    xhigh_eight_bypass_moved olitrip_res_xhigh_eight {bypass {4 5}}
+        {xhigh_eight_am 1 1 xhigh_eight_mb 1 1 xhigh_eight_ab 1 0}
+    coarse_fine_tap_moved    olitrip_res_coarse_fine {taps {A 0 C 2 B end}}
+        {coarse_fine_ac 1 1 coarse_fine_cb 1 1 coarse_fine_ab 1 0}
 } {
-    test resarray-bench-$case "the rows of $cell reject the stand-in $case" -body {
-        set stand_in [file join $::project_root tests cases resarray $case.spice]
-        rows_missed $cell resarray [bench_cells resarray $stand_in]
+    test resarray-bench-$case "each pair of $cell follows the wrong array of $case" -body {
+        set right [dict get [signed_off resarray] $cell]
+        set wrong [dict merge $right $change]
+        set stand_in [file join $::run_folder $case.spice]
+        olitrip::write_netlist $stand_in [olitrip::resarray_netlist $cell $wrong]
+        set found [bench_figures resarray [bench_cells resarray $stand_in]]
+
+        set prefix [string range $cell [string length olitrip_res_] end]
+        lassign [dict keys [dict get $right taps]] first middle last
+        set result {}
+        foreach {one other} [list $first $middle $middle $last $first $last] {
+            set pair ${prefix}_[string tolower $one$other]
+            set expected [expr {[hand_between $wrong [tap_node $wrong $one] [tap_node $wrong $other]] \
+                / [hand_between $right [tap_node $right $one] [tap_node $right $other]]}]
+            set printed [dict get $found ${pair}_ratio]
+            puts [format "resarray-bench-%s: %s ratio %.4f printed, %.4f from the hand formula" $case $pair $printed $expected]
+            lappend result $pair [expr {abs($printed / $expected - 1) < 0.005}] \
+                [expr {abs($printed - 1) > 0.05}]
+        }
+        set result
     } -result $expected
 }
 

@@ -141,181 +141,24 @@ proc bench_cells {generators {stand_in {}}} {
     return $text
 }
 
-# Split the inside of an inline table or array at its outer commas
-proc outer_items {text} {
-    set items {}
-    set depth 0
-    set item ""
-    foreach char [split $text ""] {
-        if {$char in {\{ [}} {
-            incr depth
-        } elseif {$char in {\} ]}} {
-            incr depth -1
-        } elseif {$char eq "," && $depth == 0} {
-            lappend items $item
-            set item ""
-            continue
-        }
-        append item $char
-    }
-    if {[string trim $item] ne ""} {
-        lappend items $item
-    }
-    return $items
-}
-
-# Read one value of a configuration line
-proc config_value {path line text} {
-    set text [string trim $text]
-    if {[regexp {^"([^"]*)"$} $text -> string]} {
-        return $string
-    }
-    if {[string is double -strict $text] || $text in {true false}} {
-        return $text
-    }
-    if {[regexp {^\{(.*)\}$} $text -> inner]} {
-        set table {}
-        foreach item [outer_items $inner] {
-            if {![regexp {^\s*(\w+)\s*=\s*(.+?)\s*$} $item -> key value]} {
-                error "$path line $line: cannot read '$text'"
-            }
-            dict set table $key [config_value $path $line $value]
-        }
-        return $table
-    }
-    if {[regexp {^\[(.*)\]$} $text -> inner]} {
-        set list {}
-        foreach item [outer_items $inner] {
-            lappend list [config_value $path $line $item]
-        }
-        return $list
-    }
-    error "$path line $line: cannot read '$text'"
-}
-
-# Give back the corners and spec rows of a signoff configuration
-#
-# The result is a dict with the lists corner and spec, one dict per table.
-# Included files are read first. Other tables are skipped, but every line of
-# a corner or spec table must be read, so a garbled row stops the test.
-proc read_config {path} {
-    if {[catch {open $path} channel]} {
-        error "cannot read $path"
-    }
-    set lines [split [read $channel] \n]
-    close $channel
-    set found {corner {} spec {}}
-    set kind ""
-    set table {}
-    set number 0
-    foreach text [concat $lines {{[[end]]}}] {
-        incr number
-        set text [string trim $text]
-        if {$text eq "" || [string index $text 0] eq "#"} continue
-        if {[regexp {^\[\[?([\w.]+)\]\]?$} $text -> next]} {
-            if {$kind in {corner spec}} {
-                dict lappend found $kind $table
-            }
-            set kind $next
-            set table {}
-            continue
-        }
-        if {$kind eq "" && [regexp {^include\s*=\s*"([^"]+)"$} $text -> include]} {
-            set included [read_config [file join $::project_root $include]]
-            foreach part {corner spec} {
-                dict set found $part [concat [dict get $found $part] [dict get $included $part]]
-            }
-            continue
-        }
-        if {$kind ni {corner spec}} continue
-        if {![regexp {^(\w+)\s*=\s*(.+)$} $text -> key value]} {
-            error "$path line $number: cannot read '$text'"
-        }
-        dict set table $key [config_value $path $number $value]
+# Run a bench at tt on some cells and give back its figures as a dict
+proc bench_figures {bench cells {vdd 3.7}} {
+    set header "[kit_models tt 25].param vdd=$vdd\n$cells"
+    set output [run_bench $bench ${bench}_[incr ::bench_runs]_$vdd "$bench bench at tt" $header]
+    set found [figures $output]
+    if {[dict size $found] == 0} {
+        error "the $bench bench printed no figure: $output"
     }
     return $found
 }
 
-# Give back the rows of one cell that a bench measures
-proc cell_rows {config cell bench} {
-    set rows {}
-    foreach row [dict get [read_config $config] spec] {
-        if {[dict exists $row cell] && [dict get $row cell] eq $cell
-            && [string match $bench.* [dict get $row figure]]} {
-            foreach key {name min max} {
-                if {![dict exists $row $key]} {
-                    error "row [dict get $row name] of $cell has no $key"
-                }
-            }
-            lappend rows $row
+# Give back the figures of a bench whose name ends in a suffix, rounded
+proc figures_ending {found suffix {digits 3}} {
+    set picked {}
+    foreach name [lsort [dict keys $found]] {
+        if {[string match *$suffix $name]} {
+            lappend picked $name [format %.${digits}f [dict get $found $name]]
         }
     }
-    if {[llength $rows] == 0} {
-        error "$config holds no $bench row for $cell"
-    }
-    return $rows
-}
-
-# Give back the supplies of a row, from its at table or else the tt corner
-proc row_supplies {config row} {
-    if {[dict exists $row at]} {
-        if {[dict keys [dict get $row at]] ne "vdd"} {
-            error "row [dict get $row name] sets more than vdd in at"
-        }
-        return [dict get $row at vdd]
-    }
-    foreach corner [dict get [read_config $config] corner] {
-        if {[dict get $corner name] eq "tt"} {
-            return [dict get $corner vdd]
-        }
-    }
-    error "$config has no tt corner"
-}
-
-# Judge one figure against a row, limits included
-proc judge {row value} {
-    if {![string is double -strict $value]} {
-        error "row [dict get $row name]: '$value' is not a number"
-    }
-    if {$value < [dict get $row min]} {
-        return below
-    }
-    if {$value > [dict get $row max]} {
-        return above
-    }
-    return inside
-}
-
-# Run a bench at tt on some cells and give back the rows of one cell that
-# they miss, each as its name, supply and side
-#
-# A row whose figure the bench does not print stops the test.
-proc rows_missed {cell bench cells {config {}}} {
-    if {$config eq ""} {
-        set config [file join $::project_root signoff primitives.toml]
-    }
-    set outputs {}
-    set missed {}
-    foreach row [cell_rows $config $cell $bench] {
-        set figure [lindex [split [dict get $row figure] .] 1]
-        foreach vdd [row_supplies $config $row] {
-            if {![dict exists $outputs $vdd]} {
-                set header "[kit_models tt 25].param vdd=$vdd\n$cells"
-                dict set outputs $vdd [run_bench $bench ${bench}_${cell}_$vdd \
-                    "$bench bench on $cell" $header]
-            }
-            set found [figures [dict get $outputs $vdd]]
-            if {![dict exists $found $figure]} {
-                error "the $bench bench printed no $figure at $vdd V"
-            }
-            set value [dict get $found $figure]
-            set side [judge $row $value]
-            puts [format "%s: %s at %s V is %.5g, %s %s to %s" $bench [dict get $row name] \
-                $vdd $value $side [dict get $row min] [dict get $row max]]
-            if {$side ne "inside"} {
-                lappend missed [list [dict get $row name] $vdd $side]
-            }
-        }
-    }
-    return $missed
+    return $picked
 }

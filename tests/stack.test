@@ -225,26 +225,22 @@ test stack-extracted-pairs {Magic extracts three series pairs with three middle 
 } -result {3 3 3 2}
 
 # Bench measurement
-test stack-bench-right {every signed-off stack meets each of its rows at tt} -body {
-    set cells [bench_cells stack]
-    set result {}
-    foreach {cell params} [signed_off stack] {
-        lappend result $cell [rows_missed $cell stack $cells]
-    }
-    set result
-} -result {olitrip_stack_nmos_min {} olitrip_stack_nmos_long {} olitrip_stack_pmos_four {} olitrip_stack_nmos_three {}}
+#
+# The drive figure is the stack's current over that of two kit devices in
+# series of its sizes, so it reads one for the signed-off sizes and follows
+# the width of a stand-in.
+test stack-bench-right {every signed-off stack drives as its kit devices at tt} -body {
+    figures_ending [bench_figures stack [bench_cells stack]] _drive 2
+} -result {stack_nmos_long_drive 1.00 stack_nmos_min_drive 1.00 stack_nmos_three_drive 1.00 stack_pmos_four_drive 1.00}
 
-# Wrong widths, from the stand-ins of tests/cases/stack
-foreach {case cell expected} {
-    half_width olitrip_stack_nmos_long {{stack_nmos_long_drive 3.7 below}}
-    half_width olitrip_stack_pmos_four {{stack_pmos_four_drive 3.7 below}}
-    double_width olitrip_stack_nmos_min {{stack_nmos_min_drive 3.7 above}}
-    double_width olitrip_stack_nmos_three {{stack_nmos_three_drive 3.7 above}}
-} {
-    test stack-bench-$case-$cell "the rows of $cell reject the stand-in of $case" -body {
-        set stand_in [file join $::project_root tests cases stack $case.spice]
-        rows_missed $cell stack [bench_cells stack $stand_in]
-    } -result $expected
-}
+test stack-bench-half-width {the drive of a stack drawn at half its width reads a half} -body {
+    set stand_in [file join $::project_root tests cases stack half_width.spice]
+    figures_ending [bench_figures stack [bench_cells stack $stand_in]] _drive 1
+} -result {stack_nmos_long_drive 0.5 stack_nmos_min_drive 1.0 stack_nmos_three_drive 1.0 stack_pmos_four_drive 0.5}
+
+test stack-bench-double-width {the drive of a stack drawn at twice its width reads two} -body {
+    set stand_in [file join $::project_root tests cases stack double_width.spice]
+    figures_ending [bench_figures stack [bench_cells stack $stand_in]] _drive 1
+} -result {stack_nmos_long_drive 1.0 stack_nmos_min_drive 2.0 stack_nmos_three_drive 2.0 stack_pmos_four_drive 1.0}
 
 finish

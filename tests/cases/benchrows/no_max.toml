@@ -1,7 +1,0 @@
-include = "tests/cases/benchrows/corners.toml"
-
-[[spec]]
-name = "share_open"
-figure = "inverter.balanced_pct"
-min = 44
-cell = "olitrip_inv_balanced"
