@@ -131,30 +131,57 @@ test inverter-netlist {the netlist joins both devices and their bodies} -body {
 
 # Run benches/inverter.sp on stand-in cells at one supply
 proc inverter_bench {case vdd} {
-    set channel [open [file join $::project_root benches inverter.sp]]
-    set body [join [lrange [split [read $channel] \n] 1 end] \n]
-    close $channel
     set stand_in [file join $::project_root tests cases inverter $case.spice]
-    set deck "* inverter bench on $case\n.param vdd=$vdd\n.include $stand_in\n$body"
-    return [run_ngspice inverter_bench $deck]
+    return [run_bench inverter inverter_bench "inverter bench on $case" \
+        ".param vdd=$vdd\n.include $stand_in\n"]
 }
 
 # Bench measurement
 test inverter-bench-thresholds {the bench gives each stand-in its own known threshold} -body {
     set found [figures [inverter_bench linear 2.0]]
     set result {}
-    foreach {name expected} {balanced_vm 0.9 skew_high_vm 1.3 strong_vm 1.1} {
-        lappend result $name [expr {abs([dict get $found $name] - $expected) < 0.001}]
+    foreach {name expected tolerance} {
+        balanced_vm 0.9 0.001 skew_high_vm 1.3 0.001 strong_vm 1.1 0.001
+        balanced_pct 45 0.05 skew_high_pct 65 0.05 strong_pct 55 0.05
+        skew_high_shift 400 1
+    } {
+        lappend result $name [expr {abs([dict get $found $name] - $expected) < $tolerance}]
     }
     set result
-} -result {balanced_vm 1 skew_high_vm 1 strong_vm 1}
+} -result {balanced_vm 1 skew_high_vm 1 strong_vm 1 balanced_pct 1 skew_high_pct 1 strong_pct 1 skew_high_shift 1}
 
 test inverter-bench-no-crossing {an output that never meets its input gives no threshold} -body {
     set output [inverter_bench buffer 2.0]
     set found [figures $output]
     list [dict exists $found balanced_vm] [dict exists $found strong_vm] \
-        [regexp -nocase {strong_vm[^\n]*failed} $output]
-} -result {1 0 1}
+        [dict exists $found strong_pct] [regexp -nocase {strong_vm[^\n]*failed} $output]
+} -result {1 0 0 1}
+
+# Skew of the signed-off stages and of a balanced stand-in
+#
+# The skewed stage switches well above the balanced one at both supplies at
+# tt. A balanced stage in its place shows no shift at all, which the old
+# window of 0.9 V to 4.675 V on the threshold alone could not see.
+test inverter-bench-right {the signed-off skewed stage switches above the balanced one at tt} -body {
+    set result {}
+    foreach vdd {2.0 5.5} {
+        set found [bench_figures inverter [bench_cells inverter] $vdd]
+        lappend result $vdd [expr {[dict get $found skew_high_shift] > 0.02 * $vdd * 1000}] \
+            [expr {[dict get $found skew_high_pct] - [dict get $found balanced_pct] > 2}]
+    }
+    set result
+} -result {2.0 1 1 5.5 1 1}
+
+test inverter-bench-skew-as-balanced {a balanced stage in place of the skewed one shows no shift} -body {
+    set stand_in [file join $::project_root tests cases inverter skew_as_balanced.spice]
+    set result {}
+    foreach vdd {2.0 5.5} {
+        set found [bench_figures inverter [bench_cells inverter $stand_in] $vdd]
+        lappend result $vdd [expr {abs([dict get $found skew_high_shift]) < 1}] \
+            [expr {abs([dict get $found skew_high_pct] - [dict get $found balanced_pct]) < 0.05}]
+    }
+    set result
+} -result {2.0 1 1 5.5 1 1}
 
 # Compare the threshold with a square-law hand calculation at tt
 #
@@ -209,8 +236,7 @@ proc hand_run {} {
     if {[info exists hand_results]} {
         return $hand_results
     }
-    set library [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-    set deck "* inverter hand comparison\n.lib $library tt\n.temp 25\n"
+    set deck "* inverter hand comparison\n[kit_models tt 25]"
     append deck "Vdd vdd 0 $hand_vdd\nVfit fn 0 0\nEfit fp 0 vdd fn 1\nVa a 0 0\n"
     set columns {}
     dict for {set params} $hand_sets {

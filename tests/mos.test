@@ -77,4 +77,23 @@ test mos-bad-name-draws-nothing {a bad parameter leaves no cell behind} -body {
     expr {"test_nothing" in [cellname list allcells]}
 } -result 0
 
+# Bench measurement
+#
+# The drive figure is the cell's current over that of the kit devices of its
+# size, so it reads one for the signed-off sizes and follows the width of a
+# stand-in, which a gate voltage of the diode-connected bench barely shows.
+test mos-bench-right {every signed-off device drives as the kit devices of its size at tt} -body {
+    figures_ending [bench_figures mos [bench_cells mos]] _drive 2
+} -result {nmos_core_drive 1.00 nmos_min_drive 1.00 nmos_w5_l1_drive 1.00 pmos_core_drive 1.00 pmos_l4_drive 1.00 pmos_w12_drive 1.00}
+
+test mos-bench-half-width {the drive of every device drawn at half its width reads a half} -body {
+    set stand_in [file join $::project_root tests cases mos half_width.spice]
+    figures_ending [bench_figures mos [bench_cells mos $stand_in]] _drive 1
+} -result {nmos_core_drive 0.5 nmos_min_drive 1.0 nmos_w5_l1_drive 0.5 pmos_core_drive 0.5 pmos_l4_drive 0.5 pmos_w12_drive 0.5}
+
+test mos-bench-double-width {the drive of the minimum device drawn at twice its width reads two} -body {
+    set stand_in [file join $::project_root tests cases mos double_width.spice]
+    format %.2f [dict get [bench_figures mos [bench_cells mos $stand_in]] nmos_min_drive]
+} -result 2.00
+
 finish

@@ -274,20 +274,30 @@ proc hand_xhigh_ohms {w l} {
     return [expr {$body + 2 * $head}]
 }
 
+# Give back the hand resistance between two nodes of an res_xhigh_po array
+proc hand_between {params first last} {
+    set device [dict get $params device]
+    if {![regexp {^res_xhigh_po_(\d)p(\d+)$} $device -> whole fraction]} {
+        error "no hand formula for $device"
+    }
+    set width $whole.$fraction
+    set bypass [expr {[dict exists $params bypass] ? [dict get $params bypass] : {}}]
+    set ohms 0.0
+    for {set index $first} {$index < $last} {incr index} {
+        if {$index ni $bypass} {
+            set length [expr {[lindex [dict get $params segments] $index] * [dict get $params unit]}]
+            set ohms [expr {$ohms + [hand_xhigh_ohms $width $length]}]
+        }
+    }
+    return $ohms
+}
+
 test resarray-hand-resistance {ngspice on the netlist agrees with the hand value within 1%} -body {
     set params {device res_xhigh_po_0p35 unit 2 segments {4 4 4 4 4 4 4 4}
                 taps {A 0 B end} bypass {2 5}}
-    set hand 0.0
-    set index 0
-    foreach units [dict get $params segments] {
-        if {$index ni [dict get $params bypass]} {
-            set hand [expr {$hand + [hand_xhigh_ohms 0.35 [expr {$units * 2.0}]]}]
-        }
-        incr index
-    }
+    set hand [hand_between $params 0 8]
 
-    set library [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-    set deck "* resarray hand comparison\n.lib $library tt\n.temp 25\n"
+    set deck "* resarray hand comparison\n[kit_models tt 25]"
     append deck [olitrip::resarray_netlist test_hand $params]
     append deck "Xdut a 0 0 test_hand\nVdrive a 0 0.05\n"
     append deck ".control\nop\nlet ohms = v(a) / -i(Vdrive)\necho \"ohms = \$&ohms\"\n.endc\n.end\n"
@@ -298,5 +308,81 @@ test resarray-hand-resistance {ngspice on the netlist agrees with the hand value
     puts "resarray-hand-resistance: ngspice $simulated ohm, hand [format %.1f $hand] ohm"
     expr {abs($simulated / $hand - 1) < 0.01}
 } -result 1
+
+# Bench measurement
+#
+# The bench prints the resistance of every pair of taps at tt, which must
+# match the hand value of the segments between them within 0.1%.
+test resarray-bench-hand {the bench resistance of every res_xhigh_po pair agrees with the hand value} -body {
+    set output [run_bench resarray resarray_bench_hand "resarray bench at tt" \
+        "[kit_models tt 25].param vdd=3.7\n[bench_cells resarray]"]
+    set found [figures $output]
+    set sets [signed_off resarray]
+    set result {}
+    foreach {cell pair first last} {
+        olitrip_res_xhigh_eight xhigh_eight_am 0 4
+        olitrip_res_xhigh_eight xhigh_eight_mb 4 8
+        olitrip_res_xhigh_eight xhigh_eight_ab 0 8
+        olitrip_res_coarse_fine coarse_fine_ac 0 1
+        olitrip_res_coarse_fine coarse_fine_cb 1 5
+        olitrip_res_coarse_fine coarse_fine_ab 0 5
+    } {
+        set hand [expr {[hand_between [dict get $sets $cell] $first $last] / 1000}]
+        set printed [dict get $found ${pair}_kohm]
+        puts [format "resarray-bench-hand: %s %.3f kohm printed, %.3f kohm from the hand formula" $pair $printed $hand]
+        lappend result $pair [expr {abs($printed / $hand - 1) < 0.001}]
+    }
+    set result
+} -result {xhigh_eight_am 1 xhigh_eight_mb 1 xhigh_eight_ab 1 coarse_fine_ac 1 coarse_fine_cb 1 coarse_fine_ab 1}
+
+test resarray-bench-right {every tap pair of every signed-off array reads one at tt} -body {
+    figures_ending [bench_figures resarray [bench_cells resarray]] _ratio 3
+} -result {coarse_fine_ab_ratio 1.000 coarse_fine_ac_ratio 1.000 coarse_fine_cb_ratio 1.000 high_0p69_ab_ratio 1.000 xhigh_eight_ab_ratio 1.000 xhigh_eight_am_ratio 1.000 xhigh_eight_mb_ratio 1.000}
+
+# Give back the node of a tap in a parameter set
+proc tap_node {params name} {
+    set node [dict get [dict get $params taps] $name]
+    if {$node eq "end"} {
+        set node [llength [dict get $params segments]]
+    }
+    return $node
+}
+
+# Wrong arrays, each drawn by the generator with one strap or tap moved
+#
+# Each pair ratio must read the hand resistance of the wrong array between
+# the two taps over that of the signed-off one, within 0.5%, and must stand
+# more than 5% from one where the pair holds other segments. A to B keeps its
+# segments in every case.
+foreach {case cell change expected} {
+    xhigh_eight_tap_moved    olitrip_res_xhigh_eight {taps {A 0 M 3 B end}}
+        {xhigh_eight_am 1 1 xhigh_eight_mb 1 1 xhigh_eight_ab 1 0}
+    xhigh_eight_bypass_moved olitrip_res_xhigh_eight {bypass {4 5}}
+        {xhigh_eight_am 1 1 xhigh_eight_mb 1 1 xhigh_eight_ab 1 0}
+    coarse_fine_tap_moved    olitrip_res_coarse_fine {taps {A 0 C 2 B end}}
+        {coarse_fine_ac 1 1 coarse_fine_cb 1 1 coarse_fine_ab 1 0}
+} {
+    test resarray-bench-$case "each pair of $cell follows the wrong array of $case" -body {
+        set right [dict get [signed_off resarray] $cell]
+        set wrong [dict merge $right $change]
+        set stand_in [file join $::run_folder $case.spice]
+        olitrip::write_netlist $stand_in [olitrip::resarray_netlist $cell $wrong]
+        set found [bench_figures resarray [bench_cells resarray $stand_in]]
+
+        set prefix [string range $cell [string length olitrip_res_] end]
+        lassign [dict keys [dict get $right taps]] first middle last
+        set result {}
+        foreach {one other} [list $first $middle $middle $last $first $last] {
+            set pair ${prefix}_[string tolower $one$other]
+            set expected [expr {[hand_between $wrong [tap_node $wrong $one] [tap_node $wrong $other]] \
+                / [hand_between $right [tap_node $right $one] [tap_node $right $other]]}]
+            set printed [dict get $found ${pair}_ratio]
+            puts [format "resarray-bench-%s: %s ratio %.4f printed, %.4f from the hand formula" $case $pair $printed $expected]
+            lappend result $pair [expr {abs($printed / $expected - 1) < 0.005}] \
+                [expr {abs($printed - 1) > 0.05}]
+        }
+        set result
+    } -result $expected
+}
 
 finish

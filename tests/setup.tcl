@@ -90,3 +90,75 @@ proc figures {output} {
     }
     return $found
 }
+
+# Give back the kit models and temperature of one process corner
+proc kit_models {{process tt} {temp 25}} {
+    set library [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    return ".lib $library $process\n.temp $temp\n"
+}
+
+# Run a bench deck of benches/ with a header in place of its title line
+#
+# The header holds what signoff would supply: the models, the supply and the
+# cells.
+proc run_bench {bench folder title header} {
+    set path [file join $::project_root benches $bench.sp]
+    set channel [open $path]
+    set lines [split [read $channel] \n]
+    close $channel
+    if {![string match {\**} [lindex $lines 0]]} {
+        error "$path has no title line"
+    }
+    set body [join [lrange $lines 1 end] \n]
+    return [run_ngspice $folder "* $title\n$header$body"]
+}
+
+# Give back the netlists of the signed-off sets of some generators
+#
+# The subcircuits of a stand-in file, if one is given, come first and take
+# the place of the signed-off cells of the same name.
+proc bench_cells {generators {stand_in {}}} {
+    set text ""
+    set defined {}
+    if {$stand_in ne ""} {
+        set channel [open $stand_in]
+        set text [read $channel]
+        close $channel
+        foreach {match name} [regexp -all -inline -line -nocase {^\.subckt\s+(\S+)} $text] {
+            lappend defined [string tolower $name]
+        }
+        if {[llength $defined] == 0} {
+            error "$stand_in defines no subcircuit"
+        }
+    }
+    foreach generator $generators {
+        foreach {cell params} [signed_off $generator] {
+            if {[string tolower $cell] ni $defined} {
+                append text [olitrip::${generator}_netlist $cell $params]
+            }
+        }
+    }
+    return $text
+}
+
+# Run a bench at tt on some cells and give back its figures as a dict
+proc bench_figures {bench cells {vdd 3.7}} {
+    set header "[kit_models tt 25].param vdd=$vdd\n$cells"
+    set output [run_bench $bench ${bench}_[incr ::bench_runs]_$vdd "$bench bench at tt" $header]
+    set found [figures $output]
+    if {[dict size $found] == 0} {
+        error "the $bench bench printed no figure: $output"
+    }
+    return $found
+}
+
+# Give back the figures of a bench whose name ends in a suffix, rounded
+proc figures_ending {found suffix {digits 3}} {
+    set picked {}
+    foreach name [lsort [dict keys $found]] {
+        if {[string match *$suffix $name]} {
+            lappend picked $name [format %.${digits}f [dict get $found $name]]
+        }
+    }
+    return $picked
+}

@@ -224,4 +224,23 @@ test stack-extracted-pairs {Magic extracts three series pairs with three middle 
     list $drain_side $source_side [llength [lsort -unique $middles]] [lsort -unique $shared]
 } -result {3 3 3 2}
 
+# Bench measurement
+#
+# The drive figure is the stack's current over that of two kit devices in
+# series of its sizes, so it reads one for the signed-off sizes and follows
+# the width of a stand-in.
+test stack-bench-right {every signed-off stack drives as its kit devices at tt} -body {
+    figures_ending [bench_figures stack [bench_cells stack]] _drive 2
+} -result {stack_nmos_long_drive 1.00 stack_nmos_min_drive 1.00 stack_nmos_three_drive 1.00 stack_pmos_four_drive 1.00}
+
+test stack-bench-half-width {the drive of a stack drawn at half its width reads a half} -body {
+    set stand_in [file join $::project_root tests cases stack half_width.spice]
+    figures_ending [bench_figures stack [bench_cells stack $stand_in]] _drive 1
+} -result {stack_nmos_long_drive 0.5 stack_nmos_min_drive 1.0 stack_nmos_three_drive 1.0 stack_pmos_four_drive 0.5}
+
+test stack-bench-double-width {the drive of a stack drawn at twice its width reads two} -body {
+    set stand_in [file join $::project_root tests cases stack double_width.spice]
+    figures_ending [bench_figures stack [bench_cells stack $stand_in]] _drive 1
+} -result {stack_nmos_long_drive 1.0 stack_nmos_min_drive 2.0 stack_nmos_three_drive 2.0 stack_pmos_four_drive 1.0}
+
 finish
