@@ -16,6 +16,11 @@ if {[info exists ::env(OLITRIP_RUN_FOLDER)]} {
 }
 file mkdir $run_folder
 
+# Keep tcltest's own scratch files apart, since it reports every new file of
+# its folder as left behind, and the tests write into the run folder
+file mkdir [file join $run_folder tcltest]
+tcltest::configure -tmpdir [file join $run_folder tcltest]
+
 # Report the results and leave Magic
 proc finish {} {
     tcltest::cleanupTests
