@@ -313,10 +313,10 @@ The check reports the three rings that the stage lacks and exits 1:
 |---|---|---|---|
 | mos | multi-finger thick-oxide or core transistor | 0.1 | built and passes DRC, LVS, extraction and its rows |
 | resarray | segmented poly-resistor row with option straps | 0.1 | built and passes DRC, LVS, extraction and its rows |
-| stack | two devices in series on one diffusion | 0.1 | built and passes DRC, LVS and extraction |
-| mimcap | cap_mim_m3_1 plate with its met3 and met4 connections | 0.1 | built and passes DRC, LVS and extraction |
-| inverter | thick-oxide inverter from two mos devices | 0.1 | built and passes DRC, LVS and extraction |
-| schmitt | six-transistor thick-oxide Schmitt trigger | 0.1 | built and passes DRC, LVS and extraction |
+| stack | two devices in series on one diffusion | 0.1 | built and passes DRC, LVS, extraction and its rows |
+| mimcap | cap_mim_m3_1 plate with its met3 and met4 connections | 0.1 | built and passes DRC, LVS, extraction and its rows |
+| inverter | thick-oxide inverter from two mos devices | 0.1 | built and passes DRC, LVS, extraction and its rows |
+| schmitt | six-transistor thick-oxide Schmitt trigger | 0.1 | built and passes DRC, LVS, extraction and its rows |
 | guardring | closed p+ ring to VSS, or n-well ring to VDD or VCCD | 0.1 | built; LVS of the lone ring cells open (tool row), compared inside the ringed block |
 | ring check (`checks/ringcheck.tcl`) | reports every missing or open guard ring | 0.1 | built, with three ring-deletion faults on the ringed block |
 | receiver (`olitrip_receiver`) | the input receiver, its benches and faults | 0.2 | not built yet |
