@@ -46,6 +46,29 @@ proc drc_count {} {
     return [magic::drc list count total]
 }
 
+# Extract the edit cell in the run folder and give back its device lines
+proc extracted_devices {name} {
+    set folder [file join $::run_folder extract_$name]
+    file delete -force $folder
+    file mkdir $folder
+    set here [pwd]
+    cd $folder
+    magic::save $name
+    magic::extract all
+    magic::ext2spice lvs
+    magic::ext2spice -o $name.spice
+    cd $here
+    set channel [open [file join $folder $name.spice]]
+    set devices {}
+    foreach line [split [read $channel] \n] {
+        if {[string match {X*} $line]} {
+            lappend devices $line
+        }
+    }
+    close $channel
+    return $devices
+}
+
 # Read the parameter sets of one generator from cells/primitives.tcl
 proc signed_off {generator} {
     source [file join $::project_root cells primitives.tcl]

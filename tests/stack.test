@@ -18,29 +18,6 @@ proc port_indices {names} {
     return $found
 }
 
-# Extract the edit cell under build and give back its device lines
-proc extracted_devices {name} {
-    set folder [file join $::run_folder stack_extract]
-    file delete -force $folder
-    file mkdir $folder
-    set here [pwd]
-    cd $folder
-    magic::save $name
-    magic::extract all
-    magic::ext2spice lvs
-    magic::ext2spice -o $name.spice
-    cd $here
-    set channel [open [file join $folder $name.spice]]
-    set devices {}
-    foreach line [split [read $channel] \n] {
-        if {[string match {X*} $line]} {
-            lappend devices $line
-        }
-    }
-    close $channel
-    return $devices
-}
-
 test stack-default-draws {the default pair draws} -body {
     attempt {}
 } -result ok
