@@ -47,45 +47,38 @@ proc olitrip::guardring_check {params} {
     if {[dict get $p pitch] eq ""} {
         dict set p pitch [guardring_pitch_min]
     }
-    need_length guardring width [dict get $p width] [guardring_width_min] \
-        {the contacted tap minimum}
-    need_length guardring pitch [dict get $p pitch] [guardring_pitch_min] \
-        {the licon and mcon pitch}
-    if {[dict get $p pitch] > [rule ring_pitch_max] + 1e-9} {
-        error "guardring: parameter pitch = [dict get $p pitch] um is above\
-            the maximum of [rule ring_pitch_max] um"
-    }
+    dict set p width [need_length guardring width [dict get $p width] \
+        [guardring_width_min] [rule ring_width_max]]
+    dict set p pitch [need_length guardring pitch [dict get $p pitch] \
+        [guardring_pitch_min] [rule ring_pitch_max]]
 
     # Check the box coordinates
     set box [dict get $p box]
     if {[catch {llength $box} count] || $count != 4} {
         error "guardring: parameter box = '$box' must be four coordinates x0 y0 x1 y1"
     }
-    foreach value $box {
-        need_number guardring box $value
-        set steps [expr {$value / [rule grid]}]
-        if {abs($steps - round($steps)) > 1e-6} {
-            error "guardring: parameter box = '$box' is off the 5 nm grid"
-        }
+    set read {}
+    foreach value $box corner {x0 y0 x1 y1} {
+        lappend read [need_coordinate guardring "box ($corner)" $value [rule ring_reach_max]]
     }
-    lassign $box x0 y0 x1 y1
+    dict set p box $read
+    lassign $read x0 y0 x1 y1
     if {$x1 <= $x0 || $y1 <= $y0} {
         error "guardring: parameter box = '$box' must have x0 below x1 and y0 below y1"
     }
 
-    # Refuse a box too small for the ring's own hole
-    set box_width [expr {$x1 - $x0}]
-    set box_height [expr {$y1 - $y0}]
-    set side [expr {min($box_width, $box_height)}]
-    if {$side < [rule diff_spacing] - 1e-9} {
-        error "guardring: parameter box = '$box' has a side of [spice_um $side] um,\
-            below the tap spacing of [rule diff_spacing] um"
+    # Check each side, and refuse a box too small for the ring's own hole
+    set box_width [spice_um [expr {$x1 - $x0}]]
+    set box_height [spice_um [expr {$y1 - $y0}]]
+    foreach side {width height} {
+        need_length guardring "box ($side)" [set box_$side] [rule diff_spacing] \
+            [rule ring_side_max]
     }
     set m1_inner [lindex [guardring_section [dict get $p width]] 1]
     set hole [expr {($box_width + 2 * $m1_inner) * ($box_height + 2 * $m1_inner)}]
     if {$hole < [rule m1_hole_area] - 1e-9} {
-        error "guardring: parameter box = '$box' leaves a metal1 hole of\
-            [format %.4f $hole] um2, below the minimum of [rule m1_hole_area] um2"
+        limit_error guardring "box (metal1 hole)" [format %.4f $hole] below \
+            [rule m1_hole_area] um2
     }
 
     # Check the net name

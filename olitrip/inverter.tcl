@@ -8,8 +8,10 @@ proc olitrip::inverter_defaults {} {
 # Check the parameters and split them into the two devices
 proc olitrip::inverter_check {params} {
     set p [merge_params inverter [inverter_defaults] $params]
-    dict set p n [stage_device inverter $p nmos wn ln nfn]
-    dict set p p [stage_device inverter $p pmos wp lp nfp]
+    set n [stage_device inverter p nmos wn ln nfn]
+    set pmos [stage_device inverter p pmos wp lp nfp]
+    dict set p n $n
+    dict set p p $pmos
     return $p
 }
 

@@ -14,13 +14,9 @@ proc olitrip::mimcap_check {params} {
     variable mimcap_devices
     set p [merge_params mimcap [mimcap_defaults] $params]
     need_choice mimcap device [dict get $p device] [dict keys $mimcap_devices]
-    set largest [rule mim_size_max]
     foreach key {w l} {
-        set value [dict get $p $key]
-        need_length mimcap $key $value [rule mim_size_min]
-        if {$value > $largest + 1e-9} {
-            error "mimcap: parameter $key = $value um is above the kit maximum of $largest um"
-        }
+        dict set p $key [need_length mimcap $key [dict get $p $key] [rule mim_size_min] \
+            [rule mim_size_max] [dict get $p device]]
     }
     return $p
 }

@@ -33,9 +33,12 @@ proc olitrip::mos_check {params} {
     if {[dict get $p l] eq ""} {
         dict set p l [dict get $device lmin]
     }
-    need_length mos w [dict get $p w] [dict get $device wmin]
-    need_length mos l [dict get $p l] [dict get $device lmin]
-    need_count mos nf [dict get $p nf] 1 64
+    set device_name [dict get $p device]
+    dict set p w [need_length mos w [dict get $p w] [dict get $device wmin] \
+        [rule mos_width_max] $device_name]
+    dict set p l [need_length mos l [dict get $p l] [dict get $device lmin] \
+        [rule mos_length_max] $device_name]
+    dict set p nf [need_count mos nf [dict get $p nf] 1 [rule mos_fingers_max]]
     return $p
 }
 

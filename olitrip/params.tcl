@@ -2,7 +2,7 @@
 
 # Merge given parameters over the defaults, refusing unknown keys
 proc olitrip::merge_params {generator defaults given} {
-    if {[llength $given] % 2 != 0} {
+    if {[catch {llength $given} count] || $count % 2 != 0} {
         error "$generator: parameters must be key and value pairs"
     }
     dict for {key value} $given {
@@ -14,42 +14,92 @@ proc olitrip::merge_params {generator defaults given} {
     return [dict merge $defaults $given]
 }
 
-# Refuse a value that is not a number
-proc olitrip::need_number {generator key value} {
-    if {![string is double -strict $value]} {
-        error "$generator: parameter $key = '$value' is not a number"
-    }
+# Quote a refused value on one line
+proc olitrip::quoted {value} {
+    return '[regsub -all {\s+} $value { }]'
 }
 
-# Refuse a length that is not on the grid or is below its minimum
-proc olitrip::need_length {generator key value minimum {what {the kit minimum}}} {
-    need_number $generator $key $value
-    if {$value < $minimum - 1e-9} {
-        error "$generator: parameter $key = $value um is below $what of $minimum um"
+# Stop on a value outside its limits
+#
+# Every limit is printed in this one format, with the unit after the value and
+# the bound, and the device when the bound belongs to one.
+proc olitrip::limit_error {generator key value side bound unit {device {}}} {
+    set unit [expr {$unit eq "" ? "" : " $unit"}]
+    set which [expr {$side eq "below" ? "below the minimum" : "above the maximum"}]
+    set text "$generator: parameter $key = $value$unit is $which of [spice_um $bound]$unit"
+    if {$device ne ""} {
+        append text " for $device"
     }
-    set count [expr {$value / [rule grid]}]
+    error $text
+}
+
+# Read a plain decimal number and give it back without leading zeros
+#
+# Tcl's own reading takes 010 as octal, 0x10 as hex, and Inf and NaN as
+# numbers, so only digits with at most one point and an optional exponent
+# pass here. A minus sign passes only where the caller allows a negative value.
+proc olitrip::need_number {generator key value {signed 0}} {
+    set pattern {^(-?)(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$}
+    if {![regexp $pattern $value -> sign digits exponent] || ($sign ne "" && !$signed)} {
+        error "$generator: parameter $key = [quoted $value] is not a plain decimal number"
+    }
+    regsub {^0+(?=\d)} $digits {} digits
+    return $sign$digits$exponent
+}
+
+# Check a length against its limits and the grid, and give back its reading
+proc olitrip::need_length {generator key value minimum maximum {device {}}} {
+    set number [need_number $generator $key $value]
+    if {$number < $minimum - 1e-9} {
+        limit_error $generator $key $value below $minimum um $device
+    }
+    if {$number > $maximum + 1e-9} {
+        limit_error $generator $key $value above $maximum um $device
+    }
+    need_grid $generator $key $value $number
+    return $number
+}
+
+# Check a coordinate that may be negative, and give back its reading
+proc olitrip::need_coordinate {generator key value reach} {
+    set number [need_number $generator $key $value 1]
+    if {$number < -$reach - 1e-9} {
+        limit_error $generator $key $value below -$reach um
+    }
+    if {$number > $reach + 1e-9} {
+        limit_error $generator $key $value above $reach um
+    }
+    need_grid $generator $key $value $number
+    return $number
+}
+
+# Refuse a length off the 5 nm grid
+proc olitrip::need_grid {generator key value number} {
+    set count [expr {$number / [rule grid]}]
     if {abs($count - round($count)) > 1e-6} {
         error "$generator: parameter $key = $value um is off the 5 nm grid"
     }
 }
 
-# Refuse a count that is not a whole number in range
-proc olitrip::need_count {generator key value minimum {maximum {}}} {
-    if {![string is integer -strict $value]} {
-        error "$generator: parameter $key = '$value' is not a whole number"
+# Check a whole count against its limits and give back its reading
+proc olitrip::need_count {generator key value minimum maximum} {
+    if {![regexp {^\d+$} $value]} {
+        error "$generator: parameter $key = [quoted $value] is not a whole number in decimal digits"
     }
-    if {$value < $minimum} {
-        error "$generator: parameter $key = $value is below the minimum of $minimum"
+    regsub {^0+(?=\d)} $value {} digits
+    if {$digits < $minimum} {
+        limit_error $generator $key $value below $minimum {}
     }
-    if {$maximum ne "" && $value > $maximum} {
-        error "$generator: parameter $key = $value is above the maximum of $maximum"
+    if {$digits > $maximum} {
+        limit_error $generator $key $value above $maximum {}
     }
+    return $digits
 }
 
 # Refuse a value that is not one of a list
 proc olitrip::need_choice {generator key value choices} {
     if {$value ni $choices} {
-        error "$generator: parameter $key = '$value' is not one of: [join $choices {, }]"
+        error "$generator: parameter $key = [quoted $value] is not one of: [join $choices {, }]"
     }
 }
 

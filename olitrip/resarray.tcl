@@ -8,7 +8,6 @@ namespace eval olitrip {
             dict set resarray_devices ${family}_$suffix [list layer $layer w $width]
         }
     }
-    variable resarray_segments_max 64
 }
 
 proc olitrip::resarray_defaults {} {
@@ -30,7 +29,6 @@ proc olitrip::resarray_list {key value} {
 # nodes 0 to N. Bypass indices count segments from 0.
 proc olitrip::resarray_check {params} {
     variable resarray_devices
-    variable resarray_segments_max
     set p [merge_params resarray [resarray_defaults] $params]
     need_choice resarray device [dict get $p device] [dict keys $resarray_devices]
 
@@ -38,37 +36,38 @@ proc olitrip::resarray_check {params} {
     # 0.34 um body, which Magic's poly.1a width rule flags.
     set shortest [expr {max([rule hrpoly_length_min], \
                             [rule hrpoly_body_min] + [rule hrpoly_length_delta])}]
-    need_length resarray unit [dict get $p unit] $shortest
+    dict set p unit [need_length resarray unit [dict get $p unit] $shortest \
+        [rule hrpoly_unit_max] [dict get $p device]]
 
     # Check the segment lengths
+    set most [rule hrpoly_units_max]
     set segments [resarray_list segments [dict get $p segments]]
-    if {[llength $segments] < 1 || [llength $segments] > $resarray_segments_max} {
-        error "resarray: parameter segments must list 1 to $resarray_segments_max\
-            segments, not [llength $segments]"
-    }
+    need_count resarray "segments (count)" [llength $segments] 1 \
+        [rule hrpoly_segments_max]
+    set read {}
+    set index 0
     foreach units $segments {
-        need_count resarray segments $units 1
+        lappend read [need_count resarray "segments (segment $index)" $units 1 $most]
+        incr index
     }
+    dict set p segments $read
     set last [llength $segments]
 
     # Check the dummies
-    set dummy [dict get $p dummy_units]
-    if {$dummy ne ""} {
-        need_count resarray dummy_units $dummy 1
+    if {[dict get $p dummy_units] ne ""} {
+        dict set p dummy_units [need_count resarray dummy_units \
+            [dict get $p dummy_units] 1 $most]
     }
 
     # Check the bypass straps
-    set bypass [resarray_list bypass [dict get $p bypass]]
-    foreach index $bypass {
-        need_count resarray bypass $index 0
-        if {$index >= $last} {
-            error "resarray: parameter bypass names segment $index,\
-                but the segments are numbered 0 to [expr {$last - 1}]"
-        }
+    set bypass {}
+    foreach index [resarray_list bypass [dict get $p bypass]] {
+        lappend bypass [need_count resarray bypass $index 0 [expr {$last - 1}]]
     }
     if {[llength [lsort -unique $bypass]] != [llength $bypass]} {
         error "resarray: parameter bypass = '$bypass' names a segment twice"
     }
+    dict set p bypass $bypass
 
     # Check the taps and resolve end
     set taps [resarray_list taps [dict get $p taps]]
@@ -95,12 +94,7 @@ proc olitrip::resarray_check {params} {
         if {$node eq "end"} {
             set node $last
         }
-        need_count resarray "taps node of $name" $node 0
-        if {$node > $last} {
-            error "resarray: parameter taps puts $name on node $node,\
-                but the nodes are numbered 0 to $last"
-        }
-        lappend resolved $name $node
+        lappend resolved $name [need_count resarray "taps (node of $name)" $node 0 $last]
     }
     dict set p taps $resolved
 

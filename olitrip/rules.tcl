@@ -1,8 +1,9 @@
 # SKY130 layout rules
 
-# Each value is in um and carries the rule that sets it, from the kit's Magic
-# tech file (sky130A.tech) or the SKY130 design rule manual. Where a generator
-# draws more than the minimum, it says so where the value is used.
+# Each value is in um, or a plain count, and carries the rule that sets it,
+# from the kit's Magic tech file (sky130A.tech) or the SKY130 design rule
+# manual. Where a generator draws more than the minimum, it says so where the
+# value is used. A project limit names its own reason.
 namespace eval olitrip {
     variable rules [dict create]
 
@@ -72,8 +73,14 @@ namespace eval olitrip {
         mim_to_m3            1.34   capm.11
 
         ring_pitch_max       1.00   {project limit, so the guard-ring check sees no contact gap over 1 um}
+        ring_width_max       2.00   {project limit, since the ring holds one line of contacts and a wider tap adds area but no contacts}
+        ring_side_max        300.0  {project limit on each side of the box, below the 365 um square n-well ring whose tap Magic's nwell.4 check no longer finds}
+        ring_reach_max       1000.0 {project limit on every box coordinate, either side of the cell origin}
 
         mos_width_min        0.42   {wmin of the kit's MOS devices in sky130A.tcl}
+        mos_width_max        14.0   {project limit from LU.2 and LU.3, which want every diffusion within 15 um of a tap, and the tap runs below the fingers only (Magic flags a finger from 14.26 um)}
+        mos_length_max       20.0   {project limit, so the longest cell (a Schmitt trigger with 64 fingers of 20 um on every device) stays under 1.5 minutes in the kit's KLayout deck}
+        mos_fingers_max      64     {project limit on fingers or series pairs in one cell}
         mos_column_half      0.145  {half of a 0.29 um metal1 column, over the 0.26 um via1 pad of via.4a}
         mos_bar_gap          0.20   {licon.14 and licon.9 + psd.5a, with the bar contact 0.28 um from the diffusion}
         mos_strap_gap        0.17   {m1.2 between the drain columns and the source strap, with 0.03 um to spare}
@@ -86,6 +93,9 @@ namespace eval olitrip {
         hrpoly_end_contact   2.16   {licon.1c + 2 * li.5}
         hrpoly_to_diff       0.48   poly.9
         hrpoly_length_delta  0.16   {extracted l = drawn body + 0.16}
+        hrpoly_unit_max      10.0   {project limit on the unit, so the longest column is 640 um}
+        hrpoly_units_max     64     {project limit on the units of one segment or dummy}
+        hrpoly_segments_max  64     {project limit on segments in one array}
     } {
         dict set rules $key [list $value $rule]
     }

@@ -9,11 +9,16 @@ proc olitrip::schmitt_defaults {} {
 # Check the parameters and split them into the four device cells
 proc olitrip::schmitt_check {params} {
     set p [merge_params schmitt [schmitt_defaults] $params]
-    dict set p n_in [stage_device schmitt $p nmos wn ln nfn]
-    dict set p p_in [stage_device schmitt $p pmos wp lp nfp]
-    dict set p n_fb [stage_device schmitt $p nmos wn_fb ln_fb nfn_fb]
-    dict set p p_fb [stage_device schmitt $p pmos wp_fb lp_fb nfp_fb]
-    return $p
+    set devices {}
+    foreach {key kind w l nf} {
+        n_in nmos wn ln nfn
+        p_in pmos wp lp nfp
+        n_fb nmos wn_fb ln_fb nfn_fb
+        p_fb pmos wp_fb lp_fb nfp_fb
+    } {
+        dict set devices $key [stage_device schmitt p $kind $w $l $nf]
+    }
+    return [dict merge $p $devices]
 }
 
 # Draw the Schmitt trigger in a new cell and return its netlist
@@ -27,8 +32,8 @@ proc olitrip::schmitt_check {params} {
 # the rows on metal2.
 proc olitrip::schmitt {name params} {
     need_name schmitt $name
-    set p [schmitt_check $params]
     set cells [list $name ${name}_nin ${name}_nfb ${name}_pin ${name}_pfb]
+    set p [schmitt_check $params]
     if {[catch {schmitt_draw $name $p} message options]} {
         stage_discard $cells
         return -options $options $message

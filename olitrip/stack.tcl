@@ -16,16 +16,19 @@ proc olitrip::stack_check {params} {
     if {[dict get $p l1] eq ""} {
         dict set p l1 [dict get $device lmin]
     }
-    need_length stack w1 [dict get $p w1] [dict get $device wmin]
-    need_length stack l1 [dict get $p l1] [dict get $device lmin]
+    set device_name [dict get $p device]
+    set widths [list [dict get $device wmin] [rule mos_width_max] $device_name]
+    set lengths [list [dict get $device lmin] [rule mos_length_max] $device_name]
+    dict set p w1 [need_length stack w1 [dict get $p w1] {*}$widths]
+    dict set p l1 [need_length stack l1 [dict get $p l1] {*}$lengths]
     foreach {key first} {w2 w1 l2 l1} {
         if {[dict get $p $key] eq ""} {
             dict set p $key [dict get $p $first]
         }
     }
-    need_length stack w2 [dict get $p w2] [dict get $device wmin]
-    need_length stack l2 [dict get $p l2] [dict get $device lmin]
-    need_count stack nf [dict get $p nf] 1 64
+    dict set p w2 [need_length stack w2 [dict get $p w2] {*}$widths]
+    dict set p l2 [need_length stack l2 [dict get $p l2] {*}$lengths]
+    dict set p nf [need_count stack nf [dict get $p nf] 1 [rule mos_fingers_max]]
     need_choice stack gates [dict get $p gates] {separate tied}
     return $p
 }

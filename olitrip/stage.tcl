@@ -7,16 +7,21 @@ namespace eval olitrip {
 # Check one device of a stage and give back its mos parameters
 #
 # The keys name the stage's own parameters, so an error names the key that the
-# caller gave rather than the mos key behind it.
-proc olitrip::stage_device {generator p kind w_key l_key nf_key} {
+# caller gave rather than the mos key behind it. The stage's parameters in the
+# caller's variable are given back as read, with leading zeros gone.
+proc olitrip::stage_device {generator params_name kind w_key l_key nf_key} {
     variable stage_devices
     variable mos_devices
+    upvar 1 $params_name p
     need_choice $generator $kind [dict get $p $kind] [dict get $stage_devices $kind]
     set device [dict get $p $kind]
     set limits [dict get $mos_devices $device]
-    need_length $generator $w_key [dict get $p $w_key] [dict get $limits wmin]
-    need_length $generator $l_key [dict get $p $l_key] [dict get $limits lmin]
-    need_count $generator $nf_key [dict get $p $nf_key] 1 64
+    dict set p $w_key [need_length $generator $w_key [dict get $p $w_key] \
+        [dict get $limits wmin] [rule mos_width_max] $device]
+    dict set p $l_key [need_length $generator $l_key [dict get $p $l_key] \
+        [dict get $limits lmin] [rule mos_length_max] $device]
+    dict set p $nf_key [need_count $generator $nf_key [dict get $p $nf_key] \
+        1 [rule mos_fingers_max]]
     return [list device $device w [dict get $p $w_key] l [dict get $p $l_key] \
                 nf [dict get $p $nf_key]]
 }

@@ -125,7 +125,7 @@ test guardring-default-draws {the default ring draws clean} -body {
 # Width
 test guardring-width-below-minimum {width just below 0.17 um fails and names width} -body {
     attempt {width 0.165}
-} -match glob -result {guardring: parameter width = 0.165 um is below the contacted tap minimum of 0.17 um}
+} -match glob -result {guardring: parameter width = 0.165 um is below the minimum of 0.17 um}
 
 test guardring-width-odd-steps {a width of an odd count of grid steps draws clean} -body {
     list [attempt {width 0.175}] [drc_count]
@@ -138,11 +138,11 @@ test guardring-width-off-grid {a width off the 5 nm grid fails} -body {
 # Pitch
 test guardring-pitch-below-minimum {pitch just below 0.36 um fails and names pitch} -body {
     attempt {pitch 0.355}
-} -match glob -result {guardring: parameter pitch = 0.355 um is below the licon and mcon pitch of 0.36 um}
+} -match glob -result {guardring: parameter pitch = 0.355 um is below the minimum of 0.36 um}
 
 test guardring-pitch-above-maximum {pitch just above 1.0 um fails} -body {
     attempt {pitch 1.005}
-} -match glob -result {guardring: parameter pitch = 1.005 um is above the maximum of 1.0* um}
+} -match glob -result {guardring: parameter pitch = 1.005 um is above the maximum of 1 um}
 
 test guardring-pitch-at-maximum {pitch at 1.0 um draws clean} -body {
     list [attempt {box {0 0 3.5 2} pitch 1.0}] [drc_count]
@@ -150,7 +150,7 @@ test guardring-pitch-at-maximum {pitch at 1.0 um draws clean} -body {
 
 test guardring-pitch-garbled {a pitch that is not a number fails} -body {
     attempt {pitch 0.5u}
-} -match glob -result {guardring: parameter pitch = '0.5u' is not a number}
+} -match glob -result {guardring: parameter pitch = '0.5u' is not a plain decimal number}
 
 # Box
 test guardring-minimum-clean {the narrowest box at minimum width and pitch draws clean} -body {
@@ -159,15 +159,15 @@ test guardring-minimum-clean {the narrowest box at minimum width and pitch draws
 
 test guardring-box-narrow-x {a box just under 0.27 um wide fails and names box} -body {
     attempt {box {0 0 0.265 1}}
-} -match glob -result {guardring: parameter box = '0 0 0.265 1' has a side of 0.265 um, below the tap spacing of 0.27 um}
+} -match glob -result {guardring: parameter box (width) = 0.265 um is below the minimum of 0.27 um}
 
 test guardring-box-narrow-y {a box just under 0.27 um high fails} -body {
     attempt {box {0 0 1 0.265}}
-} -match glob -result {guardring: parameter box = '0 0 1 0.265' has a side of 0.265 um*}
+} -match glob -result {guardring: parameter box (height) = 0.265 um is below the minimum of 0.27 um}
 
 test guardring-hole-below-minimum {a box whose metal1 hole is just under 0.14 um2 fails} -body {
     attempt {box {0 0 0.27 0.725}}
-} -match glob -result {guardring: parameter box = '0 0 0.27 0.725' leaves a metal1 hole of 0.1397 um2, below the minimum of 0.14 um2}
+} -match glob -result {guardring: parameter box (metal1 hole) = 0.1397 um2 is below the minimum of 0.14 um2}
 
 test guardring-hole-at-minimum {a box whose metal1 hole just passes draws clean} -body {
     list [attempt {box {0 0 0.73 0.27}}] [drc_count]
@@ -183,11 +183,11 @@ test guardring-box-not-list {a box that is not a list fails} -body {
 
 test guardring-box-garbled {a box coordinate that is not a number fails} -body {
     attempt {box {0 0 one 1}}
-} -match glob -result {guardring: parameter box = 'one' is not a number}
+} -match glob -result {guardring: parameter box (x1) = 'one' is not a plain decimal number}
 
 test guardring-box-off-grid {a box off the 5 nm grid fails} -body {
     attempt {box {0 0 1.002 1}}
-} -match glob -result {guardring: parameter box = '0 0 1.002 1' is off the 5 nm grid}
+} -match glob -result {guardring: parameter box (x1) = 1.002 um is off the 5 nm grid}
 
 test guardring-box-reversed {a box given right to left fails} -body {
     attempt {box {1 0 0 1}}

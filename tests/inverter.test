@@ -34,11 +34,11 @@ test inverter-off-grid {a length off the 5 nm grid fails} -body {
 
 test inverter-garbled-width {a width that is not a number fails} -body {
     attempt {wp 2u}
-} -match glob -result {inverter: parameter wp = '2u' is not a number}
+} -match glob -result {inverter: parameter wp = '2u' is not a plain decimal number}
 
 test inverter-garbled-fingers {a finger count that is not a number fails} -body {
     attempt {nfn two}
-} -match glob -result {inverter: parameter nfn = 'two' is not a whole number}
+} -match glob -result {inverter: parameter nfn = 'two' is not a whole number in decimal digits}
 
 test inverter-unknown-key {an unknown key fails and names it} -body {
     attempt {w 2}

@@ -34,19 +34,19 @@ test mimcap-default-draws {the default plate draws} -body {
 # Plate limits
 test mimcap-width-below-minimum {w just below 2 um fails and names w} -body {
     attempt {w 1.995}
-} -result {mimcap: parameter w = 1.995 um is below the kit minimum of 2.0 um}
+} -result {mimcap: parameter w = 1.995 um is below the minimum of 2 um for cap_mim_m3_1}
 
 test mimcap-length-below-minimum {l just below 2 um fails and names l} -body {
     attempt {l 1.995}
-} -result {mimcap: parameter l = 1.995 um is below the kit minimum of 2.0 um}
+} -result {mimcap: parameter l = 1.995 um is below the minimum of 2 um for cap_mim_m3_1}
 
 test mimcap-width-above-maximum {w just above 30 um fails and names w} -body {
     attempt {w 30.005}
-} -result {mimcap: parameter w = 30.005 um is above the kit maximum of 30.0 um}
+} -result {mimcap: parameter w = 30.005 um is above the maximum of 30 um for cap_mim_m3_1}
 
 test mimcap-length-above-maximum {l just above 30 um fails and names l} -body {
     attempt {l 30.005}
-} -result {mimcap: parameter l = 30.005 um is above the kit maximum of 30.0 um}
+} -result {mimcap: parameter l = 30.005 um is above the maximum of 30 um for cap_mim_m3_1}
 
 test mimcap-at-minimum-clean {the 2 um by 2 um plate draws clean} -body {
     list [attempt {w 2 l 2}] [drc_count]
@@ -67,11 +67,11 @@ test mimcap-off-grid {a width off the 5 nm grid fails} -body {
 
 test mimcap-garbled-width {a width that is not a number fails} -body {
     attempt {w 2u}
-} -result {mimcap: parameter w = '2u' is not a number}
+} -result {mimcap: parameter w = '2u' is not a plain decimal number}
 
 test mimcap-garbled-length {an empty length fails} -body {
     attempt {l {}}
-} -result {mimcap: parameter l = '' is not a number}
+} -result {mimcap: parameter l = '' is not a plain decimal number}
 
 test mimcap-unknown-key {an unknown key fails and names it} -body {
     attempt {width 2}

@@ -29,7 +29,7 @@ test mos-zero-fingers {zero fingers fail and name nf} -body {
 
 test mos-fraction-fingers {a fractional finger count fails} -body {
     attempt {nf 1.5}
-} -match glob -result {mos: parameter nf = '1.5' is not a whole number}
+} -match glob -result {mos: parameter nf = '1.5' is not a whole number in decimal digits}
 
 test mos-off-grid {a width off the 5 nm grid fails} -body {
     attempt {w 1.002}
@@ -37,7 +37,7 @@ test mos-off-grid {a width off the 5 nm grid fails} -body {
 
 test mos-garbled-width {a width that is not a number fails} -body {
     attempt {w 1u}
-} -match glob -result {mos: parameter w = '1u' is not a number}
+} -match glob -result {mos: parameter w = '1u' is not a plain decimal number}
 
 test mos-unknown-key {an unknown key fails and names it} -body {
     attempt {width 2}

@@ -22,12 +22,12 @@ test resarray-unit-off-grid {a unit off the 5 nm grid fails} -body {
 
 test resarray-unit-garbled {a unit that is not a number fails} -body {
     attempt {unit 2u}
-} -match glob -result {resarray: parameter unit = '2u' is not a number}
+} -match glob -result {resarray: parameter unit = '2u' is not a plain decimal number}
 
 # Segment lengths and count
 test resarray-segment-zero {a segment of zero units fails and names segments} -body {
     attempt {segments {4 0}}
-} -match glob -result {resarray: parameter segments = 0 is below the minimum of 1}
+} -match glob -result {resarray: parameter segments (segment 1) = 0 is below the minimum of 1}
 
 test resarray-segment-one {a segment of one unit draws} -body {
     attempt {segments {1 4}}
@@ -35,7 +35,7 @@ test resarray-segment-one {a segment of one unit draws} -body {
 
 test resarray-segment-fraction {a fractional segment fails} -body {
     attempt {segments {4 2.5}}
-} -match glob -result {resarray: parameter segments = '2.5' is not a whole number}
+} -match glob -result {resarray: parameter segments (segment 1) = '2.5' is not a whole number in decimal digits}
 
 test resarray-segment-garbled {a segment list that is not a list fails} -body {
     attempt [list segments "\{4 4"]
@@ -43,7 +43,7 @@ test resarray-segment-garbled {a segment list that is not a list fails} -body {
 
 test resarray-no-segments {an empty segment list fails} -body {
     attempt {segments {}}
-} -match glob -result {resarray: parameter segments must list 1 to 64 segments, not 0}
+} -match glob -result {resarray: parameter segments (count) = 0 is below the minimum of 1}
 
 test resarray-one-segment {a single segment draws} -body {
     attempt {segments {4} taps {A 0 B 1}}
@@ -51,7 +51,7 @@ test resarray-one-segment {a single segment draws} -body {
 
 test resarray-segments-above-maximum {65 segments fail} -body {
     attempt [list unit 1 segments [lrepeat 65 1]]
-} -match glob -result {resarray: parameter segments must list 1 to 64 segments, not 65}
+} -match glob -result {resarray: parameter segments (count) = 65 is above the maximum of 64}
 
 test resarray-segments-at-maximum {64 segments draw} -body {
     attempt [list unit 1 segments [lrepeat 64 1]]
@@ -69,7 +69,7 @@ test resarray-dummy-one {dummies of one unit draw} -body {
 # Bypass straps
 test resarray-bypass-past-end {a bypass of a segment that does not exist fails} -body {
     attempt {segments {4 4 4} bypass {3}}
-} -match glob -result {resarray: parameter bypass names segment 3, but the segments are numbered 0 to 2}
+} -match glob -result {resarray: parameter bypass = 3 is above the maximum of 2}
 
 test resarray-bypass-last {a bypass of the last segment draws} -body {
     attempt {segments {4 4 4} bypass {2}}
@@ -77,7 +77,7 @@ test resarray-bypass-last {a bypass of the last segment draws} -body {
 
 test resarray-bypass-negative {a negative bypass index fails} -body {
     attempt {segments {4 4 4} bypass {-1}}
-} -match glob -result {resarray: parameter bypass = -1 is below the minimum of 0}
+} -match glob -result {resarray: parameter bypass = '-1' is not a whole number in decimal digits}
 
 test resarray-bypass-first {a bypass of segment 0 draws} -body {
     attempt {segments {4 4 4} bypass {0} taps {A 1 B end}}
@@ -89,12 +89,12 @@ test resarray-bypass-twice {a segment bypassed twice fails} -body {
 
 test resarray-bypass-garbled {a bypass index that is not a number fails} -body {
     attempt {segments {4 4 4} bypass {one}}
-} -match glob -result {resarray: parameter bypass = 'one' is not a whole number}
+} -match glob -result {resarray: parameter bypass = 'one' is not a whole number in decimal digits}
 
 # Taps
 test resarray-tap-past-end {a tap on a node that does not exist fails} -body {
     attempt {segments {4 4} taps {A 0 B 3}}
-} -match glob -result {resarray: parameter taps puts B on node 3, but the nodes are numbered 0 to 2}
+} -match glob -result {resarray: parameter taps (node of B) = 3 is above the maximum of 2}
 
 test resarray-tap-at-end {a tap on the last node draws} -body {
     attempt {segments {4 4} taps {A 0 B 2}}
@@ -102,11 +102,11 @@ test resarray-tap-at-end {a tap on the last node draws} -body {
 
 test resarray-tap-negative {a negative tap node fails} -body {
     attempt {segments {4 4} taps {A -1 B 2}}
-} -match glob -result {resarray: parameter taps node of A = -1 is below the minimum of 0}
+} -match glob -result {resarray: parameter taps (node of A) = '-1' is not a whole number in decimal digits}
 
 test resarray-tap-garbled {a tap node that is not a number fails} -body {
     attempt {segments {4 4} taps {A 0 B two}}
-} -match glob -result {resarray: parameter taps node of B = 'two' is not a whole number}
+} -match glob -result {resarray: parameter taps (node of B) = 'two' is not a whole number in decimal digits}
 
 test resarray-tap-vss {a tap named VSS fails} -body {
     attempt {taps {A 0 VSS end}}

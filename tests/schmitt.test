@@ -34,7 +34,7 @@ test schmitt-off-grid {a width off the 5 nm grid fails} -body {
 
 test schmitt-garbled-length {a length that is not a number fails} -body {
     attempt {ln_fb long}
-} -match glob -result {schmitt: parameter ln_fb = 'long' is not a number}
+} -match glob -result {schmitt: parameter ln_fb = 'long' is not a plain decimal number}
 
 test schmitt-unknown-key {an unknown key fails and names it} -body {
     attempt {w_fb 2}

@@ -25,23 +25,23 @@ test stack-default-draws {the default pair draws} -body {
 # Sizes of each device
 test stack-w1-below-minimum {w1 just below 0.42 um fails and names w1} -body {
     attempt {w1 0.415}
-} -result {stack: parameter w1 = 0.415 um is below the kit minimum of 0.42 um}
+} -result {stack: parameter w1 = 0.415 um is below the minimum of 0.42 um for nfet_g5v0d10v5}
 
 test stack-w2-below-minimum {w2 just below 0.42 um fails and names w2} -body {
     attempt {w1 1 w2 0.415}
-} -result {stack: parameter w2 = 0.415 um is below the kit minimum of 0.42 um}
+} -result {stack: parameter w2 = 0.415 um is below the minimum of 0.42 um for nfet_g5v0d10v5}
 
 test stack-l1-below-minimum {l1 just below 0.5 um fails and names l1} -body {
     attempt {l1 0.495}
-} -result {stack: parameter l1 = 0.495 um is below the kit minimum of 0.50 um}
+} -result {stack: parameter l1 = 0.495 um is below the minimum of 0.5 um for nfet_g5v0d10v5}
 
 test stack-l2-below-minimum {l2 just below 0.5 um fails and names l2} -body {
     attempt {l1 1 l2 0.495}
-} -result {stack: parameter l2 = 0.495 um is below the kit minimum of 0.50 um}
+} -result {stack: parameter l2 = 0.495 um is below the minimum of 0.5 um for nfet_g5v0d10v5}
 
 test stack-pmos-width-below-minimum {a PMOS w2 just below 0.42 um fails} -body {
     attempt {device pfet_g5v0d10v5 w2 0.415}
-} -result {stack: parameter w2 = 0.415 um is below the kit minimum of 0.42 um}
+} -result {stack: parameter w2 = 0.415 um is below the minimum of 0.42 um for pfet_g5v0d10v5}
 
 test stack-nmos-minimum-clean {the minimum NMOS pair with separate gates draws clean} -body {
     list [attempt {w1 0.42 l1 0.5 nf 1}] [drc_count]
@@ -82,7 +82,7 @@ test stack-fingers-at-maximum {64 fingers draw} -body {
 
 test stack-fraction-fingers {a fractional finger count fails} -body {
     attempt {nf 1.5}
-} -result {stack: parameter nf = '1.5' is not a whole number}
+} -result {stack: parameter nf = '1.5' is not a whole number in decimal digits}
 
 test stack-bad-gates {a gate choice that is not listed fails and names gates} -body {
     attempt {gates both}
@@ -95,11 +95,11 @@ test stack-off-grid {a width off the 5 nm grid fails} -body {
 
 test stack-garbled-width {a width that is not a number fails} -body {
     attempt {w1 1u}
-} -result {stack: parameter w1 = '1u' is not a number}
+} -result {stack: parameter w1 = '1u' is not a plain decimal number}
 
 test stack-garbled-length {a second length that is not a number fails} -body {
     attempt {l2 long}
-} -result {stack: parameter l2 = 'long' is not a number}
+} -result {stack: parameter l2 = 'long' is not a plain decimal number}
 
 test stack-unknown-key {an unknown key fails and names it} -body {
     attempt {w 2}
