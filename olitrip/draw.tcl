@@ -48,13 +48,29 @@ proc olitrip::port {name layer x0 y0 x1 y1} {
     magic::port make $port_index
 }
 
+# Delete a cell, if there is one
+#
+# Deleting a cell while Magic's full-rule DRC still has work queued on it
+# crashes Magic at the next check, so the queue is emptied first. Magic
+# keeps a cell that another cell places, with a message but no error, so the
+# cell must be gone afterwards.
+proc olitrip::delete_cell {name} {
+    if {$name ni [magic::cellname list allcells]} {
+        return
+    }
+    magic::drc catchup
+    magic::cellname delete $name
+    if {$name in [magic::cellname list allcells]} {
+        error "olitrip: cell $name is placed in [join [magic::cellname list parents $name] {, }]\
+            and cannot be deleted"
+    }
+}
+
 # Start a new, empty cell and make it the edit cell
 proc olitrip::new_cell {name} {
     variable port_index 0
-    if {[lsearch -exact [cellname list allcells] $name] >= 0} {
-        cellname delete $name
-    }
-    cellname create $name
+    delete_cell $name
+    magic::cellname create $name
     magic::load $name
     magic::select top cell
 }

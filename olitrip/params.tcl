@@ -14,6 +14,18 @@ proc olitrip::merge_params {generator defaults given} {
     return [dict merge $defaults $given]
 }
 
+# Refuse a Magic session without the sky130A tech
+#
+# Magic started without the kit's rc file holds a default tech, which knows
+# none of the layers, so it would save an empty cell and still let the
+# generator return a netlist.
+proc olitrip::need_tech {generator} {
+    set tech [magic::tech name]
+    if {$tech ne "sky130A"} {
+        error "$generator: Magic has the tech '$tech' loaded, not sky130A, so start it with the kit's sky130A.magicrc"
+    }
+}
+
 # Quote a refused value on one line
 proc olitrip::quoted {value} {
     return '[regsub -all {\s+} $value { }]'
@@ -107,5 +119,27 @@ proc olitrip::need_choice {generator key value choices} {
 proc olitrip::need_name {generator value} {
     if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $value]} {
         error "$generator: cell name '$value' must be a letter followed by letters, digits or underscores"
+    }
+}
+
+# Refuse to redraw a cell that another cell places as a subcell
+#
+# Magic does not delete a cell in use, so a redraw would paint over the
+# subcell of someone else. A stage names its own device cells as children,
+# which the stage itself may place while it is being redrawn.
+proc olitrip::need_free {generator name {children {}}} {
+    set cells [magic::cellname list allcells]
+    foreach cell [concat [list $name] $children] {
+        if {$cell ni $cells} continue
+        set users {}
+        foreach parent [magic::cellname list parents $cell] {
+            if {$cell eq $name || $parent ne $name} {
+                lappend users $parent
+            }
+        }
+        if {[llength $users] > 0} {
+            set users [join [lsort -unique $users] {, }]
+            error "$generator: cell $cell is placed in $users, so it cannot be redrawn"
+        }
     }
 }

@@ -54,9 +54,7 @@ proc olitrip::stage_tie {terminals} {
 # Delete a stage and its device cells after a failed drawing
 proc olitrip::stage_discard {cells} {
     foreach cell $cells {
-        if {$cell in [cellname list allcells]} {
-            cellname delete $cell
-        }
+        delete_cell $cell
     }
 }
 
