@@ -56,9 +56,14 @@ The call draws the cell `my_nmos`, leaves it open as the edit cell and returns i
 
 You can save the cell and write GDS with Magic's own commands (`save`, `gds write`), and write the netlist with `olitrip::write_netlist my_nmos.spice $netlist`. The netlist is written from the parameters and is never extracted from the layout, so LVS compares the drawing with what you asked for.
 
-A bad parameter stops the generator with an error that names the parameter, before anything is drawn. This covers an unknown key, a value below the kit minimum, a length off the 5 nm grid and a device that the kit lacks. For example, `w 0.4` gives:
+A bad parameter stops the generator before anything is drawn, with an error of one line that names the generator and the parameter. This covers an unknown key, a value outside its limits, a length off the 5 nm grid, a device that the kit lacks and a value that is not a plain decimal number. A length is read only when it is written as digits with at most one point and an optional exponent (such as `2`, `0.42` or `1.5e1`), and a count only when it is digits alone. Leading zeros are dropped, so `010` is ten, while `0x10`, `Inf`, `NaN` and a list are refused. An empty value is refused too, except for a key whose default is worked out from other keys (l of mos, l1, w2 and l2 of stack, dummy_units of resarray, width and pitch of guardring), which then takes that default. A minus sign is accepted only in a guardring box. Every limit is printed in one format, with the device when the limit is the device's own:
 
-    mos: parameter w = 0.4 um is below the kit minimum of 0.42 um
+    mos: parameter l = 0.15 um is below the minimum of 0.5 um for nfet_g5v0d10v5
+    mos: parameter nf = 65 is above the maximum of 64
+
+A value inside a list parameter is named by its place, as in `resarray: parameter segments (segment 1) = 0 is below the minimum of 1`. The upper limits of lengths and counts are the project's own, chosen so that every cell can be drawn clean and checked in reasonable time, and `olitrip/rules.tcl` gives the reason for each.
+
+A generator also refuses to draw when Magic has not loaded the sky130A tech, or when the cell name is already used as a subcell by another cell, since Magic cannot delete such a cell and would paint over it. Drawing an inverter or a Schmitt trigger again under its own name redraws its device cells as well.
 
 All lengths are in um.
 
@@ -69,8 +74,8 @@ mos draws a multi-finger transistor with a gate strap, source and drain straps, 
 | parameter | values | default | meaning |
 |---|---|---|---|
 | device | nfet_g5v0d10v5, pfet_g5v0d10v5 (nfet_01v8 and pfet_01v8 for the core side) | nfet_g5v0d10v5 | kit device, without the `sky130_fd_pr__` prefix |
-| w | at least 0.42 | 1.0 | width of one finger |
-| l | at least 0.5 for thick oxide, 0.15 for core devices | the minimum of the device | gate length |
+| w | 0.42 to 14 | 1.0 | width of one finger |
+| l | 0.5 to 20 for thick oxide, 0.15 to 20 for core devices | the minimum of the device | gate length |
 | nf | 1 to 64 | 1 | number of fingers (total width is nf times w) |
 
 | port | layer | connects to |
@@ -89,11 +94,11 @@ resarray draws a row of res_xhigh_po or res_high_po segments of one width, each 
 | parameter | values | default | meaning |
 |---|---|---|---|
 | device | res_xhigh_po_W or res_high_po_W, with W one of 0p35, 0p69, 1p41, 2p85, 5p73 | res_xhigh_po_0p35 | kit device, without the `sky130_fd_pr__` prefix; the suffix gives the width |
-| unit | at least 0.51, on the 5 nm grid | 2.0 | length of one unit, as the model length L |
-| segments | 1 to 64 whole counts, each at least 1 | {4 4} | length of each segment in units, from left to right |
+| unit | 0.51 to 10, on the 5 nm grid | 2.0 | length of one unit, as the model length L |
+| segments | 1 to 64 whole counts, each 1 to 64 | {4 4} | length of each segment in units, from left to right |
 | taps | name and node pairs, at least two | {A 0 B end} | port names and the nodes that they sit on |
 | bypass | segment indices | none | segments whose two ends are strapped together on met2 |
-| dummy_units | a whole count of at least 1 | the length of the end segment beside it | length of the four dummies in units |
+| dummy_units | a whole count, 1 to 64 | the length of the end segment beside it | length of the four dummies in units |
 
 Segment i runs from node i to node i + 1, counting from 0, so an array of N segments has nodes 0 to N, and `end` stands for node N. The unit minimum is 0.51 um rather than the kit's 0.5 um, because a 0.5 um device draws a 0.34 um body, which Magic's poly.1a width rule flags. Two taps may not land on one net, whether they share a node or a bypass strap joins them.
 
@@ -115,10 +120,10 @@ stack draws two thick-oxide devices in series on one diffusion. The node between
 | parameter | values | default | meaning |
 |---|---|---|---|
 | device | nfet_g5v0d10v5, pfet_g5v0d10v5 | nfet_g5v0d10v5 | kit device |
-| w1 | at least 0.42 | 1.0 | width of device 1, per finger |
-| l1 | at least 0.5 | 0.5 | gate length of device 1 |
-| w2 | at least 0.42 | w1 | width of device 2, per finger |
-| l2 | at least 0.5 | l1 | gate length of device 2 |
+| w1 | 0.42 to 14 | 1.0 | width of device 1, per finger |
+| l1 | 0.5 to 20 | 0.5 | gate length of device 1 |
+| w2 | 0.42 to 14 | w1 | width of device 2, per finger |
+| l2 | 0.5 to 20 | l1 | gate length of device 2 |
 | nf | 1 to 64 | 1 | number of series pairs |
 | gates | separate, tied | separate | two gate ports, or one |
 
@@ -156,8 +161,8 @@ inverter places two mos cells as subcells, with the NMOS at the bottom and its t
 | parameter | values | default | meaning |
 |---|---|---|---|
 | nmos, pmos | nfet_g5v0d10v5, pfet_g5v0d10v5 | the same | kit devices |
-| wn, wp | at least 0.42 | 1.0, 2.0 | finger width of the NMOS and the PMOS |
-| ln, lp | at least 0.5 | 0.5 | gate lengths |
+| wn, wp | 0.42 to 14 | 1.0, 2.0 | finger width of the NMOS and the PMOS |
+| ln, lp | 0.5 to 20 | 0.5 | gate lengths |
 | nfn, nfp | 1 to 64 | 1 | fingers of each side |
 
 | port | layer | connects to |
@@ -174,7 +179,7 @@ schmitt draws the usual six-transistor Schmitt trigger from mos cells. Two NMOS 
 | parameter | values | default | meaning |
 |---|---|---|---|
 | nmos, pmos | as for inverter | | kit devices |
-| wn, ln, nfn | w at least 0.42, l at least 0.5, nf 1 to 64 | 1.0, 0.5, 1 | each NMOS input device |
+| wn, ln, nfn | w 0.42 to 14, l 0.5 to 20, nf 1 to 64 | 1.0, 0.5, 1 | each NMOS input device |
 | wp, lp, nfp | as above | 2.0, 0.5, 1 | each PMOS input device |
 | wn_fb, ln_fb, nfn_fb | as above | 1.0, 0.5, 1 | the feedback NMOS MN3 |
 | wp_fb, lp_fb, nfp_fb | as above | 1.0, 0.5, 1 | the feedback PMOS MP3 |
@@ -206,8 +211,8 @@ guardring draws a closed ring around a clear box. A p+ ring (kind pplus) is mvps
 | parameter | values | default | meaning |
 |---|---|---|---|
 | kind | pplus, nwell | pplus | p+ ring in the substrate, or n-tap ring in n-well |
-| box | {x0 y0 x1 y1}, each side at least 0.27 and a metal1 hole of at least 0.14 um2 | {0 0 2 2} | clear area inside the ring, on whose edge the ring's inner diffusion edge lies |
-| width | at least 0.17 | 0.17 | diffusion width of the ring |
+| box | {x0 y0 x1 y1}, each coordinate -1000 to 1000, each side 0.27 to 300 and a metal1 hole of at least 0.14 um2 | {0 0 2 2} | clear area inside the ring, on whose edge the ring's inner diffusion edge lies |
+| width | 0.17 to 2 | 0.17 | diffusion width of the ring |
 | pitch | 0.36 to 1.0 | 0.36 | pitch of the licon and mcon squares along each side |
 | net | a letter followed by letters, digits or underscores | VSS for pplus, VDD for nwell | name of the one port |
 
