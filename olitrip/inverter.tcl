@@ -8,8 +8,10 @@ proc olitrip::inverter_defaults {} {
 # Check the parameters and split them into the two devices
 proc olitrip::inverter_check {params} {
     set p [merge_params inverter [inverter_defaults] $params]
-    dict set p n [stage_device inverter $p nmos wn ln nfn]
-    dict set p p [stage_device inverter $p pmos wp lp nfp]
+    set n [stage_device inverter p nmos wn ln nfn]
+    set pmos [stage_device inverter p pmos wp lp nfp]
+    dict set p n $n
+    dict set p p $pmos
     return $p
 }
 
@@ -20,7 +22,9 @@ proc olitrip::inverter_check {params} {
 # holds the input, and the PMOS is shifted so that both first drains share one
 # x for the metal2 output.
 proc olitrip::inverter {name params} {
+    need_tech inverter
     need_name inverter $name
+    need_free inverter $name [list ${name}_n ${name}_p]
     set p [inverter_check $params]
     set cells [list $name ${name}_n ${name}_p]
     if {[catch {inverter_draw $name $p} message options]} {
