@@ -124,8 +124,8 @@ proc olitrip::need_name {generator value} {
 
 # Refuse to redraw a cell that another cell places as a subcell
 #
-# Magic does not delete a cell in use, so a redraw would paint over the
-# subcell of someone else. A stage names its own device cells as children,
+# Magic does not delete a cell in use, so a redraw would paint over a
+# subcell of another cell. A stage names its own device cells as children,
 # which the stage itself may place while it is being redrawn.
 proc olitrip::need_free {generator name {children {}}} {
     set cells [magic::cellname list allcells]
