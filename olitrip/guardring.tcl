@@ -130,9 +130,7 @@ proc olitrip::guardring_band {layer x0 y0 x1 y1 inner outer} {
 # right sides stay one minimum pitch clear of the rows.
 proc olitrip::guardring {name params} {
     variable guardring_kinds
-    need_tech guardring
-    need_name guardring $name
-    need_free guardring $name
+    need_drawable guardring $name
     set p [guardring_check $params]
     set kind [dict get $guardring_kinds [dict get $p kind]]
     set tap [dict get $kind tap]

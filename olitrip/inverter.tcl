@@ -22,11 +22,9 @@ proc olitrip::inverter_check {params} {
 # holds the input, and the PMOS is shifted so that both first drains share one
 # x for the metal2 output.
 proc olitrip::inverter {name params} {
-    need_tech inverter
-    need_name inverter $name
-    need_free inverter $name [list ${name}_n ${name}_p]
-    set p [inverter_check $params]
     set cells [list $name ${name}_n ${name}_p]
+    need_drawable inverter $name [lrange $cells 1 end]
+    set p [inverter_check $params]
     if {[catch {inverter_draw $name $p} message options]} {
         stage_discard $cells
         return -options $options $message

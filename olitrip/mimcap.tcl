@@ -30,9 +30,7 @@ proc olitrip::mimcap_check {params} {
 # boundary layer, so other met3 may come up to the box.
 proc olitrip::mimcap {name params} {
     variable mimcap_devices
-    need_tech mimcap
-    need_name mimcap $name
-    need_free mimcap $name
+    need_drawable mimcap $name
     set p [mimcap_check $params]
     set d [dict get $mimcap_devices [dict get $p device]]
     set w [dict get $p w]

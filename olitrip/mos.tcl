@@ -50,9 +50,7 @@ proc olitrip::mos_check {params} {
 # strip, and the body tap runs below the source strap.
 proc olitrip::mos {name params} {
     variable mos_devices
-    need_tech mos
-    need_name mos $name
-    need_free mos $name
+    need_drawable mos $name
     set p [mos_check $params]
     set device [dict get $p device]
     set d [dict get $mos_devices $device]

@@ -143,3 +143,10 @@ proc olitrip::need_free {generator name {children {}}} {
         }
     }
 }
+
+# Refuse to draw a cell that this session cannot draw cleanly
+proc olitrip::need_drawable {generator name {children {}}} {
+    need_tech $generator
+    need_name $generator $name
+    need_free $generator $name $children
+}

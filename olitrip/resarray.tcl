@@ -170,9 +170,7 @@ proc olitrip::resarray_lengths {p} {
 # on metal2. The dummies reach the tap on metal1.
 proc olitrip::resarray {name params} {
     variable resarray_devices
-    need_tech resarray
-    need_name resarray $name
-    need_free resarray $name
+    need_drawable resarray $name
     set p [resarray_check $params]
     set device [dict get $resarray_devices [dict get $p device]]
     set layer [dict get $device layer]

@@ -31,10 +31,8 @@ proc olitrip::schmitt_check {params} {
 # meet the input net only at slot 2. The output crosses the channel between
 # the rows on metal2.
 proc olitrip::schmitt {name params} {
-    need_tech schmitt
-    need_name schmitt $name
     set cells [list $name ${name}_nin ${name}_nfb ${name}_pin ${name}_pfb]
-    need_free schmitt $name [lrange $cells 1 end]
+    need_drawable schmitt $name [lrange $cells 1 end]
     set p [schmitt_check $params]
     if {[catch {schmitt_draw $name $p} message options]} {
         stage_discard $cells

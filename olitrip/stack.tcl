@@ -45,9 +45,7 @@ proc olitrip::stack_check {params} {
 # runs under it up to the upper one.
 proc olitrip::stack {name params} {
     variable mos_devices
-    need_tech stack
-    need_name stack $name
-    need_free stack $name
+    need_drawable stack $name
     set p [stack_check $params]
     set d [dict get $mos_devices [dict get $p device]]
     set w1 [dict get $p w1]
