@@ -7,10 +7,9 @@ proc build_case {list_file} {
     set folder [file join $::run_folder build_case]
     file delete -force $folder
     file mkdir $folder
-    set rcfile [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
     set script "set primitives_file [list $list_file]\nset build_root [list $folder]\n"
     append script "source cells/build.tcl\n"
-    set status [catch {exec magic -dnull -noconsole -rcfile $rcfile << $script 2>@1} output]
+    set status [catch {exec magic -dnull -noconsole -rcfile $::rcfile << $script 2>@1} output]
     set files {}
     foreach path [glob -nocomplain -directory [file join $folder build] */*] {
         lappend files [file tail $path]

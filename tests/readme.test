@@ -56,25 +56,16 @@ proc run_example {folder setup block} {
     puts $channel [join $setup \n]
     puts $channel [join $block \n]
     close $channel
-    set rcfile [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
     set script "if {\[catch {source example.tcl} message\]} {puts \"readme example stopped: \$message\"}\nquit -noprompt\n"
-    set here [pwd]
-    cd $folder
-    set status [catch {exec magic -dnull -noconsole -rcfile $rcfile << $script 2>@1} output]
-    cd $here
-    return [list $status $output]
+    return [run_magic $folder $script -rcfile $::rcfile]
 }
 
 # Load a saved stage in a fresh Magic and give back its DRC count and
 # whether every child came from a file of the folder
 proc reload_stage {folder top} {
-    set rcfile [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
     set script "load $top\nselect top cell\nputs \"children: \[cellname list children $top\]\"\n"
     append script "drc style drc(full)\ndrc check\ndrc catchup\nputs \"drc: \[drc list count total\]\"\nquit -noprompt\n"
-    set here [pwd]
-    cd $folder
-    catch {exec magic -dnull -noconsole -rcfile $rcfile << $script 2>@1} output
-    cd $here
+    lassign [run_magic $folder $script -rcfile $::rcfile] status output
     if {![regexp {children: ([^\n]*)} $output -> children]
         || ![regexp {drc: (\d+)} $output -> count]} {
         error "no reload report: $output"

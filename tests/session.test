@@ -2,30 +2,6 @@
 
 source [file join [file dirname [info script]] setup.tcl]
 
-# Run a script in a Magic of its own and give back its exit status and output
-#
-# Magic starts in a fresh folder under the run folder, with that folder as its
-# home, so that no rc file of the user can load a tech. A Magic killed by a
-# signal gives back the signal name, such as SIGSEGV, as its status.
-proc run_magic {folder script args} {
-    set folder [file join $::run_folder $folder]
-    file delete -force $folder
-    file mkdir $folder
-    set here [pwd]
-    cd $folder
-    set status [catch {exec env HOME=$folder magic -dnull -noconsole {*}$args << $script 2>@1} \
-        output options]
-    cd $here
-    if {$status} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] ni {CHILDSTATUS CHILDKILLED}} {
-            error "magic did not start: $output"
-        }
-        set status [lindex $code 2]
-    }
-    return [list $status $output]
-}
-
 # Save a cell in the run folder and give back its label texts, sorted
 #
 # Magic's selection reports each label twice, so the labels are read from the
@@ -50,7 +26,6 @@ proc cell_labels {cell} {
 }
 
 set generators {mos stack resarray guardring mimcap inverter schmitt}
-set rcfile [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
 
 # Tech
 test session-no-tech {without the sky130A rc file every generator fails and draws nothing} -body {

@@ -8,6 +8,8 @@ set project_root [file normalize [file join [file dirname [info script]] ..]]
 lappend auto_path $project_root
 package require olitrip
 
+set rcfile [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+
 # Work in the run folder that the driver gives each test file
 if {[info exists ::env(OLITRIP_RUN_FOLDER)]} {
     set run_folder [file normalize $::env(OLITRIP_RUN_FOLDER)]
@@ -106,6 +108,30 @@ proc run_ngspice {folder deck} {
         error "ngspice failed: $output"
     }
     return $output
+}
+
+# Run a script in a Magic of its own and give back its exit status and output
+#
+# Magic starts in the folder, which lies under the run folder when it is
+# relative, with that folder as its home, so that no rc file of the user can
+# load a tech. A Magic killed by a signal gives back the signal name, such as
+# SIGSEGV, as its status.
+proc run_magic {folder script args} {
+    set folder [file join $::run_folder $folder]
+    file mkdir $folder
+    set here [pwd]
+    cd $folder
+    set status [catch {exec env HOME=$folder magic -dnull -noconsole {*}$args << $script 2>@1} \
+        output options]
+    cd $here
+    if {$status} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] ni {CHILDSTATUS CHILDKILLED}} {
+            error "magic did not start: $output"
+        }
+        set status [lindex $code 2]
+    }
+    return [list $status $output]
 }
 
 # Give back every "name = number" line of an ngspice run as a dict
