@@ -16,12 +16,18 @@ set primitives {
                                       taps {A 0 B end} dummy_units 2}
     resarray olitrip_res_coarse_fine {device res_xhigh_po_0p35 unit 1 segments {16 2 2 2 2}
                                       taps {A 0 C 1 B end}}
-    guardring olitrip_ring_pplus_min  {kind pplus box {0 0 0.27 1} width 0.17 pitch 0.36}
-    guardring olitrip_ring_pplus_odd  {kind pplus box {0.005 0 3.6 1.235} width 0.295 pitch 0.735}
-    guardring olitrip_ring_pplus_wide {kind pplus box {-5 -3 15 12} width 1 pitch 1}
-    guardring olitrip_ring_nwell_min  {kind nwell box {0 0 1 0.27} width 0.17 pitch 0.36}
-    guardring olitrip_ring_nwell_vccd {kind nwell box {0 0 4 4} width 0.29 pitch 0.5 net VCCD}
-    guardring olitrip_ring_nwell_wide {kind nwell box {0 0 20 8} width 0.8 pitch 1}
+    ringed_device olitrip_ring_pplus_min {ring {kind pplus box {0 0 0.27 1} width 0.17 pitch 0.36}
+                                          device {device nfet_g5v0d10v5 w 0.42 l 0.5 nf 1}}
+    ringed_device olitrip_ring_pplus_odd {ring {kind pplus box {0.005 0 3.6 1.235} width 0.295 pitch 0.735}
+                                          device {device nfet_g5v0d10v5 w 1 l 0.5 nf 2}}
+    ringed_device olitrip_ring_pplus_wide {ring {kind pplus box {-5 -3 15 12} width 1 pitch 1}
+                                           device {device nfet_g5v0d10v5 w 7 l 2 nf 6}}
+    ringed_device olitrip_ring_nwell_min {ring {kind nwell box {0 0 1 0.27} width 0.17 pitch 0.36}
+                                          device {device pfet_g5v0d10v5 w 0.42 l 0.5 nf 1}}
+    ringed_device olitrip_ring_nwell_vccd {ring {kind nwell box {0 0 4 4} width 0.29 pitch 0.5 net VCCD}
+                                           device {device pfet_g5v0d10v5 w 1 l 0.5 nf 2}}
+    ringed_device olitrip_ring_nwell_wide {ring {kind nwell box {0 0 20 8} width 0.8 pitch 1}
+                                           device {device pfet_g5v0d10v5 w 4 l 1.5 nf 8}}
     stack    olitrip_stack_nmos_min   {device nfet_g5v0d10v5 w1 0.42 l1 0.5 nf 1 gates separate}
     stack    olitrip_stack_nmos_long  {device nfet_g5v0d10v5 w1 1 l1 4 nf 2 gates tied}
     stack    olitrip_stack_pmos_four  {device pfet_g5v0d10v5 w1 2 l1 0.5 w2 1 l2 1 nf 4

@@ -41,8 +41,16 @@ proc olitrip::guardring_check {params} {
     set kind [dict get $guardring_kinds [dict get $p kind]]
 
     # Check the ring width and contact pitch
+    #
+    # A p+ ring takes 0.23 um by default, because Magic widens the marker of a
+    # narrower lone ring on only some of its sides, and the KLayout deck then
+    # flags hvi.1. A narrower p+ ring is clean where a device's thick-oxide
+    # area joins it.
     if {[dict get $p width] eq ""} {
         dict set p width [guardring_width_min]
+        if {[dict get $p kind] eq "pplus"} {
+            dict set p width [rule ring_width_pplus]
+        }
     }
     if {[dict get $p pitch] eq ""} {
         dict set p pitch [guardring_pitch_min]

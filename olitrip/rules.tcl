@@ -72,6 +72,8 @@ namespace eval olitrip {
         mim_over_mimcc       0.08   {capm.4 - via3.4}
         mim_to_m3            1.34   capm.11
 
+        ring_to_device       0.40   {difftap.15b from a p+ ring to an NMOS diffusion, with m1.2 beside the ring metal1 that reaches 0.03 um into the box}
+        ring_width_pplus     0.23   {hvi.1 less twice the 0.185 um that Magic grows the thick-oxide marker past a tap, the default width of a p+ ring}
         ring_pitch_max       1.00   {project limit, so the guard-ring check sees no contact gap over 1 um}
         ring_width_max       2.00   {project limit, since the ring holds one line of contacts and a wider tap adds area but no contacts}
         ring_side_max        300.0  {project limit on each side of the box, below the 365 um square n-well ring whose tap Magic's nwell.4 check no longer finds}

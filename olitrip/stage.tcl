@@ -110,3 +110,23 @@ proc olitrip::stage_place {parent cell x y {flip 0}} {
     }
     return $placed
 }
+
+# Give back a ring box that holds a device bounding box
+#
+# The box keeps ring_to_device clear of the bounding box on every side, and a
+# box given as the start grows from its lower left corner only where it is too
+# small, so its corner and any larger side stay as they were.
+proc olitrip::stage_ring_box {bbox {box {}}} {
+    set clear [rule ring_to_device]
+    lassign $bbox x0 y0 x1 y1
+    set need_x [expr {$x1 - $x0 + 2 * $clear}]
+    set need_y [expr {$y1 - $y0 + 2 * $clear}]
+    if {$box eq ""} {
+        return [list [expr {$x0 - $clear}] [expr {$y0 - $clear}] \
+                    [expr {$x1 + $clear}] [expr {$y1 + $clear}]]
+    }
+    lassign $box left bottom right top
+    set right [expr {max($right, [ongrid [expr {$left + $need_x}]])}]
+    set top [expr {max($top, [ongrid [expr {$bottom + $need_y}]])}]
+    return [list $left $bottom $right $top]
+}

@@ -4,6 +4,7 @@ source [file join [file dirname [info script]] setup.tcl]
 set generator guardring
 set test_cell test_ring
 source [file join $project_root cells ringed_block.tcl]
+source [file join $project_root cells ringed_device.tcl]
 
 # Save the edit cell and give back its rects on some layers, in grid steps
 proc saved_rects {name layers} {
@@ -122,6 +123,26 @@ test guardring-default-draws {the default ring draws clean} -body {
     list [attempt {}] [drc_count]
 } -result {ok 0}
 
+test guardring-default-widths {a p+ ring is 0.23 um wide by default and an n-well ring 0.17 um} -body {
+    list [dict get [olitrip::guardring_check {}] width] \
+        [dict get [olitrip::guardring_check {kind nwell}] width] \
+        [dict get [olitrip::guardring_check {width 0.17}] width]
+} -result {0.23 0.17 0.17}
+
+# Draw the lone rings that stood as signed-off sets before the ringed devices
+foreach {name params} {
+    pplus_min  {kind pplus box {0 0 0.27 1} width 0.17 pitch 0.36}
+    pplus_odd  {kind pplus box {0.005 0 3.6 1.235} width 0.295 pitch 0.735}
+    pplus_wide {kind pplus box {-5 -3 15 12} width 1 pitch 1}
+    nwell_min  {kind nwell box {0 0 1 0.27} width 0.17 pitch 0.36}
+    nwell_vccd {kind nwell box {0 0 4 4} width 0.29 pitch 0.5 net VCCD}
+    nwell_wide {kind nwell box {0 0 20 8} width 0.8 pitch 1}
+} {
+    test guardring-lone-$name "the lone $name ring draws clean" -body {
+        list [attempt $params] [drc_count]
+    } -result {ok 0}
+}
+
 # Width
 test guardring-width-below-minimum {width just below 0.17 um fails and names width} -body {
     attempt {width 0.165}
@@ -166,11 +187,11 @@ test guardring-box-narrow-y {a box just under 0.27 um high fails} -body {
 } -match glob -result {guardring: parameter box (height) = 0.265 um is below the minimum of 0.27 um}
 
 test guardring-hole-below-minimum {a box whose metal1 hole is just under 0.14 um2 fails} -body {
-    attempt {box {0 0 0.27 0.725}}
+    attempt {box {0 0 0.27 0.725} width 0.17}
 } -match glob -result {guardring: parameter box (metal1 hole) = 0.1397 um2 is below the minimum of 0.14 um2}
 
 test guardring-hole-at-minimum {a box whose metal1 hole just passes draws clean} -body {
-    list [attempt {box {0 0 0.73 0.27}}] [drc_count]
+    list [attempt {box {0 0 0.73 0.27} width 0.17}] [drc_count]
 } -result {ok 0}
 
 test guardring-box-short {a box of three coordinates fails} -body {
@@ -261,5 +282,102 @@ test guardring-block-clean {the ringed block draws clean and returns its netlist
     list [drc_count] [regexp {\.subckt test_block DN1 GN1 DN2 GN2 DP GP VDD VSS\n} $netlist] \
         [regexp -all -line {^X\d+ .* test_block_\w+$} $netlist] [lindex [labels] 0]
 } -result {0 1 6 {DN1 DN2 DP GN1 GN2 GP VDD VSS}}
+
+# Ringed devices
+
+# Read each subcell's placed bounding box from the saved block, in um
+proc placed_boxes {name} {
+    set folder [file join $::run_folder ringed]
+    file mkdir $folder
+    set here [pwd]
+    cd $folder
+    magic::load $name
+    magic::save $name
+    cd $here
+    set channel [open [file join $folder $name.mag]]
+    set text [read $channel]
+    close $channel
+    set boxes {}
+    foreach {- cell x y} [regexp -all -inline {use (\S+) +\S+\ntimestamp \d+\ntransform 1 0 (-?\d+) 0 1 (-?\d+)\n} $text] {
+        lassign [dict get [olitrip::stage_terminals $cell] bbox] x0 y0 x1 y1
+        set dx [expr {$x * [olitrip::rule grid]}]
+        set dy [expr {$y * [olitrip::rule grid]}]
+        dict set boxes [string range $cell [string length $name] end] \
+            [list [expr {$x0 + $dx}] [expr {$y0 + $dy}] [expr {$x1 + $dx}] [expr {$y1 + $dy}]]
+    }
+    return $boxes
+}
+
+# Give back the gaps from the device box to the inner edge of the ring
+#
+# The bounding box of an n-well ring includes its well, so the caller adds the
+# well's overhang to the width.
+proc ring_gaps {name width} {
+    set boxes [placed_boxes $name]
+    lassign [dict get $boxes _ring] r0 r1 r2 r3
+    lassign [dict get $boxes _mos] d0 d1 d2 d3
+    set gaps {}
+    foreach gap [list [expr {$d0 - $r0 - $width}] [expr {$d1 - $r1 - $width}] \
+                     [expr {$r2 - $width - $d2}] [expr {$r3 - $width - $d3}]] {
+        lappend gaps [format %.3f $gap]
+    }
+    return $gaps
+}
+
+test guardring-ringed-nmos {an NMOS in a p+ ring draws clean with the ring as its body} -body {
+    set netlist [ringed_device test_ringed_n {ring {kind pplus box {0 0 6 5} width 0.29}
+        device {device nfet_g5v0d10v5 w 1 l 0.5 nf 2}}]
+    magic::load test_ringed_n
+    list [drc_count] [lindex [labels] 0] \
+        [regexp {\.subckt test_ringed_n D G S VSS\nX1 D G S VSS test_ringed_n_mos\nX2 VSS test_ringed_n_ring\n} $netlist]
+} -result {0 {D G S VSS} 1}
+
+test guardring-ringed-small-box-grows {a box too small for the device grows from its lower left corner} -body {
+    ringed_device test_ringed_grow {ring {kind pplus box {0.005 0 3.6 1.235} width 0.295 pitch 0.735}
+        device {device nfet_g5v0d10v5 w 1 l 0.5 nf 2}}
+    set boxes [placed_boxes test_ringed_grow]
+    lassign [dict get $boxes _ring] r0 r1 r2 r3
+    set gaps [ring_gaps test_ringed_grow 0.295]
+    list [format %.3f [expr {$r0 + 0.295}]] [format %.3f [expr {$r1 + 0.295}]] \
+        [format %.3f [expr {$r2 - 0.295}]] [lindex $gaps 1] [lindex $gaps 3] [drc_count]
+} -result {0.005 0.000 3.600 0.400 0.400 0}
+
+# Centring rounds up to the grid, so the two gaps of one axis can differ by two steps
+test guardring-ringed-large-box-kept {a box larger than the device keeps its corners and centres the device} -body {
+    ringed_device test_ringed_keep {ring {kind pplus box {-5 -3 15 12} width 1 pitch 1}
+        device {device nfet_g5v0d10v5 w 1 l 0.5 nf 1}}
+    set gaps [ring_gaps test_ringed_keep 1]
+    list [expr {abs([lindex $gaps 0] - [lindex $gaps 2]) <= 0.0101}] \
+        [expr {abs([lindex $gaps 1] - [lindex $gaps 3]) <= 0.0101}] \
+        [expr {[lindex $gaps 0] > 5}] [drc_count]
+} -result {1 1 1 0}
+
+test guardring-ringed-pmos-vccd {a PMOS in an n-well ring on VCCD shares the ring's well} -body {
+    set netlist [ringed_device test_ringed_p {ring {kind nwell box {0 0 1 0.27} width 0.17 pitch 0.36 net VCCD}
+        device {device pfet_g5v0d10v5 w 0.42 l 0.5 nf 1}}]
+    magic::load test_ringed_p
+    list [drc_count] [lindex [labels] 0] [regexp {\.subckt test_ringed_p D G S VCCD\n} $netlist] \
+        [ring_gaps test_ringed_p [expr {0.17 + [olitrip::rule nwell_over_ntap_mv]}]]
+} -result {0 {D G S VCCD} 1 {0.400 0.400 0.400 0.400}}
+
+test guardring-ringed-wrong-kind {a p+ ring round a PMOS fails} -body {
+    catch {ringed_device test_ringed_bad {ring {kind pplus} device {device pfet_g5v0d10v5}}} message
+    set message
+} -result {ringed_device: a pplus ring guards an NMOS, not pfet_g5v0d10v5}
+
+test guardring-ringed-missing-device {a ringed device without its device dict fails} -body {
+    catch {ringed_device test_ringed_bad {ring {kind pplus}}} message
+    set message
+} -result {ringed_device: parameters must be a ring dict and a device dict, not 'ring {kind pplus}'}
+
+test guardring-ringed-garbled {a garbled parameter list fails} -body {
+    catch {ringed_device test_ringed_bad "ring \{kind"} message
+    set message
+} -match glob -result {ringed_device: parameters must be a ring dict and a device dict, not *}
+
+test guardring-ringed-bad-width {a ring parameter below its minimum fails and names it} -body {
+    catch {ringed_device test_ringed_bad {ring {kind pplus width 0.165} device {}}} message
+    set message
+} -result {guardring: parameter width = 0.165 um is below the minimum of 0.17 um}
 
 finish
