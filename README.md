@@ -27,7 +27,9 @@ On a fresh checkout these two commands do all the set-up:
 
 `make` builds every layout and netlist from source into `build/`, with Magic cells in `build/mag`, GDS in `build/gds` and netlists in `build/netlist`. Nothing under `build/` is committed.
 
-`make test` runs the tcltest suite through `tclsh tests/run.tcl`. The driver starts each `tests/*.test` file in its own Magic process and run folder (`build/tests/NAME`), as many at once as the machine has cores (set `OLITRIP_JOBS` to change that), and ends with the line `N passed, N failed`. A set-up error, such as an unset `PDK_ROOT` or a missing `signoff/pending`, is no test result, so the driver prints it and exits 2 without a count. `make test` then runs the guard-ring check on the ringed block (see Checking the guard rings) and `signoff run` on `signoff/primitives.toml` and on `signoff/receiver.toml`, each of them whole. Both runs end in `SIGNOFF OPEN` for now, because the receiver is not built and the lone ring cells have no LVS (see the guardring section). The report of each run is written to `build/signoff/NAME/report.json`.
+A cell that holds subcells (a stage, a ringed device, a block) is also flattened into `build/flat`, and its GDS is written from that flat copy. Magic grows the thick-oxide marker (HVI) of a lone area narrower than 0.84 um, but not of the same area once it joins a device's, so a thin ring's marker in its own cell disagrees with the marker of the block, and a hierarchical `gds write` leaves "parent and child disagree on CIF, layer HVI" feedback entries. `make` fails when Magic leaves any feedback entry on a cell, and prints each entry with its place in um.
+
+`make test` runs the tcltest suite through `tclsh tests/run.tcl`. The driver starts each `tests/*.test` file in its own Magic process and run folder (`build/tests/NAME`), as many at once as the machine has cores (set `OLITRIP_JOBS` to change that), and ends with the line `N passed, N failed`. A set-up error, such as an unset `PDK_ROOT` or a missing `signoff/pending`, is no test result, so the driver prints it and exits 2 without a count. `make test` then runs the guard-ring check on the ringed block (see Checking the guard rings) and `signoff run` on `signoff/primitives.toml` and on `signoff/receiver.toml`, each of them whole. `signoff/primitives.toml` must end in `SIGNOFF PASS`. The receiver run ends in `SIGNOFF OPEN` for now, because the receiver is not built. The report of each run is written to `build/signoff/NAME/report.json`.
 
 `make crossings` runs the short benches once more at the crossing corners, where process, temperature, supply and the passives move against each other. It is not part of CI and needs the extraction of a `make test` run. Its figures are recorded in `doc/crossings.rst`.
 
@@ -251,7 +253,7 @@ guardring draws a closed ring around a clear box. A p+ ring (kind pplus) is mvps
 |---|---|---|---|
 | kind | pplus, nwell | pplus | p+ ring in the substrate, or n-tap ring in n-well |
 | box | {x0 y0 x1 y1}, each coordinate -1000 to 1000, each side 0.27 to 300 and a metal1 hole of at least 0.14 um2 | {0 0 2 2} | clear area inside the ring, on whose edge the ring's inner diffusion edge lies |
-| width | 0.17 to 2 | 0.17 | diffusion width of the ring |
+| width | 0.17 to 2 | 0.23 for pplus, 0.17 for nwell | diffusion width of the ring |
 | pitch | 0.36 to 1.0 | 0.36 | pitch of the licon and mcon squares along each side |
 | net | a letter followed by letters, digits or underscores | VSS for pplus, VDD for nwell | name of the one port |
 
@@ -259,13 +261,24 @@ guardring draws a closed ring around a clear box. A p+ ring (kind pplus) is mvps
 |---|---|---|
 | the net | met1 | the whole ring |
 
-The width minimum is the 0.17 um licon that the tap must hold, since Magic applies only difftap.1 (0.15 um) to a thick-oxide tap. The pitch minimum of 0.36 um is set by the mcon spacing (ct.2), because the mcons sit at the licon pitch. The maximum of 1.0 um keeps every contact gap under the 1.0 um that the ring check accepts. An n-well ring's well reaches 0.33 um past the outer edge of its diffusion (difftap.19).
+The width minimum is the 0.17 um licon that the tap must hold, since Magic applies only difftap.1 (0.15 um) to a thick-oxide tap. A p+ ring narrower than 0.23 um is clean only where a device's thick-oxide area joins its marker. Alone, Magic's output gives it an HVI marker of 0.54 um on one side, under the 0.6 um of hvi.1 in the kit's KLayout deck (a 0.17 um ring round an 8 um box fails, a 0.23 um ring passes). The p+ default is therefore 0.23 um. The pitch minimum of 0.36 um is set by the mcon spacing (ct.2), because the mcons sit at the licon pitch. The maximum of 1.0 um keeps every contact gap under the 1.0 um that the ring check accepts. An n-well ring's well reaches 0.33 um past the outer edge of its diffusion (difftap.19).
 
 An n-well ring on VDD around a 4 um by 3 um box, with 0.5 um contact pitch, is drawn with:
 
     olitrip::guardring my_well_ring {kind nwell box {0 0 4 3} pitch 0.5 net VDD}
 
-The netlist of a ring is a subcircuit with its one port and no devices. signoff refuses LVS on a cell whose schematic holds no device, so the six ring cells pass DRC and extraction in `signoff/primitives.toml` but their LVS items stay open on a `tool:` row of `signoff/pending`. Their wiring is compared in LVS inside `olitrip_ringed_block`, which holds two p+ rings and one n-well ring.
+The netlist of a ring is a subcircuit with its one port and no devices. signoff refuses LVS of a cell whose schematic holds no device, so each signed-off ring set is a ringed device, built by `cells/ringed_device.tcl`. A mos cell sits in the middle of the ring, and its body tap is strapped to the ring on metal1, so LVS compares the ring's tie to the body. A box too small for the device grows from its lower left corner to the smallest that keeps 0.40 um between the device and the ring on every side (`ring_to_device` in `olitrip/rules.tcl`, set by difftap.15b and m1.2). The ports are D, G, S and the ring's net.
+
+| cell | ring | device |
+|---|---|---|
+| olitrip_ring_pplus_min | pplus, box {0 0 0.27 1}, width 0.17, pitch 0.36 | nfet_g5v0d10v5 w 0.42 l 0.5 nf 1 |
+| olitrip_ring_pplus_odd | pplus, box {0.005 0 3.6 1.235}, width 0.295, pitch 0.735 | nfet_g5v0d10v5 w 1 l 0.5 nf 2 |
+| olitrip_ring_pplus_wide | pplus, box {-5 -3 15 12}, width 1, pitch 1 | nfet_g5v0d10v5 w 7 l 2 nf 6 |
+| olitrip_ring_nwell_min | nwell on VDD, box {0 0 1 0.27}, width 0.17, pitch 0.36 | pfet_g5v0d10v5 w 0.42 l 0.5 nf 1 |
+| olitrip_ring_nwell_vccd | nwell on VCCD, box {0 0 4 4}, width 0.29, pitch 0.5 | pfet_g5v0d10v5 w 1 l 0.5 nf 2 |
+| olitrip_ring_nwell_wide | nwell on VDD, box {0 0 20 8}, width 0.8, pitch 1 | pfet_g5v0d10v5 w 4 l 1.5 nf 8 |
+
+The boxes of the two minimum sets grow in both directions and the odd set's box grows in height only, so its odd x0 of 0.005 um and its 3.6 um right edge stay. The VCCD and wide boxes hold their devices as given. The same six rings drawn alone, with their boxes as given, are Magic DRC cases in `tests/guardring.test`.
 
 ### The ringed block
 
@@ -322,7 +335,7 @@ The check reports the three rings that the stage lacks and exits 1:
 | mimcap | cap_mim_m3_1 plate with its met3 and met4 connections | 0.1 | built and passes DRC, LVS, extraction and its rows |
 | inverter | thick-oxide inverter from two mos devices | 0.1 | built and passes DRC, LVS, extraction and its rows |
 | schmitt | six-transistor thick-oxide Schmitt trigger | 0.1 | built and passes DRC, LVS, extraction and its rows |
-| guardring | closed p+ ring to VSS, or n-well ring to VDD or VCCD | 0.1 | built; LVS of the lone ring cells open (tool row), compared inside the ringed block |
+| guardring | closed p+ ring to VSS, or n-well ring to VDD or VCCD | 0.1 | built and passes DRC and LVS round the device that each ring set ties |
 | ring check (`checks/ringcheck.tcl`) | reports every missing or open guard ring | 0.1 | built, with three ring-deletion faults on the ringed block |
 | receiver (`olitrip_receiver`) | the input receiver, its benches and faults | 0.2 | not built yet |
 | core side | down-level stage into VCCD, XSPICE flip-flops, edge counter | 0.3 | not built yet |
