@@ -2,6 +2,11 @@
 
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS = signoff/primitives.toml signoff/receiver.toml
+
+# Flattened layouts that the ring check must find clean
+#
+# Only the blocks named in checks/domain_blocks.txt get the domain rule, so a
+# new block is named there as well, and a ringed stage set is added here alone.
 RINGED = build/flat/olitrip_ringed_block.mag
 
 .PHONY: all cells test unit ringcheck ringcheck-blocks signoff crossings clean
@@ -30,15 +35,21 @@ test: all
 unit:
 	tclsh tests/run.tcl
 
-# Check the flattened blocks that must be ringed
+# Check the flattened layouts that must be ringed
 ringcheck-blocks:
+	@test -n "$(strip $(RINGED))" || { echo "make: RINGED names no layout"; exit 1; }
 	@status=0; \
 	for layout in $(RINGED); do \
+	    if [ ! -f $$layout ]; then \
+	        echo "make: $$layout is missing, run make first"; \
+	        status=1; \
+	        continue; \
+	    fi; \
 	    tclsh checks/ringcheck.tcl $$layout || status=1; \
 	done; \
 	exit $$status
 
-# Check the ringed blocks, then run every case of the check
+# Check the ringed layouts, then run every case of the check
 ringcheck: ringcheck-blocks
 	tclsh tests/run.tcl . ringcheck
 

@@ -8,6 +8,9 @@ namespace eval ringcheck {
     variable reach 1000
     variable contact_grow 100
 
+    # Blocks that get the domain rule, unless -blocks names another list
+    variable default_blocks [file join [file dirname [info script]] domain_blocks.txt]
+
     # Layer types as Magic writes them for sky130A
     variable nmos_gates {nmos mvnmos}
     variable pmos_gates {pmos mvpmos}
@@ -57,6 +60,50 @@ namespace eval ringcheck {
 # Stop the check with a reason
 proc ringcheck::refuse {message} {
     return -code error -errorcode RINGCHECK $message
+}
+
+# Read the names of the blocks that get the domain rule
+#
+# Each line holds one cell name, and a # starts a comment. A list that names
+# no cell is refused, because it would turn the domain rule off everywhere
+# without a finding.
+proc ringcheck::read_blocks {path} {
+    if {![file exists $path]} {
+        refuse "block list $path does not exist"
+    }
+    if {[catch {open $path r} channel]} {
+        refuse "cannot read block list $path: $channel"
+    }
+    if {[catch {read $channel} text]} {
+        close $channel
+        refuse "cannot read block list $path: $text"
+    }
+    close $channel
+
+    set names {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set name [string trim [regsub {#.*$} $line {}]]
+        if {$name eq ""} continue
+        if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} {
+            refuse "block list $path line $number is not one cell name: '[string trim $line]'"
+        }
+        lappend names $name
+    }
+    if {[llength $names] == 0} {
+        refuse "block list $path names no cell"
+    }
+    return [lsort -unique $names]
+}
+
+# Take the cell name of a layout from its file name
+proc ringcheck::cell_name {path} {
+    set tail [file tail $path]
+    if {[file extension $tail] ne ".mag" || [file rootname $tail] eq ""} {
+        refuse "$path is not named CELL.mag, so its cell is unknown"
+    }
+    return [file rootname $tail]
 }
 
 # Give every layer type its role
@@ -741,8 +788,8 @@ proc ringcheck::place {area} {
     return [join $text]
 }
 
-# Run every rule and give the findings, sorted
-proc ringcheck::findings {} {
+# Run the device rules, and the domain rule for a block, and sort the findings
+proc ringcheck::findings {domain_rule} {
     variable devices
     variable tap_groups
     variable wells
@@ -826,13 +873,13 @@ proc ringcheck::findings {} {
         }
     }
 
-    # Check the pin domain ring
+    # Check the pin domain ring of a block
     #
     # The missing domain ring is reported once. It is left out when every
     # device of the domain is an NMOS already reported without its p+ ring and
     # one ring within 5 um of each of them would enclose them all, because
     # that ring is the domain ring too (a lone NMOS gives exactly one finding).
-    if {[llength $domain] > 0} {
+    if {$domain_rule && [llength $domain] > 0} {
         set starts {}
         foreach number $domain {
             lappend starts [dict get [lindex $devices $number] box]
@@ -903,16 +950,29 @@ proc ringcheck::count {number noun} {
 proc ringcheck::main {arguments} {
     variable devices
     variable tap_groups
-    if {[llength $arguments] != 1} {
-        puts "ringcheck: usage: tclsh checks/ringcheck.tcl FILE.mag"
+    variable default_blocks
+    set blocks $default_blocks
+    if {[lindex $arguments 0] eq "-blocks" && [llength $arguments] == 3} {
+        set blocks [lindex $arguments 1]
+        set arguments [lrange $arguments 2 end]
+    }
+    if {[llength $arguments] != 1 || [string match -* [lindex $arguments 0]]} {
+        puts "ringcheck: usage: tclsh checks/ringcheck.tcl ?-blocks LIST? FILE.mag"
         return 2
     }
     set path [lindex $arguments 0]
     puts "ringcheck: reading $path"
     if {[catch {
+        set cell [cell_name $path]
+        set domain_rule [expr {$cell in [read_blocks $blocks]}]
+        if {$domain_rule} {
+            puts "ringcheck: device and domain rules, since $cell is listed in $blocks"
+        } else {
+            puts "ringcheck: device rules only, since $cell is not listed in $blocks"
+        }
         read_layout $path
         connect
-        set lines [findings]
+        set lines [findings $domain_rule]
     } message options]} {
         if {[dict get $options -errorcode] eq "RINGCHECK"} {
             puts "ringcheck: cannot check: $message"

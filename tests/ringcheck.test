@@ -3,12 +3,14 @@
 source [file join [file dirname [info script]] setup.tcl]
 
 set check [file join $project_root checks ringcheck.tcl]
+set own_blocks [file join $project_root checks domain_blocks.txt]
 set cases [file join $project_root tests cases ringcheck]
+set case_blocks [file join $cases domain_blocks.txt]
 set built [file join $run_folder cases]
 
 # Build every scripted case into a fresh folder
 file delete -force $built
-foreach script {ringed bare gaps contacts distance nets vccd domain order refused} {
+foreach script {ringed bare gaps contacts distance nets vccd domain order refused stage} {
     puts "ringcheck: building the cases of $script.tcl"
     if {[catch {source [file join $cases $script.tcl]} message]} {
         puts "ringcheck: $script.tcl stopped: $message"
@@ -16,16 +18,22 @@ foreach script {ringed bare gaps contacts distance nets vccd domain order refuse
 }
 cd $project_root
 
-# Run the check on a layout and give back its exit status and finding lines
-proc ringcheck {path} {
+# Run the check and give back its exit status and output
+proc run_check {arguments} {
     set status 0
-    if {[catch {exec tclsh $::check $path 2>@1} output options]} {
+    if {[catch {exec tclsh $::check {*}$arguments 2>@1} output options]} {
         set code [dict get $options -errorcode]
         if {[lindex $code 0] ne "CHILDSTATUS"} {
-            return [list error $output]
+            error "the check did not run: $output"
         }
         set status [lindex $code 2]
     }
+    return [list $status $output]
+}
+
+# Give back the exit status and the finding lines of a run
+proc findings_of {run} {
+    lassign $run status output
     set findings {}
     foreach line [split $output \n] {
         if {[regexp {^ringcheck: ((pplus|nwell|domain|well) .*)$} $line -> finding]} {
@@ -35,14 +43,34 @@ proc ringcheck {path} {
     return [list $status $findings]
 }
 
-# Run the check and give back its exit status and its reason for refusing
-proc refusal {path} {
-    catch {exec tclsh $::check $path 2>@1} output options
-    set status 0
-    set code [dict get $options -errorcode]
-    if {[lindex $code 0] eq "CHILDSTATUS"} {
-        set status [lindex $code 2]
+# Check a layout against a block list, the case list unless one is given
+proc ringcheck {path {blocks ""}} {
+    if {$blocks eq ""} {
+        set blocks $::case_blocks
     }
+    findings_of [run_check [list -blocks $blocks $path]]
+}
+
+# Check a layout against the list beside the check
+proc ringcheck_own {path} {
+    findings_of [run_check [list $path]]
+}
+
+# Give back the line that names the rules of a run
+proc rules_of {arguments} {
+    lassign [run_check $arguments] status output
+    if {![regexp {ringcheck: (device [^\n]*)} $output -> line]} {
+        error "no rules line in: $output"
+    }
+    return $line
+}
+
+# Run the check and give back its exit status and its reason for refusing
+proc refusal {path {blocks ""}} {
+    if {$blocks eq ""} {
+        set blocks $::case_blocks
+    }
+    lassign [run_check [list -blocks $blocks $path]] status output
     regexp {ringcheck: cannot check: ([^\n]*)} $output -> output
     return [list $status $output]
 }
@@ -54,6 +82,34 @@ proc case {name} {
 # Write a derived layout into the build folder and give back its path
 proc derived {name text} {
     set path [file join $::built $name.mag]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+# Write a block list into the build folder and give back its path
+proc block_list {name text} {
+    set path [file join $::built $name.txt]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+# Give back the path of a flat layout that make writes, or stop the test
+proc flat_layout {cell} {
+    set path [file join $::project_root build flat $cell.mag]
+    if {![file exists $path]} {
+        error "$path is missing, run make before the ring-check tests"
+    }
+    return $path
+}
+
+# Write a layout under a cell name of the check's own list
+proc as_block {cell text} {
+    file mkdir [file join $::built blocks]
+    set path [file join $::built blocks $cell.mag]
     set channel [open $path w]
     puts -nonewline $channel $text
     close $channel
@@ -234,6 +290,115 @@ test ringcheck-kinds-reversed {two kinds of finding keep their order in reverse}
     expr {[ringcheck [reversed bare_pmos]] eq [ringcheck [case bare_pmos]]}
 } -result 1
 
+# Domain rule on listed blocks only
+set stage_domain {1 {{domain ring missing around the pin domain at 0.000 0.000 1.850 8.000}}}
+
+test ringcheck-stage-ringed {a ringed stage that is not listed is clean} -body {
+    ringcheck [case ringed_stage]
+} -result {0 {}}
+
+test ringcheck-stage-rules {a stage that is not listed gets the device rules only} -body {
+    rules_of [list -blocks $case_blocks [case ringed_stage]]
+} -result "device rules only, since ringed_stage is not listed in $case_blocks"
+
+test ringcheck-stage-as-block {the ringed stage named as a block misses its domain ring} -body {
+    ringcheck [case ringed_stage] [block_list stage_listed "ringed_stage\n"]
+} -result $stage_domain
+
+test ringcheck-block-rules {a listed stage gets the device and domain rules} -body {
+    set blocks [block_list stage_listed "ringed_stage\n"]
+    expr {[rules_of [list -blocks $blocks [case ringed_stage]]]
+        eq "device and domain rules, since ringed_stage is listed in $blocks"}
+} -result 1
+
+test ringcheck-list-near-names {names one character off the cell do not list it} -body {
+    ringcheck [case ringed_stage] [block_list near_names "ringed_stag\nringed_stage_\nRinged_stage\n"]
+} -result {0 {}}
+
+test ringcheck-list-twice {a cell listed twice gets the domain rule once} -body {
+    ringcheck [case ringed_stage] [block_list stage_twice "ringed_stage\nringed_stage\n"]
+} -result $stage_domain
+
+test ringcheck-list-comments {comments and blank lines round a name are read} -body {
+    ringcheck [case ringed_stage] [block_list stage_comments "# Stages\n\n  ringed_stage  # both rings\n"]
+} -result $stage_domain
+
+# Check's own list
+test ringcheck-block-no-domain {the ringed block without its domain ring gives one domain finding} -body {
+
+    # Drop the p+ tap and contacts of the block ring, outside its 12 um by 8 um
+    # box, and keep its metal, which still carries VSS to the group ring
+    set kept {}
+    set section ""
+    foreach line [split [layout_text [flat_layout olitrip_ringed_block]] \n] {
+        regexp {^<< (\S+) >>$} $line -> section
+        if {$section in {mvpsubdiff mvpsubdiffcont}
+                && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x0 y0 x1 y1]
+                && ($x1 <= 0 || $y1 <= 0 || $x0 >= 2400 || $y0 >= 1600)} {
+            continue
+        }
+        lappend kept $line
+    }
+    set path [as_block olitrip_ringed_block [join $kept \n]]
+    list [ringcheck_own $path] [rules_of [list $path]]
+} -result [list {1 {{domain ring missing around the pin domain at 1.000 2.140 10.170 5.200}}} \
+    "device and domain rules, since olitrip_ringed_block is listed in $own_blocks"]
+
+test ringcheck-receiver-listed {the ringed stage saved as the receiver misses its domain ring} -body {
+    ringcheck_own [as_block olitrip_receiver [layout_text [case ringed_stage]]]
+} -result $stage_domain
+
+test ringcheck-unringed-stage {the flat olitrip_inv_strong misses its p+ and n-well rings} -body {
+    ringcheck_own [flat_layout olitrip_inv_strong]
+} -result {1 {{nwell ring missing around pmos at 0.000 3.270 3.410 9.270} {pplus ring missing around nmos at 0.000 0.000 3.410 2.000}}}
+
+# Refused block lists
+test ringcheck-list-empty {a list of comments alone fails} -body {
+    set blocks [block_list comments_only "# No blocks yet\n\n"]
+    expr {[refusal [case ringed_stage] $blocks] eq [list 2 "block list $blocks names no cell"]}
+} -result 1
+
+test ringcheck-list-zero {a list of no bytes fails} -body {
+    set blocks [block_list zero_bytes ""]
+    expr {[refusal [case ringed_stage] $blocks] eq [list 2 "block list $blocks names no cell"]}
+} -result 1
+
+test ringcheck-list-missing {a list that does not exist fails} -body {
+    set blocks [file join $built no_list.txt]
+    expr {[refusal [case ringed_stage] $blocks] eq [list 2 "block list $blocks does not exist"]}
+} -result 1
+
+test ringcheck-list-unreadable {a folder given as the list fails} -body {
+    lassign [refusal [case ringed_stage] $built] status reason
+    list $status [string match "cannot read block list $built: *" $reason]
+} -result {2 1}
+
+test ringcheck-list-garbled {a line of two words fails and is named} -body {
+    set blocks [block_list two_words "ringed_stage\nringed stage\n"]
+    expr {[refusal [case ringed_stage] $blocks]
+        eq [list 2 "block list $blocks line 2 is not one cell name: 'ringed stage'"]}
+} -result 1
+
+test ringcheck-list-file-name {a file name in place of a cell name fails} -body {
+    set blocks [block_list file_name "ringed_stage.mag\n"]
+    expr {[refusal [case ringed_stage] $blocks]
+        eq [list 2 "block list $blocks line 1 is not one cell name: 'ringed_stage.mag'"]}
+} -result 1
+
+test ringcheck-not-mag {a layout file not named CELL.mag fails} -body {
+    set path [file join $built ringed_stage.txt]
+    file copy -force [case ringed_stage] $path
+    expr {[refusal $path] eq [list 2 "$path is not named CELL.mag, so its cell is unknown"]}
+} -result 1
+
+test ringcheck-option-no-list {the list option without a list fails} -body {
+    lindex [run_check [list -blocks [case ringed_stage]]] 0
+} -result 2
+
+test ringcheck-option-unknown {an unknown option fails} -body {
+    lindex [run_check [list -list $case_blocks [case ringed_stage]]] 0
+} -result 2
+
 # Refused layouts
 test ringcheck-empty {an empty file fails} -body {
     refusal [file join $cases empty.mag]
@@ -304,8 +469,7 @@ test ringcheck-label-two-nets {a label that spans two nets fails} -body {
 } -result {2 1}
 
 test ringcheck-no-argument {a run without a file fails} -body {
-    catch {exec tclsh $::check 2>@1} output options
-    lindex [dict get $options -errorcode] 2
+    lindex [run_check {}] 0
 } -result 2
 
 finish

@@ -277,18 +277,22 @@ The netlist of a ring is a subcircuit with its one port and no devices. signoff 
 
     tclsh checks/ringcheck.tcl build/flat/olitrip_ringed_block.mag
 
-The rings that it expects come from the devices in the layout, never from the generator calls, so a deleted ring call is still caught. The rules are:
+The rings that it expects come from the devices in the layout, never from the generator calls, so a deleted ring call is still caught. The device rules apply to every layout, and the domain rule applies only to blocks:
 
-| rule | finding |
-|---|---|
-| every mvnfet or nfet lies inside a closed p+ ring on VSS, no more than 5 um from the device on every side | `pplus ring missing` or `pplus ring open` |
-| every mvpfet or pfet lies inside a closed n-tap ring in its own n-well, no more than 5 um away on every side, on the net of that well | `nwell ring missing` or `nwell ring open` |
-| each n-well with a PMOS has exactly one net, read from the labels on its taps or on the well | `well has no net`, `well has several nets` |
-| the pin domain (every thick-oxide device except a PMOS on a VCCD well) lies inside one closed p+ ring on VSS, at any distance | `domain ring missing` or `domain ring open` |
+| rule | applies to | finding |
+|---|---|---|
+| every mvnfet or nfet lies inside a closed p+ ring on VSS, no more than 5 um from the device on every side | every layout | `pplus ring missing` or `pplus ring open` |
+| every mvpfet or pfet lies inside a closed n-tap ring in its own n-well, no more than 5 um away on every side, on the net of that well | every layout | `nwell ring missing` or `nwell ring open` |
+| each n-well with a PMOS has exactly one net, read from the labels on its taps or on the well | every layout | `well has no net`, `well has several nets` |
+| the pin domain (every thick-oxide device except a PMOS on a VCCD well) lies inside one closed p+ ring on VSS, at any distance | blocks | `domain ring missing` or `domain ring open` |
 
-A ring is open when its diffusion has a gap of any size (one 5 nm step is enough, and so is a break at a corner), when its contacts leave a stretch of more than 1.0 um uncontacted, or when it reaches no label of its net through contacts and metal. The domain finding is left out for a layout whose only thick-oxide devices are NMOS that already lack a p+ ring, because one ring would mend both, so a bare NMOS cell gives exactly one finding. Only labels of the top cell name nets, because flattening renames a subcell's labels to INSTANCE.LABEL. The core domain of release 0.3 is not checked yet.
+A ring is open when its diffusion has a gap of any size (one 5 nm step is enough, and so is a break at a corner), when its contacts leave a stretch of more than 1.0 um uncontacted, or when it reaches no label of its net through contacts and metal. In a block, the domain finding is left out when the only thick-oxide devices are NMOS that already lack a p+ ring, because one ring would mend both, so a bare NMOS gives exactly one finding. Only labels of the top cell name nets, because flattening renames a subcell's labels to INSTANCE.LABEL. The core domain of release 0.3 is not checked yet.
 
-Each finding is one line with its place in um, sorted by kind and then place. The check exits 0 on a clean layout and 1 on any finding. It exits 2 when it cannot check, which covers a missing or empty file, a line that it does not understand, a layout with subcells, no devices or another tech.
+A block is a layout whose cell is named in `checks/domain_blocks.txt`, which holds `olitrip_ringed_block` and `olitrip_receiver`. The list has one cell name a line, and `#` starts a comment. The check takes the cell name from the file name, so `build/flat/olitrip_ringed_block.mag` is the cell `olitrip_ringed_block`. A lone ringed stage is no block, because it has a p+ ring round its NMOS and an n-well ring round its PMOS but no p+ ring round the PMOS. It is held to the device rules only. You can give another list with `-blocks`:
+
+    tclsh checks/ringcheck.tcl -blocks my_blocks.txt my_block.mag
+
+The second line of the output names the rules that ran, as `device and domain rules` for a block and `device rules only` for any other layout. Each finding is one line with its place in um, sorted by kind and then place. The check exits 0 on a clean layout and 1 on any finding. It exits 2 when it cannot check. This covers a missing or empty file, a file not named CELL.mag, a line that it does not understand, a layout with subcells, no devices or another tech, and a block list that is missing, unreadable, names no cell or holds a line that is not one cell name.
 
 You can check a cell of your own in the same way. Flatten it in Magic, save the flat copy as text, and run the check on that file. For example, a bare inverter, which has no rings, is flattened with:
 
@@ -301,16 +305,16 @@ Then, from the same folder:
 
     tclsh /path/to/olitrip-checkout/checks/ringcheck.tcl my_inv_flat.mag
 
-The check reports the three rings that the stage lacks and exits 1:
+The check reports the two device rings that the stage lacks and exits 1:
 
     ringcheck: reading my_inv_flat.mag
+    ringcheck: device rules only, since my_inv_flat is not listed in /path/to/olitrip-checkout/checks/domain_blocks.txt
     ringcheck: 2 devices, 2 tap groups
-    ringcheck: domain ring missing around the pin domain at 0.000 0.000 1.070 5.270
     ringcheck: nwell ring missing around pmos at 0.000 2.270 1.070 5.270
     ringcheck: pplus ring missing around nmos at 0.000 0.000 1.070 1.000
-    ringcheck: my_inv_flat.mag has 3 findings
+    ringcheck: my_inv_flat.mag has 2 findings
 
-`make ringcheck` runs the check on every block that must be ringed (the ringed block now, the receiver from release 0.2) and then the cases in `tests/ringcheck.test`. Bare primitive cells are not on that list, since they carry no ring. They appear only as cases that must report one. `make test` runs both.
+`make ringcheck` runs the check on every flattened layout of the Makefile's `RINGED` list, each of which must be clean, and then the cases in `tests/ringcheck.test`. The list holds `build/flat/olitrip_ringed_block.mag` now, and the receiver joins it in release 0.2. A listed layout that is missing fails the target, so run `make` first. Bare primitive cells are not on that list, since they carry no ring. They appear only as cases that must report one. For example, `tests/ringcheck.test` requires the flat `olitrip_inv_strong` to give its missing p+ and n-well rings, and it fails when `make` has not written that file. `make test` runs both.
 
 ## Generators and their state
 
@@ -323,7 +327,7 @@ The check reports the three rings that the stage lacks and exits 1:
 | inverter | thick-oxide inverter from two mos devices | 0.1 | built and passes DRC, LVS, extraction and its rows |
 | schmitt | six-transistor thick-oxide Schmitt trigger | 0.1 | built and passes DRC, LVS, extraction and its rows |
 | guardring | closed p+ ring to VSS, or n-well ring to VDD or VCCD | 0.1 | built; LVS of the lone ring cells open (tool row), compared inside the ringed block |
-| ring check (`checks/ringcheck.tcl`) | reports every missing or open guard ring | 0.1 | built, with three ring-deletion faults on the ringed block |
+| ring check (`checks/ringcheck.tcl`) | reports every missing or open guard ring, with the domain rule on listed blocks | 0.1 | built, with three ring-deletion faults on the ringed block |
 | receiver (`olitrip_receiver`) | the input receiver, its benches and faults | 0.2 | not built yet |
 | core side | down-level stage into VCCD, XSPICE flip-flops, edge counter | 0.3 | not built yet |
 
