@@ -17,6 +17,11 @@ specification, filed as an issue. They were found by reading alone, and nothing
 was simulated for them. Their fixes are recorded here for the benches and rows
 of release 0.2.
 
+Row 17 comes from the check of the plan's release 0.1 changes that is
+recorded with the plan, made by one reviewer by reading and with a
+first-stage ngspice model. The other rows of that record are not in this
+table yet.
+
 Release 0.1 is under way. All seven generators (mos, resarray, stack, mimcap,
 inverter, schmitt and guardring), the ringed block and the ring check are
 built. Release 0.1 is not cut yet, because the lone guard-ring cells have no
@@ -108,8 +113,8 @@ entries names the part and the release that brings it.
        ring, and the check passes.
      - moderate
      - Every device must have its own ring no more than 5 um away on every
-       side. The domain ring must enclose every thick-oxide device, at any
-       distance.
+       side. In a block, the domain ring must enclose every thick-oxide
+       device, at any distance (see row 17 for which layouts are blocks).
      - The case ``domain_nested_deleted`` (an NMOS left only in a domain ring
        more than 5 um away gives a missing p+ ring) and the fault
        ``ring_deleted_group`` of ``signoff/primitives.toml``, which removes
@@ -168,3 +173,28 @@ entries names the part and the release that brings it.
        each with 40 samples. Not built yet: the receiver and its trip and delay
        benches that they run, release 0.2. The rows are listed on
        ``signoff/pending``.
+   * - 17
+     - A ringed inverter has a p+ ring round its NMOS and an n-well ring round
+       its PMOS, but no p+ ring round the PMOS. The domain rule would then
+       report a missing domain ring on a correct ringed stage, and
+       ``make test`` would fail.
+     - serious
+     - The domain rule applies only to the blocks named in
+       ``checks/domain_blocks.txt`` (``olitrip_ringed_block`` and
+       ``olitrip_receiver``), and the device rules apply to every layout. The
+       check takes the cell name from the file name, and ``-blocks`` gives it
+       another list. A list that is missing, unreadable, empty or garbled
+       stops the check with exit 2.
+     - The case ``ringed_stage`` of ``tests/ringcheck.test`` (an NMOS in a p+
+       ring on VSS below a PMOS in an n-well ring on VDD) is clean when it is
+       not listed and gives exactly the missing domain ring when a list names
+       it. The flat ringed block with the p+ tap of its domain ring removed
+       gives one domain finding, and the flat ``olitrip_inv_strong`` gives its
+       missing p+ and n-well rings. The earlier cases are named in the tests'
+       own list, ``tests/cases/ringcheck/domain_blocks.txt``, and keep the
+       domain rule. All of them pass in ``make ringcheck``, where the ringed
+       block is clean. The ring-deletion faults of
+       ``signoff/primitives.toml`` were not run through signoff after this
+       change. Not built yet: the ringed inverter and Schmitt sets in the
+       Makefile's ``RINGED`` list, which come with the ring option of their
+       generators.
