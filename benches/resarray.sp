@@ -67,6 +67,32 @@ XRcoarse_fine_ab4 coarse_fine_ab_r3 coarse_fine_ab_r4 0 sky130_fd_pr__res_xhigh_
 XRcoarse_fine_ab5 coarse_fine_ab_r4 coarse_fine_ab_ref 0 sky130_fd_pr__res_xhigh_po_0p35 L=2
 VRcoarse_fine_ab coarse_fine_ab_ref 0 0
 
+* Segments of 8.025, 16.05 and 10.7 um of res_high_po_0p69, X_1 on node 1,
+* segment 2 bypassed, so B sits on node 2
+Xhigh_notch_t1x_1 high_notch_t1x_1 high_notch_t1x_1_b 0 0 olitrip_res_high_notch
+Vhigh_notch_t1x_1 drive high_notch_t1x_1 0
+XRhigh_notch_t1x_11 drive high_notch_t1x_1_ref 0 sky130_fd_pr__res_high_po_0p69 L=8.025
+VRhigh_notch_t1x_1 high_notch_t1x_1_ref 0 0
+
+Xhigh_notch_x_1b high_notch_x_1b_t1 0 high_notch_x_1b 0 olitrip_res_high_notch
+Vhigh_notch_x_1b drive high_notch_x_1b 0
+XRhigh_notch_x_1b1 drive high_notch_x_1b_ref 0 sky130_fd_pr__res_high_po_0p69 L=16.05
+VRhigh_notch_x_1b high_notch_x_1b_ref 0 0
+
+Xhigh_notch_t1b high_notch_t1b 0 high_notch_t1b_x_1 0 olitrip_res_high_notch
+Vhigh_notch_t1b drive high_notch_t1b 0
+XRhigh_notch_t1b1 drive high_notch_t1b_r1 0 sky130_fd_pr__res_high_po_0p69 L=8.025
+XRhigh_notch_t1b2 high_notch_t1b_r1 high_notch_t1b_ref 0 sky130_fd_pr__res_high_po_0p69 L=16.05
+VRhigh_notch_t1b high_notch_t1b_ref 0 0
+
+* Segments of 2, 8 and 4 um of res_xhigh_po_0p35
+Xxhigh_notch_ab xhigh_notch_ab 0 0 olitrip_res_xhigh_notch
+Vxhigh_notch_ab drive xhigh_notch_ab 0
+XRxhigh_notch_ab1 drive xhigh_notch_ab_r1 0 sky130_fd_pr__res_xhigh_po_0p35 L=2
+XRxhigh_notch_ab2 xhigh_notch_ab_r1 xhigh_notch_ab_r2 0 sky130_fd_pr__res_xhigh_po_0p35 L=8
+XRxhigh_notch_ab3 xhigh_notch_ab_r2 xhigh_notch_ab_ref 0 sky130_fd_pr__res_xhigh_po_0p35 L=4
+VRxhigh_notch_ab xhigh_notch_ab_ref 0 0
+
 .control
 op
 
@@ -101,5 +127,23 @@ let coarse_fine_ab_kohm = v(drive) / i(Vcoarse_fine_ab) / 1000
 let coarse_fine_ab_ratio = i(VRcoarse_fine_ab) / i(Vcoarse_fine_ab)
 echo "coarse_fine_ab_kohm = $&coarse_fine_ab_kohm"
 echo "coarse_fine_ab_ratio = $&coarse_fine_ab_ratio"
+
+let high_notch_t1x_1_kohm = v(drive) / i(Vhigh_notch_t1x_1) / 1000
+let high_notch_t1x_1_ratio = i(VRhigh_notch_t1x_1) / i(Vhigh_notch_t1x_1)
+echo "high_notch_t1x_1_kohm = $&high_notch_t1x_1_kohm"
+echo "high_notch_t1x_1_ratio = $&high_notch_t1x_1_ratio"
+let high_notch_x_1b_kohm = v(drive) / i(Vhigh_notch_x_1b) / 1000
+let high_notch_x_1b_ratio = i(VRhigh_notch_x_1b) / i(Vhigh_notch_x_1b)
+echo "high_notch_x_1b_kohm = $&high_notch_x_1b_kohm"
+echo "high_notch_x_1b_ratio = $&high_notch_x_1b_ratio"
+let high_notch_t1b_kohm = v(drive) / i(Vhigh_notch_t1b) / 1000
+let high_notch_t1b_ratio = i(VRhigh_notch_t1b) / i(Vhigh_notch_t1b)
+echo "high_notch_t1b_kohm = $&high_notch_t1b_kohm"
+echo "high_notch_t1b_ratio = $&high_notch_t1b_ratio"
+
+let xhigh_notch_ab_kohm = v(drive) / i(Vxhigh_notch_ab) / 1000
+let xhigh_notch_ab_ratio = i(VRxhigh_notch_ab) / i(Vxhigh_notch_ab)
+echo "xhigh_notch_ab_kohm = $&xhigh_notch_ab_kohm"
+echo "xhigh_notch_ab_ratio = $&xhigh_notch_ab_ratio"
 .endc
 .end

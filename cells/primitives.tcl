@@ -16,6 +16,10 @@ set primitives {
                                       taps {A 0 B end} dummy_units 2}
     resarray olitrip_res_coarse_fine {device res_xhigh_po_0p35 unit 1 segments {16 2 2 2 2}
                                       taps {A 0 C 1 B end}}
+    resarray olitrip_res_high_notch  {device res_high_po_0p69 unit 2.675 segments {3 6 4}
+                                      taps {T1 0 B end X_1 1} bypass 2}
+    resarray olitrip_res_xhigh_notch {device res_xhigh_po_0p35 unit 2 segments {1 4 2}
+                                      taps {A 0 B end}}
     guardring olitrip_ring_pplus_min  {kind pplus box {0 0 0.27 1} width 0.17 pitch 0.36}
     guardring olitrip_ring_pplus_odd  {kind pplus box {0.005 0 3.6 1.235} width 0.295 pitch 0.735}
     guardring olitrip_ring_pplus_wide {kind pplus box {-5 -3 15 12} width 1 pitch 1}

@@ -164,10 +164,11 @@ proc olitrip::resarray_lengths {p} {
 # Draw the array in a new cell and return its subcircuit
 #
 # The segments stand upright side by side, with their bottom heads on one line,
-# two dummies at each end, and a p+ substrate tap below. Each head carries a
-# metal1 pad and a via1. The series chain zigzags, so its links alternate
-# between the top and bottom heads. Every link, bypass strap and tap port is
-# on metal2. The dummies reach the tap on metal1.
+# two dummies at each end, and a p+ substrate tap below. Every top head runs up
+# to one line as well. Each head carries a metal1 pad and a via1 beside its
+# body. The series chain zigzags, so its links alternate between the top and
+# bottom heads. Every link, bypass strap and tap port is on metal2. The
+# dummies reach the tap on metal1.
 proc olitrip::resarray {name params} {
     variable resarray_devices
     need_drawable resarray $name
@@ -191,6 +192,15 @@ proc olitrip::resarray {name params} {
 
     new_cell $name
 
+    # Run every top head up to the top of the tallest column. Magic has no
+    # layer for RPM or URPM and grows them from the resistor bodies and their
+    # heads alone, so columns of unequal height leave steps in the implant,
+    # and a step can come out narrower than the 1.27 um of rpm.1a and
+    # urpm.1a. Equal columns give one rectangle. A longer head holds more
+    # contact slots, while the body alone still sets the model length.
+    set tallest [expr {[tcl::mathfunc::max {*}$lengths] - [rule hrpoly_length_delta]}]
+    set top [expr {2 * $head + $tallest}]
+
     # Draw each column with its heads and pads
     set centres {}
     set bottom_pads {}
@@ -201,7 +211,6 @@ proc olitrip::resarray {name params} {
         set x [expr {$x0 + $w / 2.0}]
         set body [expr {[lindex $lengths $column] - [rule hrpoly_length_delta]}]
         set body_top [expr {$head + $body}]
-        set top [expr {$body_top + $head}]
         rect xpc $x0 0 [expr {$x0 + $w}] $head
         rect $layer $x0 $head [expr {$x0 + $w}] $body_top
         rect xpc $x0 $body_top [expr {$x0 + $w}] $top
@@ -216,7 +225,7 @@ proc olitrip::resarray {name params} {
         lappend centres $x
         lappend bottom_pads [expr {$head / 2.0}]
         lappend top_pads [expr {$body_top + $head / 2.0}]
-        lappend top_edges [expr {$top - $inset + $m1_end}]
+        lappend top_edges [expr {$body_top + $head - $inset + $m1_end}]
     }
 
     # Draw the substrate tap below the bottom heads

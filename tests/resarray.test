@@ -326,6 +326,7 @@ test resarray-bench-hand {the bench resistance of every res_xhigh_po pair agrees
         olitrip_res_coarse_fine coarse_fine_ac 0 1
         olitrip_res_coarse_fine coarse_fine_cb 1 5
         olitrip_res_coarse_fine coarse_fine_ab 0 5
+        olitrip_res_xhigh_notch xhigh_notch_ab 0 3
     } {
         set hand [expr {[hand_between [dict get $sets $cell] $first $last] / 1000}]
         set printed [dict get $found ${pair}_kohm]
@@ -333,11 +334,11 @@ test resarray-bench-hand {the bench resistance of every res_xhigh_po pair agrees
         lappend result $pair [expr {abs($printed / $hand - 1) < 0.001}]
     }
     set result
-} -result {xhigh_eight_am 1 xhigh_eight_mb 1 xhigh_eight_ab 1 coarse_fine_ac 1 coarse_fine_cb 1 coarse_fine_ab 1}
+} -result {xhigh_eight_am 1 xhigh_eight_mb 1 xhigh_eight_ab 1 coarse_fine_ac 1 coarse_fine_cb 1 coarse_fine_ab 1 xhigh_notch_ab 1}
 
 test resarray-bench-right {every tap pair of every signed-off array reads one at tt} -body {
     figures_ending [bench_figures resarray [bench_cells resarray]] _ratio 3
-} -result {coarse_fine_ab_ratio 1.000 coarse_fine_ac_ratio 1.000 coarse_fine_cb_ratio 1.000 high_0p69_ab_ratio 1.000 xhigh_eight_ab_ratio 1.000 xhigh_eight_am_ratio 1.000 xhigh_eight_mb_ratio 1.000}
+} -result {coarse_fine_ab_ratio 1.000 coarse_fine_ac_ratio 1.000 coarse_fine_cb_ratio 1.000 high_0p69_ab_ratio 1.000 high_notch_t1b_ratio 1.000 high_notch_t1x_1_ratio 1.000 high_notch_x_1b_ratio 1.000 xhigh_eight_ab_ratio 1.000 xhigh_eight_am_ratio 1.000 xhigh_eight_mb_ratio 1.000 xhigh_notch_ab_ratio 1.000}
 
 # Give back the node of a tap in a parameter set
 proc tap_node {params name} {
@@ -384,5 +385,218 @@ foreach {case cell change expected} {
         set result
     } -result $expected
 }
+
+# Read the boxes of one layer from a CIF file that Magic wrote
+#
+# Each box comes back as x0 y0 x1 y1 in half CIF units, so that a box of odd
+# size keeps whole edges. Only one flat cell is read. A polygon, a wire, a
+# rotated box, a subcell or any other line that is not understood stops the
+# reading, because the shape that it draws would go unchecked.
+proc cif_boxes {path layer} {
+    if {[catch {open $path} channel]} {
+        error "cannot read $path"
+    }
+    set lines [split [read $channel] \n]
+    close $channel
+    set boxes {}
+    set cells 0
+    set inside 0
+    set current ""
+    set number 0
+    foreach line $lines {
+        incr number
+        set line [string trim $line]
+
+        # Skip comments, names, labels and the top-level call
+        if {$line eq "" || $line eq "End" || [regexp {^\(.*\);$} $line]
+            || [regexp {^(9|94) [^;]*;$} $line] || (!$inside && [regexp {^C \d+;$} $line])} {
+            continue
+        }
+
+        # Open and close the cell
+        if {[regexp {^DS \d+ \d+ \d+;$} $line]} {
+            if {[incr cells] > 1} {
+                error "$path line $number starts a second cell"
+            }
+            set inside 1
+            continue
+        }
+        if {$line eq "DF;"} {
+            set inside 0
+            continue
+        }
+
+        # Follow the layer and keep its boxes
+        if {$inside && [regexp {^L (\w+);$} $line -> current]} {
+            continue
+        }
+        if {$inside && [regexp {^B (\d+) (\d+) (-?\d+) (-?\d+);$} $line -> length width x y]} {
+            if {$current eq $layer} {
+                lappend boxes [list [expr {2 * $x - $length}] [expr {2 * $y - $width}] \
+                                   [expr {2 * $x + $length}] [expr {2 * $y + $width}]]
+            }
+            continue
+        }
+        error "$path line $number is not understood: '$line'"
+    }
+    if {[llength $boxes] == 0} {
+        error "$path has no $layer box"
+    }
+    return $boxes
+}
+
+# Tell whether boxes cover exactly one rectangle, 1 or 0
+#
+# The box edges cut their bounding box into a grid, and the union is that box
+# only when every grid cell lies inside some box.
+proc single_rectangle {boxes} {
+    if {[llength $boxes] == 0} {
+        error "no boxes to merge"
+    }
+    set xs {}
+    set ys {}
+    foreach box $boxes {
+        lassign $box x0 y0 x1 y1
+        if {$x1 <= $x0 || $y1 <= $y0} {
+            error "box '$box' has no area"
+        }
+        lappend xs $x0 $x1
+        lappend ys $y0 $y1
+    }
+    set xs [lsort -integer -unique $xs]
+    set ys [lsort -integer -unique $ys]
+    for {set i 0} {$i < [llength $xs] - 1} {incr i} {
+        set x [expr {([lindex $xs $i] + [lindex $xs $i+1]) / 2.0}]
+        for {set j 0} {$j < [llength $ys] - 1} {incr j} {
+            set y [expr {([lindex $ys $j] + [lindex $ys $j+1]) / 2.0}]
+            set covered 0
+            foreach box $boxes {
+                lassign $box x0 y0 x1 y1
+                if {$x > $x0 && $x < $x1 && $y > $y0 && $y < $y1} {
+                    set covered 1
+                    break
+                }
+            }
+            if {!$covered} {
+                return 0
+            }
+        }
+    }
+    return 1
+}
+
+# Name the implant layer of a resistor device
+proc implant_layer {device} {
+    if {[string match res_xhigh_po_* $device]} {
+        return URPM
+    } elseif {[string match res_high_po_* $device]} {
+        return RPM
+    }
+    error "no implant layer for $device"
+}
+
+# Write the edit cell as CIF and tell whether its implant is one rectangle
+proc implant_rectangle {cell layer} {
+    set folder [file join $::run_folder implant]
+    file mkdir $folder
+    set base [file join $folder $cell]
+    file delete -force $base.cif
+    magic::select top cell
+    magic::cif write $base
+    set boxes [cif_boxes $base.cif $layer]
+    set result [single_rectangle $boxes]
+    puts "resarray implant: $cell has $layer in [llength $boxes] boxes, one rectangle $result"
+    return $result
+}
+
+# Implant outline
+#
+# Magic grows RPM and URPM from the resistor bodies and their heads. The
+# implant of every array must be one rectangle, so that no step of it can
+# come under the 1.27 um width of rpm.1a and urpm.1a. The first three sets
+# were flagged by the kit's KLayout deck before every head reached the top of
+# the tallest column.
+set implant_cases [file join $project_root tests cases resarray]
+
+foreach {case params} {
+    high_0p69_unit_2  {device res_high_po_0p69 unit 2 segments {1 4 2} taps {A 0 B end}}
+    xhigh_0p69_unit_2 {device res_xhigh_po_0p69 unit 2 segments {1 4 2} taps {A 0 B end}}
+    high_0p69_unit_1  {device res_high_po_0p69 unit 1 segments {1 5 3} taps {A 0 B end}}
+    xhigh_0p35_spread {device res_xhigh_po_0p35 unit 0.51 segments {64 1 64 1 2 1}
+                       taps {A 0 B end} dummy_units 1}
+    high_5p73_descending {device res_high_po_5p73 unit 1 segments {9 7 5 3 1}
+                          taps {A 0 B end}}
+} {
+    test resarray-implant-$case "the implant of the $case array is one rectangle" -body {
+        olitrip::resarray test_implant $params
+        implant_rectangle test_implant [implant_layer [dict get $params device]]
+    } -result 1
+}
+
+test resarray-implant-signed-off {the implant of every signed-off array is one rectangle} -body {
+    set result {}
+    foreach {cell params} [signed_off resarray] {
+        olitrip::resarray $cell $params
+        lappend result $cell [implant_rectangle $cell [implant_layer [dict get $params device]]]
+    }
+    set result
+} -result {olitrip_res_xhigh_eight 1 olitrip_res_high_0p69 1 olitrip_res_coarse_fine 1 olitrip_res_high_notch 1 olitrip_res_xhigh_notch 1}
+
+test resarray-implant-every-device {the implant of every listed device is one rectangle} -body {
+    set failures {}
+    foreach device [dict keys $olitrip::resarray_devices] {
+        olitrip::resarray test_implant [list device $device unit 2 segments {1 4 2}]
+        if {[implant_rectangle test_implant [implant_layer $device]] != 1} {
+            lappend failures $device
+        }
+    }
+    set failures
+} -result {}
+
+# Implant measurement on planted shapes
+test resarray-implant-notched {columns of unequal height give no rectangle} -body {
+    source [file join $implant_cases notched.tcl]
+    implant_rectangle notched_implant RPM
+} -result 0
+
+test resarray-implant-split {a rectangle written as abutting and overlapping boxes is one rectangle} -body {
+    single_rectangle [cif_boxes [file join $implant_cases split.cif] RPM]
+} -result 1
+
+test resarray-implant-gap {two boxes 5 nm apart are no rectangle} -body {
+    single_rectangle [cif_boxes [file join $implant_cases gap.cif] RPM]
+} -result 0
+
+test resarray-implant-step {a half 5 nm narrower than the other is no rectangle} -body {
+    single_rectangle [cif_boxes [file join $implant_cases step.cif] RPM]
+} -result 0
+
+test resarray-implant-no-layer {a file without the layer fails} -body {
+    cif_boxes [file join $implant_cases split.cif] URPM
+} -returnCodes error -match glob -result {*split.cif has no URPM box}
+
+test resarray-implant-garbled {a box with a missing number fails and names its line} -body {
+    cif_boxes [file join $implant_cases garbled.cif] RPM
+} -returnCodes error -match glob -result {*garbled.cif line 5 is not understood: 'B 4000 4000 2000;'}
+
+test resarray-implant-polygon {a polygon fails, since it is not merged} -body {
+    cif_boxes [file join $implant_cases polygon.cif] RPM
+} -returnCodes error -match glob -result {*polygon.cif line 5 is not understood: 'P 0 0 4000 0 4000 8000 0 8000;'}
+
+test resarray-implant-subcell {a second cell fails} -body {
+    cif_boxes [file join $implant_cases subcell.cif] RPM
+} -returnCodes error -match glob -result {*subcell.cif line 7 starts a second cell}
+
+test resarray-implant-missing {a missing file fails} -body {
+    cif_boxes [file join $implant_cases nosuch.cif] RPM
+} -returnCodes error -match glob -result {cannot read *nosuch.cif}
+
+test resarray-implant-empty-box {a box without area fails} -body {
+    single_rectangle {{0 0 0 10}}
+} -returnCodes error -result {box '0 0 0 10' has no area}
+
+test resarray-implant-no-boxes {no boxes fail} -body {
+    single_rectangle {}
+} -returnCodes error -result {no boxes to merge}
 
 finish
