@@ -150,6 +150,48 @@ pair also moves with the process corner, from 9.470 kOhm at ss to 9.617 kOhm
 at sf (both -40 C, res low), because its model widens the body by
 ``sw_polycd``, which the kit sets in each process's FET parameter file.
 
+The arrays ``olitrip_res_high_notch`` and ``olitrip_res_xhigh_notch`` were
+signed off later, at commit 5d633ec. For them, ``tclsh analysis/crossings.tcl
+primitives resarray`` was run on 2026-12-25 on the extracted cells of the
+whole ``signoff run signoff/primitives.toml`` of that commit. Each of their
+four ratios came to one within 3e-6 at all seven crossings, and the seven
+older pairs printed the figures of the table above again. The new pairs read
+as follows, in kOhm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ss, -40 C, 5.5 V, res low
+     - ff, 85 C, 2.0 V, res high
+     - sf, -40 C, 2.0 V, res low
+     - fs, 85 C, 5.5 V, res high
+     - ss, -40 C, 2.0 V, res high
+   * - high_notch_t1x_1_kohm
+     - 3.529
+     - 5.125
+     - 3.584
+     - 5.045
+     - 4.696
+   * - high_notch_x_1b_kohm
+     - 6.609
+     - 9.645
+     - 6.714
+     - 9.492
+     - 8.810
+   * - high_notch_t1b_kohm
+     - 10.14
+     - 14.77
+     - 10.30
+     - 14.54
+     - 13.51
+   * - xhigh_notch_ab_kohm
+     - 87.23
+     - 117.9
+     - 87.23
+     - 117.9
+     - 118.0
+
 Stages and the MIM capacitor
 ----------------------------
 

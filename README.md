@@ -126,6 +126,16 @@ An R0 option chain with one coarse segment beside four fine ones, tapped after t
 
 The netlist gives each segment as one kit device with its model length, and the four dummies with both ends on VSS. A bypassed segment stays in the netlist with both ends on one net, so LVS sees the strap. To move a trim, change bypass or taps. Only the met2 straps and links change in the layout, so a metal-option change in silicon is a single met2 mask.
 
+Every column is drawn as tall as the tallest one, and the extra height goes into its top head. Magic has no drawing layer for the RPM and URPM implants and grows them from the resistor bodies and their heads, so columns of unequal height gave the implant steps, and the kit's KLayout deck flagged a step narrower than 1.27 um (rpm.1a and urpm.1a). Equal columns give one implant rectangle over the whole array, whatever the segment lengths. The body alone sets the model length, so the netlist and every resistance are unchanged. Note that the longer heads carry li and contact slots, which add capacitance to the nodes of short segments that stand beside a long one. signoff extracted the wiring capacitance below with each head on its own body (`signoff run signoff/primitives.toml --only pex` at commit b92f0c2) and with every head run up to the top (the whole run at commit 5d633ec).
+
+| cell | heads on their own bodies | heads up to the top |
+|---|---|---|
+| olitrip_res_xhigh_eight | 9.185 fF | 9.185 fF |
+| olitrip_res_high_0p69 | 4.390 fF | 4.735 fF |
+| olitrip_res_coarse_fine | 7.342 fF | 15.77 fF |
+
+The bench `benches/resarray.sp` drives every pair of taps of each signed-off array beside a chain of the kit devices that lie between them, and its rows in `signoff/primitives.toml` hold the ratio of the two currents within 1%. Two of the arrays keep sets that the KLayout deck flagged before the heads were run up to the top: `olitrip_res_high_notch` (res_high_po_0p69, unit 2.675, segments {3 6 4}, segment 2 bypassed) and `olitrip_res_xhigh_notch` (res_xhigh_po_0p35, unit 2, segments {1 4 2}). `tests/resarray.test` draws these and three further flagged sets, writes each as CIF and checks that its implant is exactly one rectangle.
+
 ### stack
 
 stack draws two thick-oxide devices in series on one diffusion. The node between the two gates is bare diffusion with no contact. Device 1 sits at the drain and device 2 at the source. Each finger is one series pair with its own middle node, and the fingers alternate in direction so that the contact columns run D, S, D and so on. Sources are strapped on met1 below the diffusion and drains on met2 through the middle, with the body tap below, as in mos.
