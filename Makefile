@@ -9,9 +9,9 @@ CONFIGS = signoff/primitives.toml signoff/receiver.toml
 # new block is named there as well, and a ringed stage set is added here alone.
 RINGED = build/flat/olitrip_ringed_block.mag
 
-.PHONY: all cells test unit ringcheck ringcheck-blocks signoff crossings clean
+.PHONY: all cells receiver test unit ringcheck ringcheck-blocks signoff crossings clean
 
-all: cells
+all: cells receiver
 
 # Build the primitive cells
 #
@@ -20,6 +20,10 @@ all: cells
 cells:
 	@test -n "$(PDK_ROOT)" || { echo "make: PDK_ROOT is not set"; exit 1; }
 	echo 'if {[catch {source cells/build.tcl} message]} {puts "build: $$message"; exit 1}' | $(MAGIC)
+
+# Write the receiver's parts netlist from the generators and the strap pattern
+receiver:
+	tclsh receiver/parts.tcl build/receiver/parts.spice
 
 # Run the test suite with the ring-check cases, check the ringed blocks, then
 # run every sign-off configuration whole

@@ -1,0 +1,144 @@
+* Receiver trip points at zero ramp rate
+
+* The input ramps 0.5 V to 1.2 V and back once, which must give exactly one
+* OUT edge each way, and its two crossings bracket both trips. Each trip is
+* then found by bisection of held input levels. A trial starts settled on the
+* side away from the trip, steps to its level in 10 ns and holds it for
+* t_trial. OUT high at the end puts the level above the trip in either
+* direction, since a falling trial starts high and a rising one low. Levels are
+* kept in steps of 10 uV, because ngspice gives six digits when a vector is
+* read into a variable.
+Xdut in out vdd 0 olitrip_receiver
+Cload out 0 100f
+Vdd vdd 0 {vdd}
+
+.param v_low=0.5 v_high=1.2 t_ramp=14u
+.param v_from=0.5 v_level=0.5 t_step=0.5u t_trial=5u
+.param mode=0
+
+* Carry the trial timing into the control script
+Vtrial trial 0 {t_step + 1.02u + t_trial}
+Vin in 0 pwl(0 {mode ? v_from : v_low}
++ {mode ? t_step : 2u} {mode ? v_from : v_low}
++ {mode ? t_step + 1u : 2u + t_ramp} {mode ? v_level : v_high}
++ {mode ? t_step + 1u + t_trial : 4u + t_ramp} {mode ? v_level : v_high}
++ {mode ? t_step + 1.01u + t_trial : 4u + 2 * t_ramp} {mode ? v_level : v_low}
++ {mode ? t_step + 1.02u + t_trial : 6u + 2 * t_ramp} {mode ? v_level : v_low})
+
+.control
+option noinit
+
+* Ramp up and down once
+tran 10n 34u 0 200n
+let mid = v(vdd)[0] / 2
+let trial_end = v(trial)[0]
+set trial_end = "$&trial_end"
+let last = length(time) - 1
+let high = v(out) gt mid
+let change = high[1,last] - high[0,last - 1]
+let up = time[1,last] lt 17u
+let rises_up = mean((change gt 0) * up) * last
+let falls_up = mean((change lt 0) * up) * last
+let rises_down = mean((change gt 0) * (1 - up)) * last
+let falls_down = mean((change lt 0) * (1 - up)) * last
+let ramp_ok = (high[0] eq 0) and (high[last] eq 0)
+let ramp_ok = ramp_ok and (abs(rises_up - 1) lt 0.5) and (falls_up lt 0.5)
+let ramp_ok = ramp_ok and (rises_down lt 0.5) and (abs(falls_down - 1) lt 0.5)
+if ramp_ok
+  meas tran ramp_rise find v(in) when v(out)=mid rise=1
+  meas tran ramp_fall find v(in) when v(out)=mid fall=1
+  echo "trip: the ramp crosses at $&ramp_rise V rising and $&ramp_fall V falling"
+else
+  echo "Error: trip: OUT made $&rises_up rising and $&falls_up falling edges on the rising ramp and $&rises_down rising and $&falls_down falling on the falling ramp, not exactly one each way"
+  quit
+end
+let bracket_low = floor(ramp_fall * 1e5)
+let bracket_high = ceil(ramp_rise * 1e5)
+if bracket_high le bracket_low
+  echo "Error: trip: the ramp's rising crossing lies below its falling crossing"
+  quit
+end
+set bracket_low = "$&bracket_low"
+set bracket_high = "$&bracket_high"
+
+* Bisect each trip between the ramp's crossings
+foreach rising 1 0
+  if $rising
+    set from = 0.5
+    set direction = rising
+  else
+    set from = 1.2
+    set direction = falling
+  end
+  set low = $bracket_low
+  set high = $bracket_high
+  set checked = 0
+  set count = 0
+  while $count lt 24
+    if $checked eq 0
+      set level = $low
+    end
+    if $checked eq 1
+      set level = $high
+    end
+    if $checked eq 2
+      let middle = floor(($low + $high) / 2)
+      set level = "$&middle"
+    end
+    let volts = $level * 1e-5
+    set volts = "$&volts"
+    alterparam mode = 1
+    alterparam v_from = $from
+    alterparam v_level = $volts
+    reset
+    tran 10n $trial_end 0 200n
+    let final = length(time) - 1
+    let above = v(out)[final] gt (v(vdd)[0] / 2)
+    if $checked eq 0
+      if above
+        echo "Error: trip: the $direction trip lies below the ramp's bracket, OUT ended high at $volts V"
+        quit
+      end
+      set checked = 1
+    else
+      if $checked eq 1
+        if above eq 0
+          echo "Error: trip: the $direction trip lies above the ramp's bracket, OUT ended low at $volts V"
+          quit
+        end
+        set checked = 2
+      else
+        if above
+          set high = $level
+        else
+          set low = $level
+        end
+      end
+    end
+    let width = $high - $low
+    if width le 1
+      break
+    end
+    let next = $count + 1
+    set count = "$&next"
+    destroy all
+  end
+  let width = $high - $low
+  if width gt 1
+    echo "Error: trip: the $direction trip did not close to 10 uV in 24 trials"
+    quit
+  end
+  let found = ($low + $high) * 0.5e-5
+  if $rising
+    set vih = "$&found"
+  else
+    set vil = "$&found"
+  end
+end
+
+let hysteresis = ($vih - $vil) * 1000
+echo "vih = $vih"
+echo "vil = $vil"
+echo "hysteresis = $&hysteresis"
+.endc
+.end

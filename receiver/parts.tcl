@@ -1,0 +1,61 @@
+# Receiver parts
+
+# Run with tclsh from the project root. Writes the subcircuit of every part
+# of the receiver, from the generators' own netlist procedures, to the file
+# named as the first argument (receiver/parts.spice by default).
+set project [file normalize [file join [file dirname [info script]] ..]]
+lappend auto_path $project
+package require olitrip
+source [file join $project receiver straps.tcl]
+
+# Split the R0 straps into the bypass lists of the coarse and fine arrays
+set coarse_bypass {}
+set fine_bypass {}
+set index 0
+foreach {segment strap} $r0_straps {
+    if {$strap ni {open shorted}} {
+        error "parts: strap of $segment is '$strap', not open or shorted"
+    }
+    if {$segment eq "coarse"} {
+        if {$strap eq "shorted"} {
+            lappend coarse_bypass 0
+        }
+        continue
+    }
+    if {$strap eq "shorted"} {
+        lappend fine_bypass $index
+    }
+    incr index
+}
+if {[lindex $r0_straps 0] ne "coarse" || $index != 6} {
+    error "parts: the R0 straps must name the coarse segment first and then six fine segments"
+}
+
+set parts [list \
+    resarray olitrip_receiver_rf  {device res_high_po_0p35 unit 4 segments {8} taps {IN 0 F end}} \
+    mimcap   olitrip_receiver_cf  {w 30 l 30} \
+    mos      olitrip_receiver_m0  {device nfet_g5v0d10v5 w 4 l 16 nf 4} \
+    resarray olitrip_receiver_r0c [list device res_xhigh_po_0p35 unit 4 segments {34} \
+                                       taps {A 0 C end} bypass $coarse_bypass] \
+    resarray olitrip_receiver_r0f [list device res_xhigh_po_0p35 unit 4 segments {3 3 3 3 3 3} \
+                                       taps {C 0 B end} bypass $fine_bypass] \
+    resarray olitrip_receiver_r1  {device res_xhigh_po_0p35 unit 4 segments {25} taps {B 0 T end}} \
+    mos      olitrip_receiver_m2  {device pfet_g5v0d10v5 w 1 l 0.5 nf 1} \
+    mos      olitrip_receiver_m3  {device pfet_g5v0d10v5 w 1 l 0.5 nf 2} \
+    mos      olitrip_receiver_m5  {device nfet_g5v0d10v5 w 1 l 1 nf 1} \
+    resarray olitrip_receiver_r2  {device res_xhigh_po_0p35 unit 10 segments {6 6 6} taps {T 0 G end}} \
+    inverter olitrip_receiver_s3  {wn 0.42 ln 2 wp 4 nfp 2} \
+    inverter olitrip_receiver_s4  {wn 2 nfn 4 wp 6 nfp 4} \
+]
+
+# Write the netlist
+set output [file join $project receiver parts.spice]
+if {[llength $argv] > 0} {
+    set output [lindex $argv 0]
+}
+set text "* Receiver parts, written by receiver/parts.tcl from receiver/straps.tcl\n"
+foreach {generator cell params} $parts {
+    append text "\n" [olitrip::${generator}_netlist $cell $params]
+}
+olitrip::write_netlist $output $text
+puts "parts: wrote [expr {[llength $parts] / 3}] parts to $output"
