@@ -29,10 +29,14 @@ Vin in 0 pwl(0 {mode ? v_from : v_low}
 option noinit
 
 * Ramp up and down once
-tran 10n 34u 0 200n
+tran 10n 34u 0 40n
 let mid = v(vdd)[0] / 2
 let trial_end = v(trial)[0]
 set trial_end = "$&trial_end"
+let out_switched_high = 0.75 * v(vdd)[0]
+let out_switched_low = 0.25 * v(vdd)[0]
+set out_switched_high = "$&out_switched_high"
+set out_switched_low = "$&out_switched_low"
 let last = length(time) - 1
 let high = v(out) gt mid
 let change = high[1,last] - high[0,last - 1]
@@ -52,36 +56,69 @@ else
   echo "Error: trip: OUT made $&rises_up rising and $&falls_up falling edges on the rising ramp and $&rises_down rising and $&falls_down falling on the falling ramp, not exactly one each way"
   quit
 end
-let bracket_low = floor(ramp_fall * 1e5)
-let bracket_high = ceil(ramp_rise * 1e5)
-if bracket_high le bracket_low
+* Find each trip's bracket from the ramp
+*
+* Ramp lag puts the ramp's rising crossing above the rising trip and its
+* falling crossing below the falling trip, by up to about 10 mV at this rate.
+* Each bracket reaches 15 mV from its crossing towards the other one, and
+* widens to the other crossing when that end does not hold the trip.
+if ramp_rise le ramp_fall
   echo "Error: trip: the ramp's rising crossing lies below its falling crossing"
   quit
 end
-set bracket_low = "$&bracket_low"
-set bracket_high = "$&bracket_high"
+let wide_low = floor(ramp_fall * 1e5)
+let wide_high = ceil(ramp_rise * 1e5)
+let rise_far = max(wide_low, floor((ramp_rise - 15m) * 1e5))
+let rise_near = ceil((ramp_rise + 0.5m) * 1e5)
+let fall_near = floor((ramp_fall - 0.5m) * 1e5)
+let fall_far = min(wide_high, ceil((ramp_fall + 15m) * 1e5))
+set wide_low = "$&wide_low"
+set wide_high = "$&wide_high"
+set rise_far = "$&rise_far"
+set rise_near = "$&rise_near"
+set fall_near = "$&fall_near"
+set fall_far = "$&fall_far"
 
-* Bisect each trip between the ramp's crossings
+* Bisect each trip
+*
+* Stage 0 holds the bracket's end at the ramp's crossing, stage 1 its far
+* end, stage 2 the other crossing when the far end fails, and stage 3
+* bisects. The bisection stops at 20 uV.
 foreach rising 1 0
   if $rising
     set from = 0.5
     set direction = rising
+    set low = $rise_far
+    set high = $rise_near
+    set wide = $wide_low
   else
     set from = 1.2
     set direction = falling
+    set low = $fall_near
+    set high = $fall_far
+    set wide = $wide_high
   end
-  set low = $bracket_low
-  set high = $bracket_high
-  set checked = 0
+  set stage = 0
   set count = 0
   while $count lt 24
-    if $checked eq 0
-      set level = $low
+    if $stage eq 0
+      if $rising
+        set level = $high
+      else
+        set level = $low
+      end
     end
-    if $checked eq 1
-      set level = $high
+    if $stage eq 1
+      if $rising
+        set level = $low
+      else
+        set level = $high
+      end
     end
-    if $checked eq 2
+    if $stage eq 2
+      set level = $wide
+    end
+    if $stage eq 3
       let middle = floor(($low + $high) / 2)
       set level = "$&middle"
     end
@@ -91,32 +128,56 @@ foreach rising 1 0
     alterparam v_from = $from
     alterparam v_level = $volts
     reset
-    tran 10n $trial_end 0 200n
+
+    * Stop a trial once OUT has left its start well behind, since the
+    * stages after the first then carry it over
+    delete all
+    if $rising
+      stop when v(out) > $out_switched_high
+    else
+      stop when v(out) < $out_switched_low
+    end
+    tran 10n $trial_end 0 50n
     let final = length(time) - 1
     let above = v(out)[final] gt (v(vdd)[0] / 2)
-    if $checked eq 0
-      if above
-        echo "Error: trip: the $direction trip lies below the ramp's bracket, OUT ended high at $volts V"
+    let near_wrong = ((above eq 0) and ($rising eq 1)) or ((above eq 1) and ($rising eq 0))
+    let far_wrong = ((above eq 1) and ($rising eq 1)) or ((above eq 0) and ($rising eq 0))
+    if $stage eq 0
+      if near_wrong
+        echo "Error: trip: the $direction trip lies beyond the ramp's crossing, OUT ended wrong at $volts V"
         quit
       end
-      set checked = 1
+      set stage = 1
     else
-      if $checked eq 1
-        if above eq 0
-          echo "Error: trip: the $direction trip lies above the ramp's bracket, OUT ended low at $volts V"
-          quit
-        end
-        set checked = 2
-      else
-        if above
-          set high = $level
+      if $stage eq 1
+        if far_wrong
+          set stage = 2
         else
-          set low = $level
+          set stage = 3
+        end
+      else
+        if $stage eq 2
+          if far_wrong
+            echo "Error: trip: the $direction trip lies beyond the ramp's other crossing, OUT ended wrong at $volts V"
+            quit
+          end
+          if $rising
+            set low = $wide
+          else
+            set high = $wide
+          end
+          set stage = 3
+        else
+          if above
+            set high = $level
+          else
+            set low = $level
+          end
         end
       end
     end
     let width = $high - $low
-    if width le 1
+    if (width le 2) and ($stage eq 3)
       break
     end
     let next = $count + 1
@@ -124,8 +185,8 @@ foreach rising 1 0
     destroy all
   end
   let width = $high - $low
-  if width gt 1
-    echo "Error: trip: the $direction trip did not close to 10 uV in 24 trials"
+  if width gt 2
+    echo "Error: trip: the $direction trip did not close to 20 uV in 24 trials"
     quit
   end
   let found = ($low + $high) * 0.5e-5
