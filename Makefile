@@ -2,7 +2,13 @@
 
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS = signoff/primitives.toml signoff/receiver.toml
-RINGED = build/flat/olitrip_ringed_block.mag
+RINGED = build/flat/olitrip_ringed_block.mag \
+	build/flat/olitrip_inv_ringed_balanced.mag \
+	build/flat/olitrip_inv_ringed_skew_high.mag \
+	build/flat/olitrip_inv_ringed_strong.mag \
+	build/flat/olitrip_schmitt_ringed_small.mag \
+	build/flat/olitrip_schmitt_ringed_wide.mag \
+	build/flat/olitrip_schmitt_ringed_narrow.mag
 
 .PHONY: all cells test unit ringcheck ringcheck-blocks signoff crossings clean
 

@@ -7,6 +7,9 @@
 Xsmall a ysmall vdd 0 olitrip_schmitt_small
 Xwide a ywide vdd 0 olitrip_schmitt_wide
 Xnarrow a ynarrow vdd 0 olitrip_schmitt_narrow
+Xringed_small a yringed_small vdd 0 olitrip_schmitt_ringed_small
+Xringed_wide a yringed_wide vdd 0 olitrip_schmitt_ringed_wide
+Xringed_narrow a yringed_narrow vdd 0 olitrip_schmitt_ringed_narrow
 
 Va a 0 pwl(0 0 200u {vdd} 400u 0)
 Vdd vdd 0 {vdd}
@@ -60,6 +63,48 @@ if narrow_ok
   echo "narrow_hysteresis = $&narrow_hysteresis"
 else
   echo "error: narrow did not switch once on each ramp ($&narrow_edges edges, $&narrow_top V at the top)"
+end
+
+* Ringed small set
+meas tran ringed_small_top find v(yringed_small) at=200u
+let ringed_small_high = v(yringed_small) gt mid
+let ringed_small_edges = mean(abs(ringed_small_high[1,last] - ringed_small_high[0,before])) * last
+let ringed_small_ok = ringed_small_high[0] and ringed_small_high[last] and (ringed_small_top lt mid) and (abs(ringed_small_edges - 2) lt 0.5)
+if ringed_small_ok
+  meas tran ringed_small_rising find v(a) when v(yringed_small)=mid fall=1
+  meas tran ringed_small_falling find v(a) when v(yringed_small)=mid rise=1
+  let ringed_small_hysteresis = (ringed_small_rising - ringed_small_falling) * 1000
+  echo "ringed_small_hysteresis = $&ringed_small_hysteresis"
+else
+  echo "error: ringed_small did not switch once on each ramp ($&ringed_small_edges edges, $&ringed_small_top V at the top)"
+end
+
+* Ringed wide set
+meas tran ringed_wide_top find v(yringed_wide) at=200u
+let ringed_wide_high = v(yringed_wide) gt mid
+let ringed_wide_edges = mean(abs(ringed_wide_high[1,last] - ringed_wide_high[0,before])) * last
+let ringed_wide_ok = ringed_wide_high[0] and ringed_wide_high[last] and (ringed_wide_top lt mid) and (abs(ringed_wide_edges - 2) lt 0.5)
+if ringed_wide_ok
+  meas tran ringed_wide_rising find v(a) when v(yringed_wide)=mid fall=1
+  meas tran ringed_wide_falling find v(a) when v(yringed_wide)=mid rise=1
+  let ringed_wide_hysteresis = (ringed_wide_rising - ringed_wide_falling) * 1000
+  echo "ringed_wide_hysteresis = $&ringed_wide_hysteresis"
+else
+  echo "error: ringed_wide did not switch once on each ramp ($&ringed_wide_edges edges, $&ringed_wide_top V at the top)"
+end
+
+* Ringed narrow set
+meas tran ringed_narrow_top find v(yringed_narrow) at=200u
+let ringed_narrow_high = v(yringed_narrow) gt mid
+let ringed_narrow_edges = mean(abs(ringed_narrow_high[1,last] - ringed_narrow_high[0,before])) * last
+let ringed_narrow_ok = ringed_narrow_high[0] and ringed_narrow_high[last] and (ringed_narrow_top lt mid) and (abs(ringed_narrow_edges - 2) lt 0.5)
+if ringed_narrow_ok
+  meas tran ringed_narrow_rising find v(a) when v(yringed_narrow)=mid fall=1
+  meas tran ringed_narrow_falling find v(a) when v(yringed_narrow)=mid rise=1
+  let ringed_narrow_hysteresis = (ringed_narrow_rising - ringed_narrow_falling) * 1000
+  echo "ringed_narrow_hysteresis = $&ringed_narrow_hysteresis"
+else
+  echo "error: ringed_narrow did not switch once on each ramp ($&ringed_narrow_edges edges, $&ringed_narrow_top V at the top)"
 end
 .endc
 .end

@@ -1,7 +1,8 @@
 # Signed-off primitive cells
 
 # Each entry is a generator, a cell name and its parameters. Widths are per
-# finger, so a device's total width is nf times w. The ringed block comes from
+# finger, so a device's total width is nf times w. A ringed stage has the sizes
+# of the plain stage whose name ends the same way. The ringed block comes from
 # cells/ringed_block.tcl rather than the package, and takes no parameters.
 set primitives {
     mos      olitrip_nmos_min     {device nfet_g5v0d10v5 w 0.42 l 0.5 nf 1}
@@ -43,5 +44,13 @@ set primitives {
     schmitt  olitrip_schmitt_small    {wn 0.42 wp 0.84 wn_fb 0.42 wp_fb 0.42}
     schmitt  olitrip_schmitt_wide     {wn 1 wp 2 wn_fb 1 nfn_fb 2 wp_fb 2 nfp_fb 2}
     schmitt  olitrip_schmitt_narrow   {wn 1 wp 2 wn_fb 0.42 ln_fb 1 wp_fb 0.42 lp_fb 1}
+    inverter olitrip_inv_ringed_balanced  {wn 1 wp 3 rings {nmos pmos}}
+    inverter olitrip_inv_ringed_skew_high {wn 0.42 ln 2 wp 4 nfp 2 rings {nmos pmos}}
+    inverter olitrip_inv_ringed_strong    {wn 2 nfn 4 wp 6 nfp 4 rings {nmos pmos}}
+    schmitt  olitrip_schmitt_ringed_small  {wn 0.42 wp 0.84 wn_fb 0.42 wp_fb 0.42 rings {nmos pmos}}
+    schmitt  olitrip_schmitt_ringed_wide   {wn 1 wp 2 wn_fb 1 nfn_fb 2 wp_fb 2 nfp_fb 2
+                                            rings {nmos pmos}}
+    schmitt  olitrip_schmitt_ringed_narrow {wn 1 wp 2 wn_fb 0.42 ln_fb 1 wp_fb 0.42 lp_fb 1
+                                            rings {nmos pmos}}
     ringed_block olitrip_ringed_block {}
 }

@@ -115,6 +115,22 @@ proc olitrip::need_choice {generator key value choices} {
     }
 }
 
+# Refuse a list that is not a set of distinct choices, and give it back
+proc olitrip::need_set {generator key value choices} {
+    if {[catch {llength $value}]} {
+        error "$generator: parameter $key = [quoted $value] is not a list"
+    }
+    set seen {}
+    foreach item $value {
+        need_choice $generator $key $item $choices
+        if {$item in $seen} {
+            error "$generator: parameter $key = [quoted $value] names $item twice"
+        }
+        lappend seen $item
+    }
+    return $seen
+}
+
 # Refuse a cell name that Magic or SPICE would mangle
 proc olitrip::need_name {generator value} {
     if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $value]} {

@@ -23,6 +23,8 @@ namespace eval olitrip {
         nwell_over_ntap_mv   0.33   difftap.19
         nwell_width          0.84   nwell.1
         ndiff_to_nwell_mv    0.43   difftap.18
+        ndiff_to_ndiff_bar   1.07   {hvntm.2 + 2 * hvntm.3, between MV n-diffusions with a p+ bar between them, since Magic cuts the bar out of their joined tip implant}
+        ntap_to_ptap_mv      0.76   {difftap.20 + difftap.19, from MV diffusion in an n-well to a p+ tap in Magic's deck}
 
         poly_width           0.15   poly.1a
         poly_spacing         0.21   poly.2

@@ -66,9 +66,9 @@ test inverter-bad-name {a cell name that SPICE would mangle fails} -body {
 } -match glob -result {inverter: cell name '2cell'*}
 
 test inverter-bad-draws-nothing {a bad parameter leaves no cell behind} -body {
-    catch {olitrip::inverter test_nothing {wp 0.1}}
+    catch {olitrip::inverter test_nothing {wp 0.1 rings {nmos pmos}}}
     set left {}
-    foreach cell {test_nothing test_nothing_n test_nothing_p} {
+    foreach cell {test_nothing test_nothing_n test_nothing_p test_nothing_nring test_nothing_pring} {
         if {$cell in [cellname list allcells]} {lappend left $cell}
     }
     set left
@@ -82,7 +82,8 @@ test inverter-sets-clean {every signed-off set draws clean} -body {
         lappend counts $cell [drc_count]
     }
     set counts
-} -result {olitrip_inv_balanced 0 olitrip_inv_skew_high 0 olitrip_inv_strong 0}
+} -result {olitrip_inv_balanced 0 olitrip_inv_skew_high 0 olitrip_inv_strong 0\
+    olitrip_inv_ringed_balanced 0 olitrip_inv_ringed_skew_high 0 olitrip_inv_ringed_strong 0}
 
 test inverter-uneven-clean {unequal lengths and odd and even fingers draw clean} -body {
     list [attempt {wn 0.42 ln 2 nfn 3 wp 0.6 lp 0.5 nfp 2}] [drc_count]
@@ -129,11 +130,108 @@ test inverter-netlist {the netlist joins both devices and their bodies} -body {
         [regexp -all {sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=3\n} $netlist]
 } -result {1 1 1 2 3}
 
+# Rings
+
+foreach {tag rings} {none {} nmos nmos pmos pmos both {nmos pmos}} {
+    test inverter-rings-$tag-clean "rings {$rings} draw clean" -body {
+        list [attempt [list wn 1 wp 3 rings $rings]] [drc_count]
+    } -result {ok 0}
+}
+
+test inverter-rings-skewed-clean {both rings round the skewed sizes draw clean} -body {
+    list [attempt {wn 0.42 ln 2 wp 4 nfp 2 rings {pmos nmos}}] [drc_count]
+} -result {ok 0}
+
+test inverter-rings-long-pmos-clean {a long PMOS far left of the NMOS gate draws clean and ringed} -body {
+    list [attempt {wn 0.42 wp 0.6 lp 20 nfp 3 rings {nmos pmos}}] [drc_count] \
+        [ring_findings test_inverter]
+} -result {ok 0 {}}
+
+test inverter-rings-unknown {a ring name other than nmos or pmos fails} -body {
+    attempt {rings {nmos nwell}}
+} -result {inverter: parameter rings = 'nwell' is not one of: nmos, pmos}
+
+test inverter-rings-repeated {a ring named twice fails} -body {
+    attempt {rings {pmos nmos pmos}}
+} -result {inverter: parameter rings = 'pmos nmos pmos' names pmos twice}
+
+test inverter-rings-garbled {a ring list that is not a list fails} -body {
+    attempt [list rings "\{nmos"]
+} -result "inverter: parameter rings = '\{nmos' is not a list"
+
+test inverter-rings-netlist {the netlist places both rings on their nets} -body {
+    set netlist [olitrip::inverter_netlist test_net {wn 0.6 wp 3 rings {pmos nmos}}]
+    list [regexp {\.subckt test_net_nring VSS\n\.ends test_net_nring\n} $netlist] \
+        [regexp {\.subckt test_net_pring VDD\n\.ends test_net_pring\n} $netlist] \
+        [regexp {X2 Y A VDD VDD test_net_p\nX3 VSS test_net_nring\nX4 VDD test_net_pring\n\.ends test_net\n} $netlist]
+} -result {1 1 1}
+
+test inverter-rings-netlist-one {one ring takes the next instance number and no other ring appears} -body {
+    set netlist [olitrip::inverter_netlist test_net {rings pmos}]
+    list [regexp {X3 VDD test_net_pring\n} $netlist] [regexp -all {nring} $netlist]
+} -result {1 0}
+
+test inverter-rings-netlist-devices {rings leave every device line as it was} -body {
+    set plain [olitrip::inverter_netlist test_net {wn 0.6 nfn 2 wp 3}]
+    set ringed [olitrip::inverter_netlist test_net {wn 0.6 nfn 2 wp 3 rings {nmos pmos}}]
+    list [regexp -all {ring} $plain] \
+        [string equal [regexp -all -inline -line {^X[M12].*$} $plain] \
+                      [regexp -all -inline -line {^X[M12].*$} $ringed]]
+} -result {0 1}
+
+test inverter-rings-ports {a ringed stage labels every port, with A and Y on metal2} -body {
+    olitrip::inverter test_ports {nfn 2 nfp 3 rings {nmos pmos}}
+    set found {}
+    foreach name {A Y VDD VSS} {
+        magic::select top cell
+        magic::box values 0 0 0 0
+        if {[catch {magic::port $name index} index]} {
+            lappend found $name:missing
+        } else {
+            lappend found $name:$index
+        }
+    }
+    list $found [label_layers test_ports]
+} -result {{A:1 Y:2 VDD:3 VSS:4} {A metal2 VDD metal1 VSS metal1 Y metal2}}
+
+test inverter-rings-redraw {a redraw with one ring fewer leaves no stale ring cell} -body {
+    olitrip::inverter test_redraw {rings {nmos pmos}}
+    olitrip::inverter test_redraw {rings nmos}
+    list [expr {"test_redraw_pring" in [cellname list allcells]}] \
+        [lsort [cellname list children test_redraw]]
+} -result {0 {test_redraw_n test_redraw_nring test_redraw_p}}
+
+# Ring check on the flattened stage
+foreach {tag rings expected} {
+    both {nmos pmos} {}
+    nmos nmos {{nwell ring missing around pmos}}
+    pmos pmos {{pplus ring missing around nmos}}
+    none {} {{nwell ring missing around pmos} {pplus ring missing around nmos}}
+} {
+    test inverter-ringcheck-$tag "the ring check finds exactly the rings missing from rings {$rings}" -body {
+        olitrip::inverter test_flat [list wn 1 wp 3 rings $rings]
+        ring_findings test_flat
+    } -result $expected
+}
+
+test inverter-ringcheck-sets {every signed-off ringed set passes the ring check} -body {
+    set found {}
+    foreach {cell params} [signed_off inverter] {
+        if {![dict exists $params rings]} continue
+        olitrip::inverter $cell $params
+        lappend found $cell [ring_findings $cell]
+    }
+    set found
+} -result {olitrip_inv_ringed_balanced {} olitrip_inv_ringed_skew_high {} olitrip_inv_ringed_strong {}}
+
 # Run benches/inverter.sp on stand-in cells at one supply
-proc inverter_bench {case vdd} {
-    set stand_in [file join $::project_root tests cases inverter $case.spice]
-    return [run_bench inverter inverter_bench "inverter bench on $case" \
-        ".param vdd=$vdd\n.include $stand_in\n"]
+#
+# The plain stages come from one case file and the ringed ones from another.
+proc inverter_bench {case vdd {ringed ringed}} {
+    set folder [file join $::project_root tests cases inverter]
+    set header ".param vdd=$vdd\n.include [file join $folder $case.spice]\n"
+    append header ".include [file join $folder $ringed.spice]\n"
+    return [run_bench inverter inverter_bench "inverter bench on $case and $ringed" $header]
 }
 
 # Bench measurement
@@ -144,11 +242,15 @@ test inverter-bench-thresholds {the bench gives each stand-in its own known thre
         balanced_vm 0.9 0.001 skew_high_vm 1.3 0.001 strong_vm 1.1 0.001
         balanced_pct 45 0.05 skew_high_pct 65 0.05 strong_pct 55 0.05
         skew_high_shift 400 1
+        ringed_balanced_pct 50 0.05 ringed_skew_high_pct 70 0.05 ringed_strong_pct 60 0.05
+        ringed_skew_high_shift 400 1
     } {
         lappend result $name [expr {abs([dict get $found $name] - $expected) < $tolerance}]
     }
     set result
-} -result {balanced_vm 1 skew_high_vm 1 strong_vm 1 balanced_pct 1 skew_high_pct 1 strong_pct 1 skew_high_shift 1}
+} -result {balanced_vm 1 skew_high_vm 1 strong_vm 1 balanced_pct 1 skew_high_pct 1 strong_pct 1\
+    skew_high_shift 1 ringed_balanced_pct 1 ringed_skew_high_pct 1 ringed_strong_pct 1\
+    ringed_skew_high_shift 1}
 
 test inverter-bench-no-crossing {an output that never meets its input gives no threshold} -body {
     set output [inverter_bench buffer 2.0]
@@ -156,6 +258,14 @@ test inverter-bench-no-crossing {an output that never meets its input gives no t
     list [dict exists $found balanced_vm] [dict exists $found strong_vm] \
         [dict exists $found strong_pct] [regexp -nocase {strong_vm[^\n]*failed} $output]
 } -result {1 0 0 1}
+
+test inverter-bench-ringed-no-crossing {a ringed output that never meets its input gives no threshold} -body {
+    set output [inverter_bench linear 2.0 ringed_buffer]
+    set found [figures $output]
+    list [dict exists $found strong_pct] [dict exists $found ringed_balanced_pct] \
+        [dict exists $found ringed_strong_vm] [dict exists $found ringed_strong_pct] \
+        [regexp -nocase {ringed_strong_vm[^\n]*failed} $output]
+} -result {1 1 0 0 1}
 
 # Skew of the signed-off stages and of a balanced stand-in
 #

@@ -216,3 +216,64 @@ proc figures_ending {found suffix {digits 3}} {
     }
     return $picked
 }
+
+# Flatten a drawn cell, run the ring check on it and give back its findings
+#
+# Each finding is given without its place. Only the device and well
+# findings are given back. The domain finding is left out, because the check
+# still asks a lone stage for the pin-domain ring that only a block has. A
+# check that cannot read the layout is an error.
+proc ring_findings {cell} {
+    set folder [file join $::run_folder flat]
+    file mkdir $folder
+    set flat ${cell}_flat
+    olitrip::delete_cell $flat
+    magic::load $cell
+    magic::flatten $flat
+    magic::load $flat
+    set here [pwd]
+    cd $folder
+    magic::save $flat
+    cd $here
+    olitrip::delete_cell $flat
+    set path [file join $folder $flat.mag]
+    set status 0
+    if {[catch {exec tclsh [file join $::project_root checks ringcheck.tcl] $path 2>@1} \
+            output options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] eq "CHILDSTATUS"} {
+            set status [lindex $code 2]
+        } else {
+            set status error
+        }
+    }
+    if {$status ni {0 1}} {
+        error "the ring check could not check $path: $output"
+    }
+    set found {}
+    foreach line [split $output \n] {
+        if {[regexp {^ringcheck: ((?:pplus|nwell|well) .*) at [-0-9. ]+$} $line -> finding]} {
+            lappend found $finding
+        }
+    }
+    return $found
+}
+
+# Give back the layer of every port label of a saved cell, by name
+proc label_layers {cell} {
+    set folder [file join $::run_folder labels]
+    file mkdir $folder
+    set here [pwd]
+    cd $folder
+    magic::load $cell
+    magic::save $cell
+    cd $here
+    set channel [open [file join $folder $cell.mag]]
+    set text [read $channel]
+    close $channel
+    set layers {}
+    foreach {- layer name} [regexp -all -inline -line {^[rf]label (\S+) .* (\S+)$} $text] {
+        dict set layers $name $layer
+    }
+    return [lsort -stride 2 $layers]
+}
