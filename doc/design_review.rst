@@ -19,11 +19,13 @@ of release 0.2.
 
 Release 0.1 is under way. All seven generators (mos, resarray, stack, mimcap,
 inverter, schmitt and guardring), the ringed block and the ring check are
-built. Release 0.1 is not cut yet, because the lone guard-ring cells have no
-LVS in signoff (a ``tool:`` row of ``signoff/pending``) and the inverter and
-Schmitt stages cannot be ringed yet. No part of the receiver is built, so many
+built. Release 0.1 is not cut yet. No part of the receiver is built, so many
 of the tests and runs in the last column do not exist yet. Each of those
 entries names the part and the release that brings it.
+
+Row 11 comes from the review of the built release 0.1 primitives, and row 18
+from the check of the changes that this review brought, both recorded with the
+plan.
 
 .. list-table::
    :header-rows: 1
@@ -168,3 +170,38 @@ entries names the part and the release that brings it.
        each with 40 samples. Not built yet: the receiver and its trip and delay
        benches that they run, release 0.2. The rows are listed on
        ``signoff/pending``.
+   * - 11
+     - The inverter and Schmitt cells cannot be ringed. In
+       ``olitrip_inv_strong`` the NMOS and PMOS diffusions are 1.27 um apart
+       with the gate bars between them, and the ring check reports 3 findings
+       on the flat cell (7 on ``olitrip_schmitt_small``), so stages 3 and 4
+       would sit at 5.5 V with no guard beside a bouncing ground.
+     - serious
+     - inverter and schmitt take a ``rings`` list that draws a p+ ring on VSS
+       round the NMOS and an n-well ring on VDD round the PMOS. The PMOS row
+       moves up to make room, every body tap is strapped to its ring, and
+       the input and output cross the rings on metal2. A ringed Schmitt row
+       also has a tap bar between every two slots, because one ring round a
+       wide row leaves its outer devices more than 5 um from the far side.
+     - Three ringed sets of each stage, with the sizes of the plain sets,
+       pass DRC, LVS and their bench rows in ``signoff run
+       signoff/primitives.toml`` at commit 50204c4, and are in the Makefile's
+       ``RINGED`` list. There ``make ringcheck-blocks`` reports no p+ or
+       n-well ring missing on any of them, but still the missing domain ring
+       on each, because the check at that commit applies its domain rule to
+       every layout. ``tests/inverter.test`` and ``tests/schmitt.test``
+       flatten every ring option and check that exactly the rings left out
+       are reported. The plain sets are drawn as before.
+   * - 18
+     - With one ring option per stage, a fault can only drop both rings of a
+       stage or the same ring in every stage. Stage 4 sits at the domain
+       edge, within 5 um of the domain ring, so a dropped NMOS ring there is
+       hidden, and the combined patch still passes on the n-well ring alone.
+     - moderate
+     - The ring option is a list of ``nmos`` and ``pmos``, so a fault can drop
+       one ring of one instance.
+     - The list and its refusals (an unknown name, a name given twice, a
+       value that is not a list) and the ring check of ``rings nmos`` and
+       ``rings pmos`` alone, which report exactly the ring left out, in
+       ``tests/inverter.test`` and ``tests/schmitt.test``. Not built yet: one
+       ring-deletion fault for every ring of the receiver, release 0.2.

@@ -188,10 +188,11 @@ inverter places two mos cells as subcells, with the NMOS at the bottom and its t
 | wn, wp | 0.42 to 14 | 1.0, 2.0 | finger width of the NMOS and the PMOS |
 | ln, lp | 0.5 to 20 | 0.5 | gate lengths |
 | nfn, nfp | 1 to 64 | 1 | fingers of each side |
+| rings | a list of nmos and pmos, each at most once | {} | guard rings to draw (see below) |
 
 | port | layer | connects to |
 |---|---|---|
-| A | met1 | both gate straps |
+| A | met1, or met2 in a ringed stage | both gate straps |
 | Y | met2 | both drains |
 | VDD | met1 | PMOS tap rail and source |
 | VSS | met1 | NMOS tap rail and source |
@@ -200,6 +201,30 @@ A stage with a PMOS three times as wide as its NMOS is drawn, and saved with bot
 
     olitrip::inverter my_inv {wn 1 wp 3}
     writeall force my_inv my_inv_n my_inv_p
+
+#### Guard rings
+
+With `rings {nmos pmos}` the stage gets a p+ ring on VSS round its NMOS and an n-well ring on VDD round its PMOS. Both are drawn by the guardring generator with its default width and pitch, as the subcells NAME_nring and NAME_pring, and each ring box stays 0.40 um (`ring_to_device`) clear of its device cell and of the via landing on the gate strap. The PMOS moves up until both rings fit between the rows, with the n-tap of the n-well ring 0.76 um from the p+ ring (difftap.20 in Magic's deck). Each body tap is strapped to its ring on metal1. A and Y cross the rings on metal2, with a via1 on each gate strap, so no metal1 crosses a ring. A gate that lies closer to the output column than m2.2 allows lands a little to its left.
+
+You can also ask for one ring alone (`rings nmos` or `rings pmos`), which is how a fault leaves out one ring of one stage. A ring name other than nmos and pmos, a name given twice or a value that is not a Tcl list is refused:
+
+    inverter: parameter rings = 'nwell' is not one of: nmos, pmos
+    inverter: parameter rings = 'pmos pmos' names pmos twice
+
+Each ring adds an instance and its empty subcircuit to the netlist, the NMOS ring first (X3 VSS NAME_nring and X4 VDD NAME_pring when both are drawn), so that LVS compares the tie of each ring. The device lines stay as they are.
+
+A ringed stage with the balanced sizes is drawn, and saved with its device and ring cells, with:
+
+    olitrip::inverter my_ringed_inv {wn 1 wp 3 rings {nmos pmos}}
+    writeall force my_ringed_inv {*}[cellname list children my_ringed_inv]
+
+The p+ ring reaches 0.63 um past its device cell and the n-well ring, with its well, 0.90 um past its own, and the channel between the rows widens, so a small stage pays most. The areas below are the LVS area figures of `signoff run signoff/primitives.toml` at commit 50204c4, for the signed-off sets with and without rings.
+
+| sizes | plain (um2) | ringed (um2) | ringed / plain |
+|---|---|---|---|
+| balanced (wn 1, wp 3) | 13.1 | 38.3 | 2.9 |
+| skew_high (wn 0.42, ln 2, wp 4, nfp 2) | 30.9 | 60.8 | 2.0 |
+| strong (wn 2, nfn 4, wp 6, nfp 4) | 47.1 | 87.1 | 1.9 |
 
 ### schmitt
 
@@ -212,6 +237,7 @@ schmitt draws the usual six-transistor Schmitt trigger from mos cells. Two NMOS 
 | wp, lp, nfp | as above | 2.0, 0.5, 1 | each PMOS input device |
 | wn_fb, ln_fb, nfn_fb | as above | 1.0, 0.5, 1 | the feedback NMOS MN3 |
 | wp_fb, lp_fb, nfp_fb | as above | 1.0, 0.5, 1 | the feedback PMOS MP3 |
+| rings | as for inverter | {} | guard rings to draw (see below) |
 
 The ports are those of the inverter. In addition, Y reaches both feedback gates through via1, VDD carries the MN3 drain and VSS the MP3 drain.
 
@@ -219,6 +245,25 @@ A trigger with doubled feedback devices is drawn, and saved with its four device
 
     olitrip::schmitt my_trigger {wn 1 wp 2 wn_fb 1 nfn_fb 2 wp_fb 2 nfp_fb 2}
     writeall force my_trigger {*}[cellname list children my_trigger]
+
+#### Guard rings
+
+`rings` works as for the inverter, with one p+ ring round the NMOS row and one n-well ring round the PMOS row, and the ring instances XR1 VSS NAME_nring and XR2 VDD NAME_pring. One ring round a whole row would leave the outer devices of a wide trigger more than 5 um from its far side, where the ring check no longer counts it as their ring. A ringed row therefore also gets a bar of the ring's tap between every two slots, joined to the ring's bottom and top sides, so that each device sits in a ring cell of its own. The slots move apart for the bars. Each bar keeps 0.40 um from the cells and landings beside it, and the NMOS diffusions on both sides of a p+ bar stay 1.07 um apart, because Magic cuts the bar out of their joined tip implant (HVNTM) and a narrower gap fails hvntm.2.
+
+The nets that crossed the slot gaps on metal1 cross the bars on metal2 instead. The stack nodes mid_n and mid_p run beside the source straps, and the input gates of a row are joined through via1. In a ringed PMOS row the input first passes under the output column on metal1. In the channel between the rows the output runs on metal1, under the input, because both nets cross the rings on metal2.
+
+A ringed trigger with doubled feedback devices is drawn, and saved with its device and ring cells, with:
+
+    olitrip::schmitt my_ringed_trigger {wn 1 wp 2 wn_fb 1 nfn_fb 2 wp_fb 2 nfp_fb 2 rings {nmos pmos}}
+    writeall force my_ringed_trigger {*}[cellname list children my_ringed_trigger]
+
+The bars and the wider channel cost more than the rings of an inverter. The areas come from the same signoff run at commit 50204c4.
+
+| sizes | plain (um2) | ringed (um2) | ringed / plain |
+|---|---|---|---|
+| small (wn 0.42, wp 0.84, wn_fb 0.42, wp_fb 0.42) | 27.7 | 76.1 | 2.7 |
+| wide (wn 1, wp 2, wn_fb 1, nfn_fb 2, wp_fb 2, nfp_fb 2) | 47.8 | 107.7 | 2.3 |
+| narrow (wn 1, wp 2, wn_fb 0.42, ln_fb 1, wp_fb 0.42, lp_fb 1) | 44.0 | 102.1 | 2.3 |
 
 ### Stage figures
 
@@ -240,6 +285,8 @@ The Schmitt bench ramps the input up and down over 200 us and prints an error li
 | olitrip_schmitt_narrow | hysteresis (mV) | 245 | 141 | 385 | 175 | 152 | 130 |
 
 A balanced stage in place of the skewed one falls below the skewed stage's 5.5 V window and gives a shift of zero, which `tests/inverter.test` checks on a stand-in netlist. Halving the ramp rate at tt moved the thresholds of the wide Schmitt set at 2.0 V by about 4 mV and every other figure by 1.5 mV or less, and that lag is left in the figures.
+
+The ringed sets (olitrip_inv_ringed_balanced, and so on for each plain set) stand in the same benches beside their plain twins and hold the twins' windows. In the signoff run at commit 50204c4 and in the crossing run of the two benches at that commit (`tclsh analysis/crossings.tcl primitives inverter schmitt`), every ringed inverter threshold equalled its twin's. The ringed Schmitt thresholds moved by up to 6 mV and their hysteresis by up to 10 mV, because the rings and crossings add wiring capacitance and so ramp lag (15.4 fF against 7.2 fF for the small set). The ringed narrow set comes closest to its window, with 389.2 mV of hysteresis at ss, -40 C and 2.0 V against a maximum of 400 mV.
 
 Four faults in `signoff/primitives.toml` show that the rows can tell a wrong cell from a right one. Each patch rebuilds one cell from wrong parameters, so its layout and schematic still agree in LVS, and signoff checks that the named row then fails. The wrong cells are olitrip_res_xhigh_eight with its tap M moved by one node, olitrip_nmos_w5_l1 and olitrip_stack_nmos_long at half their width, and olitrip_inv_skew_high with the balanced sizes.
 
