@@ -278,6 +278,17 @@ corner), twice the lower bound of 35 mV. The narrow Schmitt set keeps 114.5 mV
 of hysteresis at fs, 85 C, 5.5 V and 322.4 mV at sf, -40 C, 2.0 V, so it has
 its least hysteresis at the hot corner with a fast NMOS.
 
+The ringed stages were run at the same crossings on 2026-12-25, with
+``tclsh analysis/crossings.tcl primitives inverter schmitt`` after a whole
+``signoff run signoff/primitives.toml``. The three ringed inverters gave the
+figures of their plain twins to the printed digits at every crossing. The
+ringed Schmitt triggers moved their thresholds by up to 6 mV and their
+hysteresis by up to 10 mV, from the extra wiring of the rings. The closest to
+a bound is the ringed narrow set, with 389.2 mV of hysteresis at ss, -40 C,
+2.0 V against the upper bound of 400 mV (382.4 mV plain) and 112.8 mV at fs,
+85 C, 5.5 V against the lower bound of 100 mV. Every ringed figure stays
+inside its window.
+
 The MIM capacitance follows the cap corner alone. The three plates gave
 7.936 fF, 923.9 fF and 283.8 fF with cap low and 11.66 fF, 1166 fF and
 367.1 fF with cap high, the same as at the signed-off ff and ss corners.

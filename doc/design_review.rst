@@ -17,20 +17,19 @@ specification, filed as an issue. They were found by reading alone, and nothing
 was simulated for them. Their fixes are recorded here for the benches and rows
 of release 0.2.
 
-Row 17 comes from the check of the plan's release 0.1 changes that is
-recorded with the plan, made by one reviewer by reading and with a
-first-stage ngspice model. The other rows of that record are not in this
-table yet.
+Rows 11 to 16 come from the review of the built release 0.1 primitives that is
+recorded with the plan. According to that record, every GDS was rendered and
+read, a held-out random draw of 56 parameter sets was run through ``make`` and
+signoff, and the generators were tried as a new user would. Rows 17 to 21 come
+from the check of the changes that this review brought, made by one reviewer
+by reading and with a first-stage ngspice model of its own.
 
-Release 0.1 is under way. All seven generators (mos, resarray, stack, mimcap,
-inverter, schmitt and guardring), the ringed block and the ring check are
-built. Release 0.1 is not cut yet. No part of the receiver is built, so many
-of the tests and runs in the last column do not exist yet. Each of those
-entries names the part and the release that brings it.
-
-Row 11 comes from the review of the built release 0.1 primitives, and row 18
-from the check of the changes that this review brought, both recorded with the
-plan.
+The primitives of release 0.1 are complete. All seven generators, the ringed
+block, the ringed devices, the ringed stages and the ring check are built, and
+``signoff run signoff/primitives.toml`` ends in ``SIGNOFF PASS`` with no pending
+row. The receiver of release 0.2 is not built yet, so many of the tests and
+runs in the last column do not exist yet. Each of those entries names the part
+and the release that brings it.
 
 .. list-table::
    :header-rows: 1
@@ -191,12 +190,75 @@ plan.
      - Three ringed sets of each stage, with the sizes of the plain sets,
        pass DRC, LVS and their bench rows in ``signoff run
        signoff/primitives.toml`` at commit 50204c4, and are in the Makefile's
-       ``RINGED`` list. There ``make ringcheck-blocks`` reports no p+ or
-       n-well ring missing on any of them, but still the missing domain ring
-       on each, because the check at that commit applies its domain rule to
-       every layout. ``tests/inverter.test`` and ``tests/schmitt.test``
+       ``RINGED`` list, where ``make ringcheck-blocks`` finds each of them
+       clean once the domain rule applies only to listed blocks (row 17).
+       ``tests/inverter.test`` and ``tests/schmitt.test``
        flatten every ring option and check that exactly the rings left out
        are reported. The plain sets are drawn as before.
+   * - 12
+     - signoff refuses LVS of a cell whose schematic holds no device, so the
+       six lone ring sets stood on a ``tool:`` row of ``signoff/pending``, and
+       a pending row blocks the release.
+     - serious
+     - Each ring set is a ringed device (``cells/ringed_device.tcl``): a mos
+       cell in the middle of the ring with its tap strapped to the ring, so
+       LVS compares the ring's tie to the body. A box too small for the
+       device grows from its lower left corner to the smallest that keeps
+       0.40 um clear of it. The sets keep their widths, pitches and boxes,
+       and the lone rings stay as Magic DRC cases.
+     - The six ringed devices pass DRC and LVS in ``signoff run
+       signoff/primitives.toml``, the ``tool:`` row is gone, and the tests
+       ``guardring-ringed-*`` check the box growth, the centring, the well of
+       an n-well ring on VCCD and the refusals. A probe of lone p+ rings
+       through signoff's DRC found that a ring narrower than 0.23 um gets an HVI
+       marker under hvi.1 where no device joins it (0.17 um round an 8 um
+       box fails, 0.23 um passes), so 0.23 um became the p+ default. A narrow
+       ring far from every device is not refused, and the README says so.
+   * - 13
+     - A resistor chain with a met2 landing at every segment end loads node
+       A: 3.5 MOhm of res_xhigh_po_0p35 extracts about 15 fF to VSS on top of
+       about 18 fF of body capacitance, the whole 35 fF budget.
+     - serious
+     - Only segment ends that a strap can reach get a met2 landing, and the
+       fixed part of a chain is linked on met1.
+     - Not built yet: the extracted node-A capacitance of the receiver's
+       arrays, held to the budget in the layout of release 0.2. Note that
+       the fix of row 14 lengthens the top heads of short segments in an
+       array with one long segment (``olitrip_res_coarse_fine`` went from
+       7.3 fF to 15.8 fF of extracted wiring), so the coarse R0 segment of
+       the receiver is best kept in an array of its own.
+   * - 14
+     - resarray drew an implant narrower than 1.27 um (rpm.1a, urpm.1a,
+       KLayout only) where a segment is longer than both neighbours and
+       their ends differ by about 2 um, for example ``{device
+       res_high_po_0p69 unit 2.675 segments {3 6 4}}``.
+     - moderate
+     - Every top head of an array runs up to the top of its tallest column,
+       so the implant that Magic grows from bodies and heads is one
+       rectangle. The bodies, and so the netlist, do not change.
+     - ``olitrip_res_high_notch`` and ``olitrip_res_xhigh_notch`` (the first
+       set and the res_xhigh_po_0p35 set of the draw) pass DRC, LVS and
+       their tap rows in ``signoff/primitives.toml``. ``tests/resarray.test``
+       draws the other failing sets and checks that Magic's CIF implant of
+       each is one rectangle.
+   * - 15
+     - Ramp lag near the fold of a hysteretic stage grows as the rate to the
+       2/3 power, so the planned 2 V(r/2) - V(r) misses the zero-rate trip.
+       The linear form overstated the cold hysteresis by 0.6 mV to 1.7 mV.
+     - serious
+     - Each trip is found by bisection of held input levels after one ramp
+       that checks the single edge and brackets the trip.
+     - Not built yet: the trip bench and its runs with half and twice the
+       hold, release 0.2.
+   * - 16
+     - The worst-corner mismatch row for vih samples ss_rlow, but the
+       thick-oxide NMOS is slowest at fs (vth0 45 mV up against 20 mV at ss),
+       so the highest rising trip is at fs_rlow, -40 C, about 14 mV above
+       ss_rlow.
+     - serious
+     - Each worst-corner mismatch row is held where the corner run puts that
+       row's worst value.
+     - Not built yet: a vih mismatch row at fs_rlow, -40 C, release 0.2.
    * - 17
      - A ringed inverter has a p+ ring round its NMOS and an n-well ring round
        its PMOS, but no p+ ring round the PMOS. The domain rule would then
@@ -217,11 +279,8 @@ plan.
        missing p+ and n-well rings. The earlier cases are named in the tests'
        own list, ``tests/cases/ringcheck/domain_blocks.txt``, and keep the
        domain rule. All of them pass in ``make ringcheck``, where the ringed
-       block is clean. The ring-deletion faults of
-       ``signoff/primitives.toml`` were not run through signoff after this
-       change. Not built yet: the ringed inverter and Schmitt sets in the
-       Makefile's ``RINGED`` list, which come with the ring option of their
-       generators.
+       block and the six ringed stage sets are clean, and the three
+       ring-deletion faults pass in ``signoff run signoff/primitives.toml``.
    * - 18
      - With one ring option per stage, a fault can only drop both rings of a
        stage or the same ring in every stage. Stage 4 sits at the domain
@@ -235,3 +294,28 @@ plan.
        ``rings pmos`` alone, which report exactly the ring left out, in
        ``tests/inverter.test`` and ``tests/schmitt.test``. Not built yet: one
        ring-deletion fault for every ring of the receiver, release 0.2.
+   * - 19
+     - Worst-corner mismatch rows are placed once by hand. noise_edges is 0
+       at every corner point, so no corner run names its worst point, and a
+       later change of R2 can move the highest vih to another supply while
+       its mismatch row keeps passing where it is.
+     - moderate
+     - Noise mismatch rows at 1.07 V against the highest vil and 0.68 V
+       against the lowest vih. A project check reads signoff's values and
+       fails when a row's worst point leaves its mismatch row.
+     - Not built yet: the check and the noise rows, release 0.2.
+   * - 20
+     - The strap study swept at ss_rlow, -40 C, but the highest vih is at
+       fs_rlow, about 14 mV higher, so straps centred from the study leave
+       about 16 mV of the 30 mV budget.
+     - moderate
+     - The study sweeps at fs_rlow, -40 C, 5.5 V and at sf_rhigh, 85 C.
+     - Not built yet: the strap table of the threshold study, release 0.2.
+   * - 21
+     - The bounce bench ramps through a narrow window round a bisected quiet
+       trip, so its shift includes ramp lag (2.9 mV and 4.2 mV at 10 mV/us in
+       the reviewer's model), a fifth of the 20 mV limit.
+     - minor
+     - The shift is the difference between two identical narrow ramps, one
+       quiet and one with the aggressor.
+     - Not built yet: the bounce bench, release 0.2.

@@ -29,11 +29,11 @@ On a fresh checkout these two commands do all the set-up:
 
 A cell that holds subcells (a stage, a ringed device, a block) is also flattened into `build/flat`, and its GDS is written from that flat copy. Magic grows the thick-oxide marker (HVI) of a lone area narrower than 0.84 um, but not of the same area once it joins a device's, so a thin ring's marker in its own cell disagrees with the marker of the block, and a hierarchical `gds write` leaves "parent and child disagree on CIF, layer HVI" feedback entries. `make` fails when Magic leaves any feedback entry on a cell, and prints each entry with its place in um.
 
-`make test` runs the tcltest suite through `tclsh tests/run.tcl`. The driver starts each `tests/*.test` file in its own Magic process and run folder (`build/tests/NAME`), as many at once as the machine has cores (set `OLITRIP_JOBS` to change that), and ends with the line `N passed, N failed`. A set-up error, such as an unset `PDK_ROOT` or a missing `signoff/pending`, is no test result, so the driver prints it and exits 2 without a count. `make test` then runs the guard-ring check on the ringed block (see Checking the guard rings) and `signoff run` on `signoff/primitives.toml` and on `signoff/receiver.toml`, each of them whole. `signoff/primitives.toml` must end in `SIGNOFF PASS`. The receiver run ends in `SIGNOFF OPEN` for now, because the receiver is not built. The report of each run is written to `build/signoff/NAME/report.json`.
+`make test` runs the tcltest suite through `tclsh tests/run.tcl`. The driver starts each `tests/*.test` file in its own Magic process and run folder (`build/tests/NAME`), as many at once as the machine has cores (set `OLITRIP_JOBS` to change that), and ends with the line `N passed, N failed`. A set-up error, such as an unset `PDK_ROOT` or a missing `signoff/pending`, is no test result, so the driver prints it and exits 2 without a count. `make test` then runs the guard-ring check on the ringed block and the ringed stages (see Checking the guard rings) and `signoff run` on `signoff/primitives.toml` and on `signoff/receiver.toml`, each of them whole. `signoff/primitives.toml` must end in `SIGNOFF PASS`. The receiver run ends in `SIGNOFF OPEN` for now, because the receiver is not built. The report of each run is written to `build/signoff/NAME/report.json`.
 
 `make crossings` runs the short benches once more at the crossing corners, where process, temperature, supply and the passives move against each other. It is not part of CI and needs the extraction of a `make test` run. Its figures are recorded in `doc/crossings.rst`.
 
-CI runs `.ci/run`. It updates the Debian package lists and installs the packages that it uses (make, tcl and tcl8.6), checks that Magic, Netgen, ngspice, KLayout and signoff are on the path, runs `make test` with an empty HOME and prints `signoff/pending`.
+CI runs `.ci/run`. It updates the Debian package lists and installs the packages that it uses (make, patch, tcl and tcl8.6), checks that Magic, Netgen, ngspice, KLayout and signoff are on the path, runs `make test` with an empty HOME and prints `signoff/pending`.
 
 If you run ngspice on the kit models yourself, outside signoff, put `set ngbehavior=hsa` and `set num_threads=1` in a `.spiceinit` beside the deck. Do not give a `.param` the name of a BSIM model parameter, because names such as `ln` and `wn` break the kit's MOS models with undefined-parameter errors.
 
@@ -394,10 +394,10 @@ The check reports the two device rings that the stage lacks and exits 1:
 | resarray | segmented poly-resistor row with option straps | 0.1 | built and passes DRC, LVS, extraction and its rows |
 | stack | two devices in series on one diffusion | 0.1 | built and passes DRC, LVS, extraction and its rows |
 | mimcap | cap_mim_m3_1 plate with its met3 and met4 connections | 0.1 | built and passes DRC, LVS, extraction and its rows |
-| inverter | thick-oxide inverter from two mos devices | 0.1 | built and passes DRC, LVS, extraction and its rows |
-| schmitt | six-transistor thick-oxide Schmitt trigger | 0.1 | built and passes DRC, LVS, extraction and its rows |
+| inverter | thick-oxide inverter from two mos devices, with a ring list | 0.1 | built and passes DRC, LVS, extraction and its rows, plain and ringed |
+| schmitt | six-transistor thick-oxide Schmitt trigger, with a ring list | 0.1 | built and passes DRC, LVS, extraction and its rows, plain and ringed |
 | guardring | closed p+ ring to VSS, or n-well ring to VDD or VCCD | 0.1 | built and passes DRC and LVS round the device that each ring set ties |
-| ring check (`checks/ringcheck.tcl`) | reports every missing or open guard ring, with the domain rule on listed blocks | 0.1 | built, with three ring-deletion faults on the ringed block |
+| ring check (`checks/ringcheck.tcl`) | reports every missing or open guard ring, with the domain rule on listed blocks | 0.1 | built, clean on the ringed block and the six ringed stages, with three ring-deletion faults on the ringed block |
 | receiver (`olitrip_receiver`) | the input receiver, its benches and faults | 0.2 | not built yet |
 | core side | down-level stage into VCCD, XSPICE flip-flops, edge counter | 0.3 | not built yet |
 
