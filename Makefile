@@ -7,7 +7,13 @@ CONFIGS = signoff/primitives.toml signoff/receiver.toml
 #
 # Only the blocks named in checks/domain_blocks.txt get the domain rule, so a
 # new block is named there as well, and a ringed stage set is added here alone.
-RINGED = build/flat/olitrip_ringed_block.mag
+RINGED = build/flat/olitrip_ringed_block.mag \
+	build/flat/olitrip_inv_ringed_balanced.mag \
+	build/flat/olitrip_inv_ringed_skew_high.mag \
+	build/flat/olitrip_inv_ringed_strong.mag \
+	build/flat/olitrip_schmitt_ringed_small.mag \
+	build/flat/olitrip_schmitt_ringed_wide.mag \
+	build/flat/olitrip_schmitt_ringed_narrow.mag
 
 .PHONY: all cells receiver test unit ringcheck ringcheck-blocks signoff crossings clean
 
