@@ -9,6 +9,10 @@ Vdd vdd 0 {vdd}
 Vin in 0 0
 
 .control
+
+* Skip the plain Newton start, which can throw a resistor's voltage
+* coefficient out of range and print an error before gmin stepping succeeds
+option noopiter
 op
 let iq = -i(vdd) * 1e9
 if v(out) gt (v(vdd) / 2)

@@ -28,6 +28,11 @@ Vin in 0 pwl(0 {mode ? v_from : v_low}
 .control
 option noinit
 
+* Skip the plain Newton start of each operating point, which can throw a
+* resistor's voltage coefficient out of range and print an error before gmin
+* stepping succeeds
+option noopiter
+
 * Ramp up and down once
 tran 10n 34u 0 40n
 let mid = v(vdd)[0] / 2

@@ -90,10 +90,18 @@ XM1 D G S B sky130_fd_pr__nfet_g5v0d10v5 L=2 W=0.42
 XM1 D G S B sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=4
 XM2 D G S B sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=4
 .ends olitrip_receiver_s3_p
+* olitrip_receiver_s3_nring, written by the olitrip generator
+.subckt olitrip_receiver_s3_nring VSS
+.ends olitrip_receiver_s3_nring
+* olitrip_receiver_s3_pring, written by the olitrip generator
+.subckt olitrip_receiver_s3_pring VDD
+.ends olitrip_receiver_s3_pring
 * olitrip_receiver_s3, written by the olitrip generator
 .subckt olitrip_receiver_s3 A Y VDD VSS
 X1 Y A VSS VSS olitrip_receiver_s3_n
 X2 Y A VDD VDD olitrip_receiver_s3_p
+X3 VSS olitrip_receiver_s3_nring
+X4 VDD olitrip_receiver_s3_pring
 .ends olitrip_receiver_s3
 
 * olitrip_receiver_s4_n, written by the olitrip generator
@@ -110,8 +118,16 @@ XM2 D G S B sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=6
 XM3 D G S B sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=6
 XM4 D G S B sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=6
 .ends olitrip_receiver_s4_p
+* olitrip_receiver_s4_nring, written by the olitrip generator
+.subckt olitrip_receiver_s4_nring VSS
+.ends olitrip_receiver_s4_nring
+* olitrip_receiver_s4_pring, written by the olitrip generator
+.subckt olitrip_receiver_s4_pring VDD
+.ends olitrip_receiver_s4_pring
 * olitrip_receiver_s4, written by the olitrip generator
 .subckt olitrip_receiver_s4 A Y VDD VSS
 X1 Y A VSS VSS olitrip_receiver_s4_n
 X2 Y A VDD VDD olitrip_receiver_s4_p
+X3 VSS olitrip_receiver_s4_nring
+X4 VDD olitrip_receiver_s4_pring
 .ends olitrip_receiver_s4

@@ -44,8 +44,8 @@ set parts [list \
     mos      olitrip_receiver_m3  {device pfet_g5v0d10v5 w 1 l 0.5 nf 2} \
     mos      olitrip_receiver_m5  {device nfet_g5v0d10v5 w 1 l 1 nf 1} \
     resarray olitrip_receiver_r2  {device res_xhigh_po_0p35 unit 10 segments {6 6 6} taps {T 0 G end}} \
-    inverter olitrip_receiver_s3  {wn 0.42 ln 2 wp 4 nfp 2} \
-    inverter olitrip_receiver_s4  {wn 2 nfn 4 wp 6 nfp 4} \
+    inverter olitrip_receiver_s3  {wn 0.42 ln 2 wp 4 nfp 2 rings {nmos pmos}} \
+    inverter olitrip_receiver_s4  {wn 2 nfn 4 wp 6 nfp 4 rings {nmos pmos}} \
 ]
 
 # Write the netlist
