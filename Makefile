@@ -2,6 +2,7 @@
 
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS = signoff/primitives.toml signoff/receiver.toml
+RECEIVER_VALUES = build/signoff/receiver/spec/values.csv
 
 # Flattened layouts that the ring check must find clean
 #
@@ -9,7 +10,7 @@ CONFIGS = signoff/primitives.toml signoff/receiver.toml
 # new block is named there as well, and a ringed stage set is added here alone.
 RINGED = build/flat/olitrip_ringed_block.mag
 
-.PHONY: all cells receiver test unit ringcheck ringcheck-blocks signoff crossings clean
+.PHONY: all cells receiver test unit ringcheck ringcheck-blocks signoff worstpoint crossings clean
 
 all: cells receiver
 
@@ -25,8 +26,8 @@ cells:
 receiver:
 	tclsh receiver/parts.tcl build/receiver/parts.spice
 
-# Run the test suite with the ring-check cases, check the ringed blocks, then
-# run every sign-off configuration whole
+# Run the test suite with the ring-check cases, check the ringed blocks, run
+# every sign-off configuration whole, then check the receiver's worst points
 test: all
 	@status=0; \
 	tclsh tests/run.tcl || status=1; \
@@ -34,6 +35,7 @@ test: all
 	for config in $(CONFIGS); do \
 	    signoff run $$config || status=1; \
 	done; \
+	$(MAKE) --no-print-directory worstpoint || status=1; \
 	exit $$status
 
 unit:
@@ -63,6 +65,13 @@ signoff: all
 	    signoff run $$config || status=1; \
 	done; \
 	exit $$status
+
+# Check that each worst-corner mismatch row samples its row's worst point
+#
+# The check reads the values of the last receiver sign-off run, and it fails
+# when that run left no values file.
+worstpoint:
+	tclsh checks/worstpoint.tcl $(RECEIVER_VALUES)
 
 # Run the benches at the crossing corners, after make test
 crossings:

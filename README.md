@@ -29,7 +29,7 @@ On a fresh checkout these two commands do all the set-up:
 
 A cell that holds subcells (a stage, a ringed device, a block) is also flattened into `build/flat`, and its GDS is written from that flat copy. Magic grows the thick-oxide marker (HVI) of a lone area narrower than 0.84 um, but not of the same area once it joins a device's, so a thin ring's marker in its own cell disagrees with the marker of the block, and a hierarchical `gds write` leaves "parent and child disagree on CIF, layer HVI" feedback entries. `make` fails when Magic leaves any feedback entry on a cell, and prints each entry with its place in um.
 
-`make test` runs the tcltest suite through `tclsh tests/run.tcl`. The driver starts each `tests/*.test` file in its own Magic process and run folder (`build/tests/NAME`), as many at once as the machine has cores (set `OLITRIP_JOBS` to change that), and ends with the line `N passed, N failed`. A set-up error, such as an unset `PDK_ROOT` or a missing `signoff/pending`, is no test result, so the driver prints it and exits 2 without a count. `make test` then runs the guard-ring check on the ringed block (see Checking the guard rings) and `signoff run` on `signoff/primitives.toml` and on `signoff/receiver.toml`, each of them whole. `signoff/primitives.toml` must end in `SIGNOFF PASS`. The receiver run ends in `SIGNOFF OPEN` for now, because the receiver is not built. The report of each run is written to `build/signoff/NAME/report.json`.
+`make test` runs the tcltest suite through `tclsh tests/run.tcl`. The driver starts each `tests/*.test` file in its own Magic process and run folder (`build/tests/NAME`), as many at once as the machine has cores (set `OLITRIP_JOBS` to change that), and ends with the line `N passed, N failed`. A set-up error, such as an unset `PDK_ROOT` or a missing `signoff/pending`, is no test result, so the driver prints it and exits 2 without a count. `make test` then runs the guard-ring check on the ringed block (see Checking the guard rings) and `signoff run` on `signoff/primitives.toml` and on `signoff/receiver.toml`, each of them whole, and last the worst-point check on the receiver's values (see Checking the worst points). `signoff/primitives.toml` must end in `SIGNOFF PASS`. The receiver run ends in `SIGNOFF OPEN` for now, because the receiver is not built. The report of each run is written to `build/signoff/NAME/report.json`.
 
 `make crossings` runs the short benches once more at the crossing corners, where process, temperature, supply and the passives move against each other. It is not part of CI and needs the extraction of a `make test` run. Its figures are recorded in `doc/crossings.rst`.
 
@@ -339,6 +339,28 @@ The check reports the two device rings that the stage lacks and exits 1:
 
 `make ringcheck` runs the check on every flattened layout of the Makefile's `RINGED` list, each of which must be clean, and then the cases in `tests/ringcheck.test`. The list holds `build/flat/olitrip_ringed_block.mag` now, and the receiver joins it in release 0.2. A listed layout that is missing fails the target, so run `make` first. Bare primitive cells are not on that list, since they carry no ring. They appear only as cases that must report one. For example, `tests/ringcheck.test` requires the flat `olitrip_inv_strong` to give its missing p+ and n-well rings, and it fails when `make` has not written that file. `make test` runs both.
 
+## Checking the worst points
+
+The receiver's corner rows (vih, vil, hysteresis and the others) are run at nine corners, at -40, 25 and 85 C and at 2.0, 3.7 and 5.5 V. A few project rows in `signoff/receiver.toml` repeat a corner row with 40 mismatch samples, but only at the corner where that row's corner run is worst. A later design change (of R2, for example) can move the worst point to another corner or supply, and the mismatch row then keeps passing at a point that no longer matters. `checks/worstpoint.tcl` catches this. It reads the values that signoff leaves after a receiver run:
+
+    tclsh checks/worstpoint.tcl build/signoff/receiver/spec/values.csv
+
+The rows that it checks are listed in `checks/worst_points.txt`, one line each, with the side of the corner row that is worst and a tolerance:
+
+| mismatch row | corner row | worst side | tolerance |
+|---|---|---|---|
+| vih_mismatch_fs_rlow | vih | max | 1 mV |
+| vil_mismatch_sf_rhigh | vil | min | 1 mV |
+| hysteresis_mismatch_fs_rhigh | hysteresis | min | 1 mV |
+
+For each line the check takes the corner row's values, finds the highest (max) or lowest (min) of them, and collects every point (corner, temperature and supply) whose value lies within the tolerance of that worst value. The row passes when the mismatch row samples at least one of those points. The tolerance lets a near tie between two supplies pass whichever of them comes out worst. It is a hundred times the 10 uV step of the trip bench and well below both the mismatch spread and the margins of the rows, and the list file gives the reasons. Each netlist that the corner row was run on (the schematic now, the layout later) is judged on its own. `vih_mismatch_ss_rlow` is not listed, because it stays at the corner of the first plan rather than at a worst point. `delay_fall_mismatch_sf_rhigh` is added to the list together with the delay bench.
+
+In the values file a mismatch sample carries its number after the point, as in `fs_rlow temp=-40 vdd=5.5 sample 4`, and a corner value has none. The check prints one line for each row and netlist with the worst value and its place, the points within the tolerance, the points that the mismatch row samples and the verdict, and then a count of the rows checked and failed. It exits 0 when every row passes and 1 when any fails. It exits 2 when it cannot check, which covers a missing or unreadable file, a missing header or column, a line with the wrong number of fields, a value that is not a number or a where that does not parse, a listed row with no values in the file, and a list that names no row. You can give a list of your own as a second argument:
+
+    tclsh checks/worstpoint.tcl build/signoff/receiver/spec/values.csv my_points.txt
+
+`make worstpoint` runs the check on `build/signoff/receiver/spec/values.csv`, and `make test` runs it after the sign-off runs. The target fails when the file is missing, so run `signoff run signoff/receiver.toml` first. The cases of `tests/worstpoint.test` are small values files in `tests/cases/worstpoint`.
+
 ## Generators and their state
 
 | part | draws or checks | release | state |
@@ -351,6 +373,7 @@ The check reports the two device rings that the stage lacks and exits 1:
 | schmitt | six-transistor thick-oxide Schmitt trigger | 0.1 | built and passes DRC, LVS, extraction and its rows |
 | guardring | closed p+ ring to VSS, or n-well ring to VDD or VCCD | 0.1 | built and passes DRC and LVS round the device that each ring set ties |
 | ring check (`checks/ringcheck.tcl`) | reports every missing or open guard ring, with the domain rule on listed blocks | 0.1 | built, with three ring-deletion faults on the ringed block |
+| worst-point check (`checks/worstpoint.tcl`) | fails when a worst-corner mismatch row does not sample the worst point of its corner row | 0.2 | built and tested on its cases, and it cannot run on the receiver until the mismatch rows give values |
 | receiver (`olitrip_receiver`) | the input receiver, its benches and faults | 0.2 | not built yet |
 | core side | down-level stage into VCCD, XSPICE flip-flops, edge counter | 0.3 | not built yet |
 
@@ -360,7 +383,7 @@ The check reports the two device rings that the stage lacks and exits 1:
 |---|---|
 | `olitrip/` | the Tcl package, with rules, parameter checks, drawing and stage helpers, the netlist writer and one file per generator |
 | `cells/` | parameter sets of the signed-off primitives, the ringed block and the Magic batch script that builds them |
-| `checks/` | the guard-ring check |
+| `checks/` | the guard-ring check and the worst-point check, each with its list |
 | `benches/` | ngspice decks of the primitive rows |
 | `analysis/` | the crossing-corner run |
 | `signoff/` | signoff configurations, locked limits and the pending list |
