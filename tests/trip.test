@@ -1,0 +1,125 @@
+# Trip bench tests
+
+source [file join [file dirname [info script]] setup.tcl]
+
+# Run benches/trip.sp on one stand-in receiver at one supply
+#
+# The header holds what signoff would supply, with the stand-in in place of
+# the receiver's cells. The stand-ins need no kit models.
+proc trip_run {case vdd} {
+    set path [file join $::project_root tests cases trip $case.spice]
+    if {![file readable $path]} {
+        error "cannot read the stand-in $path"
+    }
+    set header ".param vdd=$vdd\n.temp 25\n.include $path\n"
+    return [run_bench trip trip_${case}_$vdd "trip bench on the $case stand-in" $header]
+}
+
+# Give back the lines of an output that begin with a prefix
+proc lines_beginning {output prefix} {
+    set found {}
+    foreach line [split $output \n] {
+        if {[string match "$prefix*" $line]} {
+            lappend found $line
+        }
+    }
+    return $found
+}
+
+# Count the figure lines of an output, whatever follows the equals sign
+proc figure_lines {output} {
+    return [regexp -all -line {^\s*(vih|vil|hysteresis)\s*=} $output]
+}
+
+# Check the clean stand-in itself
+#
+# The bench starts its trials from the operating point at 0.5 V or 1.2 V, and
+# judges each trial by OUT at the end of a 5 us hold.
+test trip-good-stand-in {the clean stand-in starts low at 0.5 V and high at 1.2 V, and switches within 0.5 us of a step} -body {
+    set path [file join $project_root tests cases trip good.spice]
+    set deck "* Clean stand-in start and settling\n.include $path\n"
+    append deck "Vdd vdd 0 3.7\n"
+    append deck "Xlow low out_low vdd 0 olitrip_receiver\nVlow low 0 0.5\n"
+    append deck "Xhigh high out_high vdd 0 olitrip_receiver\nVhigh high 0 1.2\n"
+    append deck "Xstep step out_step vdd 0 olitrip_receiver\nVstep step 0 pwl(0 0.5 1u 0.5 1.01u 0.91)\n"
+    append deck ".control\ntran 10n 6u\n"
+    append deck "let start_low = v(out_low)\[0\]\nlet start_high = v(out_high)\[0\]\n"
+    append deck "meas tran settle_time when v(out_step)=1.85 rise=1\n"
+    append deck "print start_low start_high\necho \"settle = \$&settle_time\"\n.endc\n.end\n"
+    set found [figures [run_ngspice good_stand_in $deck]]
+    set delay [expr {([dict get $found settle] - 1.01e-6) * 1e6}]
+    puts [format "trip: the clean stand-in starts at %.3g V and %.3g V, and crosses VDD/2 %.2f us after a step" \
+        [dict get $found start_low] [dict get $found start_high] $delay]
+    list [expr {[dict get $found start_low] < 0.01}] \
+        [expr {[dict get $found start_high] > 3.69}] \
+        [expr {$delay > 0 && $delay < 0.5}]
+} -result {1 1 1}
+
+# Measure the clean stand-ins
+#
+# Each row gives the case, the supply and the trips at zero rate. The fast
+# case switches OUT within one step of the ramp.
+foreach {case vdd rising falling} {
+    good       2.0  0.90   0.87
+    good       3.7  0.90   0.87
+    good       5.5  0.90   0.87
+    good_fast  3.7  0.903  0.873
+} {
+    set name trip-[string map {_ -} $case]-$vdd
+    test $name "the bench gives the $case stand-in's own trips at $vdd V, within 0.05 mV" -body {
+        set output [trip_run $case $vdd]
+        set found [figures $output]
+        set result [list [lines_beginning $output Error:]]
+        foreach line [concat [lines_beginning $output "trip: the ramp"] [lindex $result 0]] {
+            puts "trip: $case at $vdd V gives [regsub {^trip: } $line {}]"
+        }
+        set hysteresis [expr {($rising - $falling) * 1000}]
+        foreach {figure hand scale unit} [list vih $rising 1000 V vil $falling 1000 V \
+                                              hysteresis $hysteresis 1 mV] {
+            if {![dict exists $found $figure]} {
+                lappend result $figure missing
+                continue
+            }
+            set value [dict get $found $figure]
+            puts "trip: $case at $vdd V, $figure = $value $unit against [format %.4g $hand] $unit"
+            lappend result $figure [expr {abs($value - $hand) * $scale < 0.05}]
+        }
+        set result
+    } -result {{} vih 1 vil 1 hysteresis 1}
+}
+
+# Void the run on every bad stand-in
+#
+# Each row gives the case, a word that the error line must hold to show which
+# check caught it, and what is wrong with the case.
+foreach {case word about} {
+    never         edges    {OUT never switches}
+    twice         edges    {OUT switches twice on each ramp}
+    returns       edges    {OUT switches and returns on each ramp}
+    crossed       crossing {the ramp reads the rising trip below the falling one}
+    bracket       bracket  {the trips at zero rate lie outside the ramp's crossings}
+    bracket_wide  bracket  {the trips at zero rate lie outside the ramp's crossings, with wide hysteresis}
+} {
+    set name trip-[string map {_ -} $case]
+    test $name "the bench voids the run when $about" -body {
+        set output [trip_run $case 3.7]
+        set errors [lines_beginning $output "Error: trip:"]
+        foreach line [concat [lines_beginning $output "trip: the ramp"] $errors] {
+            puts "trip: $case gives [regsub {^trip: } $line {}]"
+        }
+        if {[llength $errors] == 0} {
+            set printed [regexp -all -inline -line {^\s*(?:vih|vil|hysteresis)\s*=.*$} $output]
+            puts "trip: $case gives no error, and [join $printed {, }]"
+        }
+        list [llength $errors] [string match "*$word*" [lindex $errors 0]] [figure_lines $output]
+    } -result {1 1 0}
+}
+
+# Stop on a stand-in file without the receiver
+test trip-missing {a stand-in file without the receiver stops ngspice with no figure} -body {
+    set failed [catch {trip_run missing 3.7} message]
+    puts "trip: missing gives [lindex [split $message \n] 0]"
+    list $failed [regexp -nocase {Error: unknown subckt: xdut } $message] [figure_lines $message]
+} -result {1 1 0}
+
+finish
