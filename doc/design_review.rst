@@ -154,7 +154,9 @@ entries names the part and the release that brings it.
        and only the one expected rising edge is subtracted. A missing expected
        edge is reported as an error. The trip bench must also see exactly one
        OUT edge on each ramp.
-     - Not built yet: the receiver noise and trip benches, release 0.2.
+     - The trip bench's own cases in ``tests/trip.test``: OUT never
+       switching, switching twice on a ramp, and switching and returning each
+       void the run. Not built yet: the receiver noise bench, release 0.2.
        Listed on ``signoff/pending``.
    * - 10
      - Mismatch is sampled only at tt, where the trip rows have tens of
