@@ -10,9 +10,11 @@ Vin in 0 0
 
 .control
 
-* Skip the plain Newton start, which can throw a resistor's voltage
-* coefficient out of range and print an error before gmin stepping succeeds
-option noopiter
+* Find the operating point by source stepping alone, which brings the supply
+* up as a power-up does. A plain Newton start can throw a resistor's voltage
+* coefficient out of range and print an error, and gmin stepping can settle on
+* a state with the second stage above VDD.
+option noopiter gminsteps=0
 op
 let iq = -i(vdd) * 1e9
 if v(out) gt (v(vdd) / 2)

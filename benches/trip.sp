@@ -3,7 +3,7 @@
 * The input ramps 0.5 V to 1.2 V and back once, which must give exactly one
 * OUT edge each way, and its two crossings bracket both trips. Each trip is
 * then found by bisection of held input levels. A trial starts settled on the
-* side away from the trip, steps to its level in 10 ns and holds it for
+* side away from the trip, moves to its level in 1 us and holds it for
 * t_trial. OUT high at the end puts the level above the trip in either
 * direction, since a falling trial starts high and a rising one low. Levels are
 * kept in steps of 10 uV, because ngspice gives six digits when a vector is
@@ -28,10 +28,15 @@ Vin in 0 pwl(0 {mode ? v_from : v_low}
 .control
 option noinit
 
-* Skip the plain Newton start of each operating point, which can throw a
-* resistor's voltage coefficient out of range and print an error before gmin
-* stepping succeeds
-option noopiter
+* Find each operating point by source stepping alone, which brings the
+* supply up as a power-up does. A plain Newton start can throw a resistor's
+* voltage coefficient out of range and print an error, and gmin stepping can
+* settle on a state with the second stage above VDD.
+option noopiter gminsteps=0
+
+* Integrate with gear, because trapezoidal steps of 40 ns ring on the fast
+* edges of the last stages at 5.5 V and fake extra OUT edges on the ramp
+option method=gear
 
 * Ramp up and down once
 tran 10n 34u 0 40n
@@ -65,17 +70,19 @@ end
 *
 * Ramp lag puts the ramp's rising crossing above the rising trip and its
 * falling crossing below the falling trip, by up to about 10 mV at this rate.
-* Each bracket reaches 15 mV from its crossing towards the other one, and
-* widens to the other crossing when that end does not hold the trip.
+* A crossing is read between ramp steps of up to 2 mV, so each bracket starts
+* 3 mV beyond its crossing. It reaches 15 mV from the crossing towards the
+* other one, and widens to the other crossing when that end does not hold the
+* trip.
 if ramp_rise le ramp_fall
   echo "Error: trip: the ramp's rising crossing lies below its falling crossing"
   quit
 end
-let wide_low = floor(ramp_fall * 1e5)
-let wide_high = ceil(ramp_rise * 1e5)
+let wide_low = floor((ramp_fall - 3m) * 1e5)
+let wide_high = ceil((ramp_rise + 3m) * 1e5)
 let rise_far = max(wide_low, floor((ramp_rise - 15m) * 1e5))
-let rise_near = ceil((ramp_rise + 0.5m) * 1e5)
-let fall_near = floor((ramp_fall - 0.5m) * 1e5)
+let rise_near = ceil((ramp_rise + 3m) * 1e5)
+let fall_near = floor((ramp_fall - 3m) * 1e5)
 let fall_far = min(wide_high, ceil((ramp_fall + 15m) * 1e5))
 set wide_low = "$&wide_low"
 set wide_high = "$&wide_high"
@@ -149,7 +156,7 @@ foreach rising 1 0
     let far_wrong = ((above eq 1) and ($rising eq 1)) or ((above eq 0) and ($rising eq 0))
     if $stage eq 0
       if near_wrong
-        echo "Error: trip: the $direction trip lies beyond the ramp's crossing, OUT ended wrong at $volts V"
+        echo "Error: trip: the $direction trip lies outside its bracket, beyond the ramp's crossing, OUT ended wrong at $volts V"
         quit
       end
       set stage = 1
@@ -163,7 +170,7 @@ foreach rising 1 0
       else
         if $stage eq 2
           if far_wrong
-            echo "Error: trip: the $direction trip lies beyond the ramp's other crossing, OUT ended wrong at $volts V"
+            echo "Error: trip: the $direction trip lies outside its widest bracket, beyond the ramp's other crossing, OUT ended wrong at $volts V"
             quit
           end
           if $rising
@@ -202,7 +209,13 @@ foreach rising 1 0
   end
 end
 
+* A rising trip below the falling one is no hysteresis but a measurement
+* that the input's approach has upset
 let hysteresis = ($vih - $vil) * 1000
+if hysteresis lt 0
+  echo "Error: trip: the rising trip $vih V lies below the falling trip $vil V"
+  quit
+end
 echo "vih = $vih"
 echo "vil = $vil"
 echo "hysteresis = $&hysteresis"

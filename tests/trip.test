@@ -91,14 +91,16 @@ foreach {case vdd rising falling} {
 # Void the run on every bad stand-in
 #
 # Each row gives the case, a word that the error line must hold to show which
-# check caught it, and what is wrong with the case.
+# check caught it, and what is wrong with the case. The wide case passes every
+# bracket check, because its trials switch while the input moves to their
+# level, and only the order of the two trips it gives shows the fault.
 foreach {case word about} {
     never         edges    {OUT never switches}
     twice         edges    {OUT switches twice on each ramp}
     returns       edges    {OUT switches and returns on each ramp}
     crossed       crossing {the ramp reads the rising trip below the falling one}
     bracket       bracket  {the trips at zero rate lie outside the ramp's crossings}
-    bracket_wide  bracket  {the trips at zero rate lie outside the ramp's crossings, with wide hysteresis}
+    bracket_wide  {below the falling} {the trips at zero rate lie outside the ramp's crossings, with wide hysteresis}
 } {
     set name trip-[string map {_ -} $case]
     test $name "the bench voids the run when $about" -body {
