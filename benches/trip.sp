@@ -34,9 +34,11 @@ option noinit
 * settle on a state with the second stage above VDD.
 option noopiter gminsteps=0
 
-* Integrate with gear, because trapezoidal steps of 40 ns ring on the fast
-* edges of the last stages at 5.5 V and fake extra OUT edges on the ramp
-option method=gear
+* Integrate with gear and tight tolerances. At 5.5 V the fast edges of the
+* last stages make trapezoidal steps of 40 ns ring into extra OUT edges, and
+* with the default reltol a Newton step there can land on a false state with
+* node A far above VDD.
+option method=gear reltol=1e-4 trtol=1
 
 * Ramp up and down once
 tran 10n 34u 0 40n
