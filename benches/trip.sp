@@ -7,13 +7,14 @@
 * t_trial. OUT high at the end puts the level above the trip in either
 * direction, since a falling trial starts high and a rising one low. Levels are
 * kept in steps of 10 uV, because ngspice gives six digits when a vector is
-* read into a variable.
+* read into a variable. The receiver's node A is watched for false simulator
+* states, so a stand-in receiver must have a node A too.
 Xdut in out vdd 0 olitrip_receiver
 Cload out 0 100f
 Vdd vdd 0 {vdd}
 
 .param v_low=0.5 v_high=1.2 t_ramp=14u
-.param v_from=0.5 v_level=0.5 t_step=0.5u t_trial=5u
+.param v_from=0.5 v_level=0.5 t_step=0.2u t_trial=5u
 .param mode=0
 
 * Carry the trial timing into the control script
@@ -41,33 +42,54 @@ option noopiter gminsteps=0
 option method=gear reltol=1e-4 trtol=1
 
 * Ramp up and down once
-tran 10n 34u 0 40n
-let mid = v(vdd)[0] / 2
-let trial_end = v(trial)[0]
-set trial_end = "$&trial_end"
-let out_switched_high = 0.75 * v(vdd)[0]
-let out_switched_low = 0.25 * v(vdd)[0]
-set out_switched_high = "$&out_switched_high"
-set out_switched_low = "$&out_switched_low"
-let last = length(time) - 1
-let high = v(out) gt mid
-let change = high[1,last] - high[0,last - 1]
-let up = time[1,last] lt 17u
-let rises_up = mean((change gt 0) * up) * last
-let falls_up = mean((change lt 0) * up) * last
-let rises_down = mean((change gt 0) * (1 - up)) * last
-let falls_down = mean((change lt 0) * (1 - up)) * last
-let ramp_ok = (high[0] eq 0) and (high[last] eq 0)
-let ramp_ok = ramp_ok and (abs(rises_up - 1) lt 0.5) and (falls_up lt 0.5)
-let ramp_ok = ramp_ok and (rises_down lt 0.5) and (abs(falls_down - 1) lt 0.5)
+*
+* A false simulator state shows as extra OUT edges or as node A far above
+* VDD. A ramp that shows either is repeated once with steps of at most 10 ns,
+* and a real fault of the receiver then remains.
+set ramp_step = 40n
+set ramp_tries = 0
+while $ramp_tries lt 2
+  tran 1n 34u 0 $ramp_step
+  let mid = v(vdd)[0] / 2
+  let last = length(time) - 1
+  let high = v(out) gt mid
+  let change = high[1,last] - high[0,last - 1]
+  let up = time[1,last] lt 17u
+  let rises_up = mean((change gt 0) * up) * last
+  let falls_up = mean((change lt 0) * up) * last
+  let rises_down = mean((change gt 0) * (1 - up)) * last
+  let falls_down = mean((change lt 0) * (1 - up)) * last
+  let ramp_ok = (high[0] eq 0) and (high[last] eq 0)
+  let ramp_ok = ramp_ok and (abs(rises_up - 1) lt 0.5) and (falls_up lt 0.5)
+  let ramp_ok = ramp_ok and (rises_down lt 0.5) and (abs(falls_down - 1) lt 0.5)
+  let a_top = maximum(v(xdut.a))
+  let ramp_ok = ramp_ok and (a_top lt 1.2 * v(vdd)[0])
+  if ramp_ok
+    break
+  end
+  if $ramp_tries eq 0
+    echo "trip: the ramp with steps of 40 ns failed its edge or node A check, repeated with 10 ns steps"
+    destroy all
+  end
+  set ramp_step = 10n
+  let next = $ramp_tries + 1
+  set ramp_tries = "$&next"
+end
 if ramp_ok
+  let trial_end = v(trial)[0]
+  set trial_end = "$&trial_end"
+  let out_switched_high = 0.75 * v(vdd)[0]
+  let out_switched_low = 0.25 * v(vdd)[0]
+  set out_switched_high = "$&out_switched_high"
+  set out_switched_low = "$&out_switched_low"
   meas tran ramp_rise find v(in) when v(out)=mid rise=1
   meas tran ramp_fall find v(in) when v(out)=mid fall=1
   echo "trip: the ramp crosses at $&ramp_rise V rising and $&ramp_fall V falling"
 else
-  echo "Error: trip: OUT made $&rises_up rising and $&falls_up falling edges on the rising ramp and $&rises_down rising and $&falls_down falling on the falling ramp, not exactly one each way"
+  echo "Error: trip: OUT made $&rises_up rising and $&falls_up falling edges on the rising ramp and $&rises_down rising and $&falls_down falling on the falling ramp, not exactly one each way, with node A up to $&a_top V"
   quit
 end
+
 * Find each trip's bracket from the ramp
 *
 * Ramp lag puts the ramp's rising crossing above the rising trip and its
@@ -97,7 +119,9 @@ set fall_far = "$&fall_far"
 *
 * Stage 0 holds the bracket's end at the ramp's crossing, stage 1 its far
 * end, stage 2 the other crossing when the far end fails, and stage 3
-* bisects. The bisection stops at 20 uV.
+* bisects with steps of at most 50 ns until the bracket is 20 uV wide. Stages
+* 4 and 5 hold its two ends once more with steps of at most 20 ns, since a
+* coarse step can misjudge a level next to the trip.
 foreach rising 1 0
   if $rising
     set from = 0.5
@@ -114,7 +138,8 @@ foreach rising 1 0
   end
   set stage = 0
   set count = 0
-  while $count lt 24
+  set trial_step = 50n
+  while $count lt 30
     if $stage eq 0
       if $rising
         set level = $high
@@ -136,6 +161,13 @@ foreach rising 1 0
       let middle = floor(($low + $high) / 2)
       set level = "$&middle"
     end
+    if $stage eq 4
+      set level = $low
+      set trial_step = 20n
+    end
+    if $stage eq 5
+      set level = $high
+    end
     let volts = $level * 1e-5
     set volts = "$&volts"
     alterparam mode = 1
@@ -151,7 +183,18 @@ foreach rising 1 0
     else
       stop when v(out) < $out_switched_low
     end
-    tran 10n $trial_end 0 50n
+    tran 1n $trial_end 0 $trial_step
+    meas tran a_top max v(xdut.a)
+    if a_top gt (1.2 * v(vdd)[0])
+      echo "trip: a trial at $volts V reached a false state with node A at $&a_top V, repeated with 5 ns steps"
+      destroy all
+      tran 1n $trial_end 0 5n
+      meas tran a_top max v(xdut.a)
+      if a_top gt (1.2 * v(vdd)[0])
+        echo "Error: trip: a trial at $volts V reached a false state with node A at $&a_top V"
+        quit
+      end
+    end
     let final = length(time) - 1
     let above = v(out)[final] gt (v(vdd)[0] / 2)
     let near_wrong = ((above eq 0) and ($rising eq 1)) or ((above eq 1) and ($rising eq 0))
@@ -182,25 +225,39 @@ foreach rising 1 0
           end
           set stage = 3
         else
-          if above
-            set high = $level
+          if $stage eq 3
+            if above
+              set high = $level
+            else
+              set low = $level
+            end
+            let width = $high - $low
+            if width le 2
+              set stage = 4
+            end
           else
-            set low = $level
+            if ($stage eq 4) and above
+              echo "Error: trip: the $direction trip's low end at $volts V was above it with 20 ns steps"
+              quit
+            end
+            if ($stage eq 5) and (above eq 0)
+              echo "Error: trip: the $direction trip's high end at $volts V was below it with 20 ns steps"
+              quit
+            end
+            if $stage eq 5
+              break
+            end
+            set stage = 5
           end
         end
       end
-    end
-    let width = $high - $low
-    if (width le 2) and ($stage eq 3)
-      break
     end
     let next = $count + 1
     set count = "$&next"
     destroy all
   end
-  let width = $high - $low
-  if width gt 2
-    echo "Error: trip: the $direction trip did not close to 20 uV in 24 trials"
+  if $stage ne 5
+    echo "Error: trip: the $direction trip did not close to 20 uV in 30 trials"
     quit
   end
   let found = ($low + $high) * 0.5e-5

@@ -21,4 +21,7 @@ Bdecide decision VSS V = v(IN,VSS) + 20 * v(slope,VSS) > (v(OUT,VSS) > 0.5 * v(V
 * Drive OUT
 Rout decision OUT 1k
 
+* Hold node A, which the trip bench watches for false simulator states, at VDD
+Ra A VDD 1k
+
 .ends olitrip_receiver

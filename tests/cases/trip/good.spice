@@ -5,8 +5,8 @@
 * is 30 mV at every supply.
 *
 * OUT is slowed to a 0.4 us time constant, which makes the ramp read each trip
-* about 14 mV late. A fast OUT would jump within one 200 ns step of the ramp,
-* and the crossing read between two steps could then lie up to 5 mV before
+* about 14 mV late. A fast OUT would jump within one 40 ns step of the ramp,
+* and the crossing read between two steps could then lie up to 2 mV before
 * the trip.
 .subckt olitrip_receiver IN OUT VDD VSS
 
@@ -16,5 +16,8 @@ Bdecide decision VSS V = v(IN,VSS) > (v(OUT,VSS) > 0.5 * v(VDD,VSS) ? 0.87 : 0.9
 * Drive OUT through a slow RC
 Rout decision OUT 40k
 Cout OUT VSS 10p
+
+* Hold node A, which the trip bench watches for false simulator states, at VDD
+Ra A VDD 1k
 
 .ends olitrip_receiver

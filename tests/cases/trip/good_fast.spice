@@ -20,4 +20,7 @@ Bdecide decision VSS V = v(filtered,VSS) > (v(OUT,VSS) > 0.5 * v(VDD,VSS) ? 0.87
 * Drive OUT
 Rout decision OUT 1k
 
+* Hold node A, which the trip bench watches for false simulator states, at VDD
+Ra A VDD 1k
+
 .ends olitrip_receiver

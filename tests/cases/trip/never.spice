@@ -11,4 +11,7 @@ Bdecide decision VSS V = v(IN,VSS) > (v(OUT,VSS) > 0.5 * v(VDD,VSS) ? 1.27 : 1.3
 Rout decision OUT 40k
 Cout OUT VSS 10p
 
+* Hold node A, which the trip bench watches for false simulator states, at VDD
+Ra A VDD 1k
+
 .ends olitrip_receiver
