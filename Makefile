@@ -16,7 +16,7 @@ RINGED = build/flat/olitrip_ringed_block.mag \
 	build/flat/olitrip_schmitt_ringed_wide.mag \
 	build/flat/olitrip_schmitt_ringed_narrow.mag
 
-.PHONY: all cells receiver test unit ringcheck ringcheck-blocks signoff worstpoint crossings clean
+.PHONY: all cells receiver hold-study test unit ringcheck ringcheck-blocks signoff worstpoint crossings clean
 
 all: cells receiver
 
@@ -31,6 +31,10 @@ cells:
 # Write the receiver's parts netlist from the generators and the strap pattern
 receiver:
 	tclsh receiver/parts.tcl build/receiver/parts.spice
+
+# Run the trip bench with half and twice its hold and write doc/trip_hold.rst
+hold-study:
+	tclsh analysis/hold_study.tcl
 
 # Run the test suite with the ring-check cases, check the ringed blocks, run
 # every sign-off configuration whole, then check the receiver's worst points

@@ -119,9 +119,10 @@ set fall_far = "$&fall_far"
 *
 * Stage 0 holds the bracket's end at the ramp's crossing, stage 1 its far
 * end, stage 2 the other crossing when the far end fails, and stage 3
-* bisects with steps of at most 50 ns until the bracket is 20 uV wide. Stages
-* 4 and 5 hold its two ends once more with steps of at most 20 ns, since a
-* coarse step can misjudge a level next to the trip.
+* bisects with steps of at most 50 ns to a bracket of 0.4 mV. Stages 4 and 5
+* hold its ends again with steps of at most 20 ns, since a coarse step can
+* misjudge a level next to the trip, and move an end out by 1 mV at a time
+* until it holds. Stage 6 bisects with the fine steps to 20 uV.
 foreach rising 1 0
   if $rising
     set from = 0.5
@@ -138,8 +139,10 @@ foreach rising 1 0
   end
   set stage = 0
   set count = 0
-  set trial_step = 50n
-  while $count lt 30
+  set moves = 0
+  set done = 0
+  while $count lt 40
+    set trial_step = 50n
     if $stage eq 0
       if $rising
         set level = $high
@@ -157,16 +160,18 @@ foreach rising 1 0
     if $stage eq 2
       set level = $wide
     end
-    if $stage eq 3
+    if ($stage eq 3) or ($stage eq 6)
       let middle = floor(($low + $high) / 2)
       set level = "$&middle"
     end
     if $stage eq 4
       set level = $low
-      set trial_step = 20n
     end
     if $stage eq 5
       set level = $high
+    end
+    if $stage ge 4
+      set trial_step = 20n
     end
     let volts = $level * 1e-5
     set volts = "$&volts"
@@ -199,65 +204,89 @@ foreach rising 1 0
     let above = v(out)[final] gt (v(vdd)[0] / 2)
     let near_wrong = ((above eq 0) and ($rising eq 1)) or ((above eq 1) and ($rising eq 0))
     let far_wrong = ((above eq 1) and ($rising eq 1)) or ((above eq 0) and ($rising eq 0))
+
+    * Judge the trial by its stage
+    set next_stage = $stage
     if $stage eq 0
       if near_wrong
         echo "Error: trip: the $direction trip lies outside its bracket, beyond the ramp's crossing, OUT ended wrong at $volts V"
         quit
       end
-      set stage = 1
-    else
-      if $stage eq 1
-        if far_wrong
-          set stage = 2
-        else
-          set stage = 3
+      set next_stage = 1
+    end
+    if $stage eq 1
+      if far_wrong
+        set next_stage = 2
+      else
+        set next_stage = 3
+      end
+    end
+    if $stage eq 2
+      if far_wrong
+        echo "Error: trip: the $direction trip lies outside its widest bracket, beyond the ramp's other crossing, OUT ended wrong at $volts V"
+        quit
+      end
+      if $rising
+        set low = $wide
+      else
+        set high = $wide
+      end
+      set next_stage = 3
+    end
+    if ($stage eq 3) or ($stage eq 6)
+      if above
+        set high = $level
+      else
+        set low = $level
+      end
+      let width = $high - $low
+      if ($stage eq 3) and (width le 40)
+        set next_stage = 4
+      end
+      if ($stage eq 6) and (width le 2)
+        set done = 1
+      end
+    end
+    if $stage eq 4
+      if above
+        set high = $low
+        let moved = $low - 100
+        set low = "$&moved"
+        let more = $moves + 1
+        set moves = "$&more"
+      else
+        set next_stage = 5
+      end
+    end
+    if $stage eq 5
+      if above
+        set next_stage = 6
+        let width = $high - $low
+        if width le 2
+          set done = 1
         end
       else
-        if $stage eq 2
-          if far_wrong
-            echo "Error: trip: the $direction trip lies outside its widest bracket, beyond the ramp's other crossing, OUT ended wrong at $volts V"
-            quit
-          end
-          if $rising
-            set low = $wide
-          else
-            set high = $wide
-          end
-          set stage = 3
-        else
-          if $stage eq 3
-            if above
-              set high = $level
-            else
-              set low = $level
-            end
-            let width = $high - $low
-            if width le 2
-              set stage = 4
-            end
-          else
-            if ($stage eq 4) and above
-              echo "Error: trip: the $direction trip's low end at $volts V was above it with 20 ns steps"
-              quit
-            end
-            if ($stage eq 5) and (above eq 0)
-              echo "Error: trip: the $direction trip's high end at $volts V was below it with 20 ns steps"
-              quit
-            end
-            if $stage eq 5
-              break
-            end
-            set stage = 5
-          end
-        end
+        set low = $high
+        let moved = $high + 100
+        set high = "$&moved"
+        let more = $moves + 1
+        set moves = "$&more"
       end
+    end
+    if $moves gt 5
+      echo "Error: trip: the $direction trip's bracket did not hold with 20 ns steps after 5 moves of 1 mV"
+      quit
+    end
+    set stage = $next_stage
+    if $done
+      break
     end
     let next = $count + 1
     set count = "$&next"
     destroy all
   end
-  if $stage ne 5
-    echo "Error: trip: the $direction trip did not close to 20 uV in 30 trials"
+  if $done eq 0
+    echo "Error: trip: the $direction trip did not close to 20 uV in 40 trials"
     quit
   end
   let found = ($low + $high) * 0.5e-5
