@@ -25,20 +25,36 @@ proc hold::scaled {text factor} {
     return [list $hold [regsub {t_trial=[0-9.]+u} $text "t_trial=${scaled}u"]]
 }
 
-# Read the figures that signoff sim printed, keyed by bench, corner and supply
-proc hold::figures {output} {
+# Read the trips from the run logs, keyed by bench, corner and supply
+#
+# signoff sim prints five digits, so the logs of the bench itself are read,
+# which hold six (10 uV at 1 V).
+proc hold::figures {folder} {
     variable benches
+    variable corners
+    variable supplies
     set found [dict create]
-    foreach line [split $output \n] {
-        if {![regexp {^(trip\w*) (\w+) temp=(\S+) vdd=(\S+): (.*)$} $line -> bench corner temp vdd rest]} {
-            continue
-        }
-        if {$bench ni $benches} continue
-        foreach item [split $rest ,] {
-            if {![regexp {^\s*(\w+)=(-?[0-9.]+(?:e[-+]?[0-9]+)?)\s*$} $item -> name value]} {
-                error "hold: cannot read '$item' in: $line"
+    foreach bench $benches {
+        foreach corner $corners {
+            foreach vdd $supplies {
+                set log [file join $folder spec $bench ${corner}_temp_-40.0_vdd_$vdd run.log]
+                if {[catch {open $log} channel]} {
+                    error "hold: cannot read the log of $bench at $corner, -40 C, $vdd V: $log"
+                }
+                set text [read $channel]
+                close $channel
+                foreach figure {vih vil} {
+                    set lines [regexp -all -inline -line "^$figure = (\\S+)\$" $text]
+                    if {[llength $lines] != 2} {
+                        error "hold: $log prints $figure [expr {[llength $lines] / 2}] times, not once"
+                    }
+                    set value [lindex $lines 1]
+                    if {![string is double -strict $value]} {
+                        error "hold: $log prints $figure = '$value', which is not a number"
+                    }
+                    dict set found $bench $corner $vdd $figure $value
+                }
             }
-            dict set found $bench $corner [format %.1f $vdd] $name $value
         }
     }
     return $found
@@ -135,13 +151,14 @@ proc hold::main {project arguments} {
 
     # Run the three benches
     puts "hold: running the trip bench with holds of [expr {$hold / 2.0}], $hold and [expr {$hold * 2}] us"
+    set runs [file join $folder sim]
     if {[catch {exec signoff sim [file join $folder hold.toml] trip_half trip trip_twice \
-                    --schematic --corner [join $corners ,] --samples 0 \
+                    --schematic --corner [join $corners ,] --samples 0 --out $runs \
                     --at temp=-40 --at vdd=[join $supplies ,] 2>@1} result]} {
         puts "hold: signoff sim failed: $result"
         return 1
     }
-    if {[catch {judge [figures $result]} judged]} {
+    if {[catch {judge [figures $runs]} judged]} {
         puts $judged
         return 1
     }

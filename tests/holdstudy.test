@@ -3,11 +3,13 @@
 source [file join [file dirname [info script]] setup.tcl]
 source [file join $project_root analysis hold_study.tcl]
 
-# Write signoff sim lines for every point, with the given trips of one point
+# Write the run logs of every point, with the given trips at one point
 #
-# Every other point gets trips that agree across the three holds.
-proc printed {moved_bench moved_vih moved_vil} {
-    set lines {}
+# Every other point gets trips that agree across the three holds. A log line
+# may be dropped or replaced to garble one point.
+proc logs {moved_bench moved_vih moved_vil {garble {}}} {
+    set folder [file join $::run_folder logs]
+    file delete -force $folder
     foreach bench {trip_half trip trip_twice} {
         foreach corner {fs_rhigh ss_rhigh} {
             foreach vdd {2.0 3.7 5.5} {
@@ -17,59 +19,73 @@ proc printed {moved_bench moved_vih moved_vil} {
                     set vih $moved_vih
                     set vil $moved_vil
                 }
-                lappend lines "$bench $corner temp=-40.0 vdd=$vdd: ramp_rise=1.006,\
-                    ramp_fall=0.956, vih=$vih, vil=$vil, hysteresis=24.2"
+                set run [file join $folder spec $bench ${corner}_temp_-40.0_vdd_$vdd]
+                file mkdir $run
+                set text "trip: the ramp crosses at 1.006 V rising and 0.956 V falling\n"
+                append text "vih = $vih\nvil = $vil\nhysteresis = 24.2\n"
+                if {$garble ne "" && $bench eq "trip" && $corner eq "fs_rhigh" && $vdd eq "3.7"} {
+                    set text [string map $garble $text]
+                }
+                set channel [open [file join $run run.log] w]
+                puts -nonewline $channel $text
+                close $channel
             }
         }
     }
-    return [join $lines \n]
+    return $folder
 }
 
-proc misses {text} {
-    return [lindex [hold::judge [hold::figures $text]] 1]
+proc misses {folder} {
+    return [lindex [hold::judge [hold::figures $folder]] 1]
 }
 
 test hold-agree {trips that agree at every hold give no miss and twelve rows} -body {
-    set judged [hold::judge [hold::figures [printed trip 0.99418 0.96998]]]
+    set judged [hold::judge [hold::figures [logs trip 0.99418 0.96998]]]
     list [llength [lindex $judged 0]] [lindex $judged 1]
 } -result {12 0}
 
-test hold-twice-inside {twice the hold moving a trip by 0.045 mV is no miss} -body {
-    misses [printed trip_twice 0.994225 0.96998]
+test hold-twice-inside {twice the hold moving a trip by 0.04 mV is no miss} -body {
+    misses [logs trip_twice 0.99422 0.96998]
 } -result 0
 
-test hold-twice-past-up {twice the hold moving the rising trip up by 0.055 mV is a miss} -body {
-    misses [printed trip_twice 0.994235 0.96998]
+test hold-twice-past-up {twice the hold moving the rising trip up by 0.06 mV is a miss} -body {
+    misses [logs trip_twice 0.99424 0.96998]
 } -result 1
 
-test hold-twice-past-down {twice the hold moving the falling trip down by 0.055 mV is a miss} -body {
-    misses [printed trip_twice 0.99418 0.969925]
+test hold-twice-past-down {twice the hold moving the falling trip down by 0.06 mV is a miss} -body {
+    misses [logs trip_twice 0.99418 0.96992]
 } -result 1
 
 test hold-half-not-judged {half the hold may move a trip by more, since only doubling is held to the limit} -body {
-    misses [printed trip_half 0.99518 0.96998]
+    misses [logs trip_half 0.99518 0.96998]
 } -result 0
 
-test hold-missing-point {a point that one bench did not print fails} -body {
-    set text [join [lrange [split [printed trip 0.99418 0.96998] \n] 1 end] \n]
-    catch {hold::judge [hold::figures $text]} message
-    set message
-} -result {hold: no vih from trip_half at fs_rhigh, -40 C, 2.0 V}
+test hold-missing-log {a point without its log fails} -body {
+    set folder [logs trip 0.99418 0.96998]
+    file delete -force [file join $folder spec trip_twice ss_rhigh_temp_-40.0_vdd_5.5]
+    catch {hold::figures $folder} message
+    string match "hold: cannot read the log of trip_twice at ss_rhigh, -40 C, 5.5 V: *" $message
+} -result 1
 
-test hold-garbled-figure {a figure that is not a number fails} -body {
-    catch {hold::figures "trip fs_rhigh temp=-40.0 vdd=2.0: vih=abc, vil=0.97"} message
-    set message
-} -result {hold: cannot read 'vih=abc' in: trip fs_rhigh temp=-40.0 vdd=2.0: vih=abc, vil=0.97}
+test hold-missing-figure {a log without its falling trip fails} -body {
+    catch {hold::figures [logs trip 0.99418 0.96998 {"vil = 0.96998\n" ""}]} message
+    string match "hold: * prints vil 0 times, not once" $message
+} -result 1
 
-test hold-no-output {an empty output fails on its first point} -body {
-    catch {hold::judge [hold::figures ""]} message
-    set message
-} -result {hold: no vih from trip_half at fs_rhigh, -40 C, 2.0 V}
+test hold-garbled-figure {a trip that is not a number fails} -body {
+    catch {hold::figures [logs trip 0.99418 0.96998 {"vih = 0.99418" "vih = abc"}]} message
+    string match "hold: * prints vih = 'abc', which is not a number" $message
+} -result 1
 
-test hold-scaled {the hold is halved and doubled in the deck} -body {
-    lassign [hold::scaled ".param v_from=0.5 t_step=0.5u t_trial=5u\n" 2] hold text
+test hold-twice-printed {a log that prints a trip twice fails} -body {
+    catch {hold::figures [logs trip 0.99418 0.96998 {"vih = 0.99418" "vih = 0.99418\nvih = 0.99419"}]} message
+    string match "hold: * prints vih 2 times, not once" $message
+} -result 1
+
+test hold-scaled {the hold is doubled in the deck} -body {
+    lassign [hold::scaled ".param v_from=0.5 t_step=0.2u t_trial=5u\n" 2] hold text
     list $hold [string trim $text]
-} -result {5 {.param v_from=0.5 t_step=0.5u t_trial=10u}}
+} -result {5 {.param v_from=0.5 t_step=0.2u t_trial=10u}}
 
 test hold-scaled-missing {a deck without its hold fails} -body {
     catch {hold::scaled ".param t_step=0.5u\n" 2} message
