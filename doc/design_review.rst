@@ -27,9 +27,11 @@ by reading and with a first-stage ngspice model of its own.
 The primitives of release 0.1 are complete. All seven generators, the ringed
 block, the ringed devices, the ringed stages and the ring check are built, and
 ``signoff run signoff/primitives.toml`` ends in ``SIGNOFF PASS`` with no pending
-row. The receiver of release 0.2 is not built yet, so many of the tests and
-runs in the last column do not exist yet. Each of those entries names the part
-and the release that brings it.
+row. Of the receiver of release 0.2, the schematic with its trip and iq
+benches is built and met on the schematic. Its layout, its other benches and
+its faults are not built yet, so some of the tests and runs in the last
+column do not exist yet. Each of those entries names the part and the release
+that brings it.
 
 .. list-table::
    :header-rows: 1
@@ -54,9 +56,12 @@ and the release that brings it.
        segment beside four 2 um ones) passes DRC, LVS, extraction and its
        length-ratio row in ``signoff/primitives.toml``, and the test
        ``resarray-trim-metal2-only`` shows that a new bypass pattern changes
-       metal2 alone. Not built yet: the strap sweep of the threshold study at
-       ss_rlow, -40 C and sf_rhigh, 85 C beside the hand estimate, and the
-       strap_moved fault, release 0.2.
+       metal2 alone. The receiver's R0 is a coarse segment of 79% of R0 and
+       six fine segments of 7% each, three of them strapped, with the straps
+       in ``receiver/straps.tcl`` (``doc/receiver.rst``). Not built yet: the
+       strap sweep of the threshold study at fs_rlow, -40 C, 5.5 V and
+       sf_rhigh, 85 C beside the hand estimate, and the strap_moved fault,
+       release 0.2.
    * - 2
      - The falling delay misses 1 us when the falling trip is close to 0.68 V.
        At ff_rhigh, 85 C, 5.5 V the filter alone needs
@@ -126,11 +131,13 @@ and the release that brings it.
        ss_rhigh, -40 C where hysteresis is held near 20 mV. A receiver with
        18.5 mV of true hysteresis can read 20.3 mV and pass.
      - moderate
-     - Each trip is extrapolated to zero ramp rate as 2 V(r/2) - V(r), or the
-       ramp is slow enough to keep the summed lag below 0.2 mV.
-     - Not built yet: the trip bench at r, r/2 and r/4 at ss_rhigh and
-       fs_rhigh, -40 C, where the hysteresis must agree within 0.2 mV,
-       release 0.2.
+     - Each trip is found at zero ramp rate by bisection of held input
+       levels (row 15 replaced the extrapolation).
+     - ``benches/trip.sp`` bisects each trip to 20 uV. The hold study of
+       ``doc/trip_hold.rst`` (run of 2026-12-25) held each level for half and
+       twice its 5 us at fs_rhigh and ss_rhigh, -40 C, and doubling the hold
+       moved no trip by more than 0.015 mV, so the hysteresis figure carries
+       no ramp lag.
    * - 8
      - CI could not finish within 60 minutes on two cores if every run paid the
        4 s model load of a plain ngspice start, and a bounce run over a full
@@ -157,8 +164,10 @@ and the release that brings it.
        OUT edge on each ramp.
      - The trip bench's own cases in ``tests/trip.test``: OUT never
        switching, switching twice on a ramp, and switching and returning each
-       void the run. Not built yet: the receiver noise bench, release 0.2.
-       Listed on ``signoff/pending``.
+       void the run, as do a bracket that does not hold a trip and a rising
+       trip below the falling one. The trip bench ran clean over every corner
+       and mismatch sample of the receiver's schematic. Not built yet: the
+       receiver noise bench, release 0.2. Listed on ``signoff/pending``.
    * - 10
      - Mismatch is sampled only at tt, where the trip rows have tens of
        millivolts of margin. A receiver whose rising trip is 1.065 V at
@@ -170,12 +179,14 @@ and the release that brings it.
        are made binding at the worst corners. These are vih at ss_rlow,
        -40 C, vil and the falling delay at sf_rhigh, 85 C, and hysteresis at
        the corner where it is lowest.
-     - The four rows are written in ``signoff/receiver.toml``
-       (``vih_mismatch_ss_rlow``, ``vil_mismatch_sf_rhigh``,
-       ``delay_fall_mismatch_sf_rhigh`` and ``hysteresis_mismatch_ss_rhigh``),
-       each with 40 samples. Not built yet: the receiver and its trip and delay
-       benches that they run, release 0.2. The rows are listed on
-       ``signoff/pending``.
+     - The rows are in ``signoff/receiver.toml`` with 40 samples each, moved
+       to the worst points that the corner run found (rows 16 and 19):
+       ``vih_mismatch_fs_rlow``, ``vil_mismatch_sf_rhigh`` and
+       ``hysteresis_mismatch_fs_rhigh``, with ``vih_mismatch_ss_rlow`` kept
+       beside them. Each was met on the schematic in the run of 2026-12-25
+       (``doc/receiver.rst``), the worst being 1.0239 V, 0.72306 V and
+       23.72 mV. Not built yet: ``delay_fall_mismatch_sf_rhigh``, whose delay
+       bench comes later in release 0.2, and every row on the layout.
    * - 11
      - The inverter and Schmitt cells cannot be ringed. In
        ``olitrip_inv_strong`` the NMOS and PMOS diffusions are 1.27 um apart
@@ -250,8 +261,10 @@ and the release that brings it.
      - serious
      - Each trip is found by bisection of held input levels after one ramp
        that checks the single edge and brackets the trip.
-     - Not built yet: the trip bench and its runs with half and twice the
-       hold, release 0.2.
+     - ``benches/trip.sp`` and the hold study in ``doc/trip_hold.rst``, written
+       by ``make hold-study`` (run of 2026-12-25): with half the 5 us hold the
+       trips moved by up to 0.045 mV, and with twice the hold by up to
+       0.015 mV, at fs_rhigh and ss_rhigh, -40 C.
    * - 16
      - The worst-corner mismatch row for vih samples ss_rlow, but the
        thick-oxide NMOS is slowest at fs (vth0 45 mV up against 20 mV at ss),
@@ -260,7 +273,10 @@ and the release that brings it.
      - serious
      - Each worst-corner mismatch row is held where the corner run puts that
        row's worst value.
-     - Not built yet: a vih mismatch row at fs_rlow, -40 C, release 0.2.
+     - ``vih_mismatch_fs_rlow`` at fs_rlow, -40 C. In the run of 2026-12-25
+       the highest rising trip was 1.0220 V at fs_rlow, -40 C, 5.5 V, 12 mV
+       above ss_rlow at the same point, and the row's worst sample was
+       1.0239 V.
    * - 17
      - A ringed inverter has a p+ ring round its NMOS and an n-well ring round
        its PMOS, but no p+ ring round the PMOS. The domain rule would then
@@ -305,7 +321,10 @@ and the release that brings it.
      - Noise mismatch rows at 1.07 V against the highest vil and 0.68 V
        against the lowest vih. A project check reads signoff's values and
        fails when a row's worst point leaves its mismatch row.
-     - Not built yet: the check and the noise rows, release 0.2.
+     - ``checks/worstpoint.tcl`` with its cases in ``tests/worstpoint.test``
+       runs in ``make test`` after signoff, and it found the vih, vil and
+       hysteresis rows at their worst points in the run of 2026-12-25. Not
+       built yet: the noise rows and the delay row in its list, release 0.2.
    * - 20
      - The strap study swept at ss_rlow, -40 C, but the highest vih is at
        fs_rlow, about 14 mV higher, so straps centred from the study leave

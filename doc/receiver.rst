@@ -58,16 +58,14 @@ where the PMOS M3 sources the current that R2 sinks through M5. M3 is wide and
 short, so at that current it runs near weak inversion, and its source-gate
 voltage moves little as VDD and so node A's threshold move. The voltage across
 R0 at the trip, and with it the current that M0 must sink, then stays nearly
-constant over VDD, and so does the gate voltage of M0. Over 2.0 V to 5.5 V the
-rising trip moves by about 10 mV at each corner, against about 35 mV with a
-narrow M3 of 2 um by 4 um that was tried first.
+constant over VDD, and so does the gate voltage of M0.
 
-M0's gate voltage at its trip current falls by about 130 mV from -40 C to
+M0's gate voltage at its trip current falls by about 150 mV from -40 C to
 85 C, which is the largest term of the window. A long M0 (16 um) holds the
-process spread lower than a short one, and the poly resistors, whose model
-has no temperature coefficient for res_xhigh_po, leave the trip current flat
-over temperature. The hysteresis grows with temperature, from 24 mV at
--40 C to 41 mV at 85 C, because M0's gate voltage per e-fold of current does.
+process spread lower than a short one. A probe of the kit model at tt gave
+the same res_xhigh_po_0p35 resistance within 0.02% at -40 C, 25 C and 85 C,
+so the trip current stays flat over temperature. The hysteresis grows with
+temperature, because M0's gate voltage per e-fold of current does.
 
 Devices
 -------
@@ -174,9 +172,117 @@ Newton start and gmin stepping can stop on a false state of this circuit.
 Results
 -------
 
-RESULTS
+Every figure below comes from one whole ``signoff run
+signoff/receiver.toml`` of 2026-12-25 on the schematic of commit 9268a27. The
+corner rows ran at nine corners, -40, 25 and 85 C and 2.0, 3.7 and 5.5 V, and
+the mismatch rows with 40 fixed-seed samples at their points. Each item was
+met on the schematic. The rows are open on ``signoff/pending`` only for the
+layout, which is not drawn yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+   * - vih
+     - at most 1.07 V
+     - 1.0220 V
+     - fs_rlow, -40 C, 5.5 V
+   * - vil
+     - at least 0.68 V
+     - 0.72642 V
+     - sf_rhigh, 85 C, 2.0 V
+   * - hysteresis
+     - at least 20 mV
+     - 24.20 mV
+     - fs_rhigh, -40 C, 2.0 V
+   * - iq
+     - at most 500 nA
+     - 0.39 nA
+     - fs_rhigh, 85 C, 5.5 V
+   * - vih_mismatch
+     - at most 1.07 V
+     - 0.97561 V
+     - tt, -40 C, 5.5 V, sample 18
+   * - vil_mismatch
+     - at least 0.68 V
+     - 0.76773 V
+     - tt, 85 C, 2.0 V, sample 16
+   * - hysteresis_mismatch
+     - at least 20 mV
+     - 25.34 mV
+     - tt, -40 C, 2.0 V, sample 13
+   * - iq_mismatch
+     - at most 500 nA
+     - 0.25 nA
+     - tt, 85 C, 5.5 V, sample 4
+   * - vih_mismatch_fs_rlow
+     - at most 1.07 V
+     - 1.0239 V
+     - fs_rlow, -40 C, 5.5 V, sample 18
+   * - vih_mismatch_ss_rlow
+     - at most 1.07 V
+     - 1.0118 V
+     - ss_rlow, -40 C, 5.5 V, sample 18
+   * - vil_mismatch_sf_rhigh
+     - at least 0.68 V
+     - 0.72306 V
+     - sf_rhigh, 85 C, 2.0 V, sample 16
+   * - hysteresis_mismatch_fs_rhigh
+     - at least 20 mV
+     - 23.72 mV
+     - fs_rhigh, -40 C, 2.0 V, sample 13
+   * - vih_sigma (stretch)
+     - at most 5 mV
+     - 1.30 mV
+     - tt, 85 C, 5.5 V
+   * - vil_sigma (stretch)
+     - at most 5 mV
+     - 1.20 mV
+     - tt, 85 C, 2.0 V
+
+The rising trip moves by 12 mV to 17 mV over the supply range at each corner
+and temperature, and the falling trip by 10 mV to 15 mV. Over temperature the
+rising trip moves by 146 mV to 164 mV at 3.7 V, and the hysteresis grows from
+24.2 mV at the coldest point to 40.6 mV at the hottest.
+
+The worst-corner mismatch rows sit where the corner run puts each row's worst
+value, and ``checks/worstpoint.tcl`` found all three rows that it checks
+(vih, vil and hysteresis) at their worst points in the same run. Note that the
+thick-oxide NMOS is slowest at fs, so the highest rising trip falls at fs_rlow
+and not at ss_rlow, 12 mV higher at -40 C and 5.5 V. ``vih_mismatch_ss_rlow``
+is kept beside the fs_rlow row. The lowest hysteresis falls at fs_rhigh, where
+the row now samples it. ff_rhigh, -40 C, 2.0 V comes within 0.4 mV of it.
 
 Margins to the window
 ---------------------
 
-MARGINS
+The design target is 45 mV of margin on each side of the window at the worst
+corner, mismatch included, so that about 15 mV are left for the layout's
+parasitics. The same run gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge
+     - Corner run
+     - With mismatch
+     - Set by
+   * - rising, to 1.07 V
+     - 48.0 mV
+     - 46.1 mV
+     - fs_rlow, -40 C, 5.5 V
+   * - falling, to 0.68 V
+     - 46.4 mV
+     - 43.1 mV
+     - sf_rhigh, 85 C, 2.0 V
+
+The rising edge meets the target. The falling edge misses it by 1.9 mV. One
+more fine strap shorted is estimated, from M0's gate voltage per e-fold of
+current, to raise both trips by about 3.5 mV at -40 C and 5 mV at 85 C. That
+would give the falling edge about 48 mV but leave the rising edge at about
+42.6 mV, so the straps are kept as they are. The remaining terms
+are M0's temperature drift and the kit's process spread, which resizing the
+stages does not remove.

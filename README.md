@@ -29,7 +29,7 @@ On a fresh checkout these two commands do all the set-up:
 
 A cell that holds subcells (a stage, a ringed device, a block) is also flattened into `build/flat`, and its GDS is written from that flat copy. Magic grows the thick-oxide marker (HVI) of a lone area narrower than 0.84 um, but not of the same area once it joins a device's, so a thin ring's marker in its own cell disagrees with the marker of the block, and a hierarchical `gds write` leaves "parent and child disagree on CIF, layer HVI" feedback entries. `make` fails when Magic leaves any feedback entry on a cell, and prints each entry with its place in um.
 
-`make test` runs the tcltest suite through `tclsh tests/run.tcl`. The driver starts each `tests/*.test` file in its own Magic process and run folder (`build/tests/NAME`), as many at once as the machine has cores (set `OLITRIP_JOBS` to change that), and ends with the line `N passed, N failed`. A set-up error, such as an unset `PDK_ROOT` or a missing `signoff/pending`, is no test result, so the driver prints it and exits 2 without a count. `make test` then runs the guard-ring check on the ringed block and the ringed stages (see Checking the guard rings) and `signoff run` on `signoff/primitives.toml` and on `signoff/receiver.toml`, each of them whole, and last the worst-point check on the receiver's values (see Checking the worst points). `signoff/primitives.toml` must end in `SIGNOFF PASS`. The receiver run ends in `SIGNOFF OPEN` for now, because the receiver is not built. The report of each run is written to `build/signoff/NAME/report.json`.
+`make test` runs the tcltest suite through `tclsh tests/run.tcl`. The driver starts each `tests/*.test` file in its own Magic process and run folder (`build/tests/NAME`), as many at once as the machine has cores (set `OLITRIP_JOBS` to change that), and ends with the line `N passed, N failed`. A set-up error, such as an unset `PDK_ROOT` or a missing `signoff/pending`, is no test result, so the driver prints it and exits 2 without a count. `make test` then runs the guard-ring check on the ringed block and the ringed stages (see Checking the guard rings) and `signoff run` on `signoff/primitives.toml` and on `signoff/receiver.toml`, each of them whole, and last the worst-point check on the receiver's values (see Checking the worst points). `signoff/primitives.toml` must end in `SIGNOFF PASS`. The receiver run ends in `SIGNOFF OPEN` for now, because the receiver has no layout, delay or noise bench yet. The report of each run is written to `build/signoff/NAME/report.json`.
 
 `make crossings` runs the short benches once more at the crossing corners, where process, temperature, supply and the passives move against each other. It is not part of CI and needs the extraction of a `make test` run. Its figures are recorded in `doc/crossings.rst`.
 
@@ -386,6 +386,22 @@ The check reports the two device rings that the stage lacks and exits 1:
 
 `make ringcheck` runs the check on every flattened layout of the Makefile's `RINGED` list, each of which must be clean, and then the cases in `tests/ringcheck.test`. The list holds `build/flat/olitrip_ringed_block.mag` now, and the receiver joins it in release 0.2. A listed layout that is missing fails the target, so run `make` first. Bare primitive cells are not on that list, since they carry no ring. They appear only as cases that must report one. For example, `tests/ringcheck.test` requires the flat `olitrip_inv_strong` to give its missing p+ and n-well rings, and it fails when `make` has not written that file. `make test` runs both.
 
+## The receiver
+
+`olitrip_receiver` is the fixed-threshold input of release 0.2. Its schematic is drawn and signed off on the schematic, and its layout is not drawn yet. `doc/receiver.rst` is its datasheet, with the circuit, the device sizes, the trip bench and the results of the last whole sign-off run.
+
+Every part of the receiver is a generator cell. `receiver/parts.tcl` lists the parts with their parameters and writes their subcircuits to `receiver/parts.spice`, from the generators' own netlist procedures and without Magic:
+
+    tclsh receiver/parts.tcl
+
+The hand-written `receiver/olitrip_receiver.spice` includes that file and joins the parts. `receiver/parts.spice` is committed, and `make` writes a fresh copy to `build/receiver/parts.spice`, which signoff compares with it, so a change of the parts or straps must be followed by the command above. The straps of the R0 option chain are in `receiver/straps.tcl`, one line for each segment, so a strap move is one line there.
+
+`benches/trip.sp` prints the rising and falling trips (vih, vil) and the hysteresis, found at zero ramp rate by bisection of held input levels, and `benches/iq.sp` prints the supply current with the input at 0 V. `signoff run signoff/receiver.toml` runs both over every corner and the mismatch samples, which takes about 7 minutes on 8 cores. While you work on the design, run one bench at a few points:
+
+    signoff sim signoff/receiver.toml trip --schematic --corner fs_rlow --samples 0 --at temp=-40 --at vdd=5.5
+
+`make hold-study` runs the trip bench with half and twice its trial hold at fs_rhigh and ss_rhigh, -40 C, and writes `doc/trip_hold.rst`. It exits 1 when doubling the hold moves a trip by 0.05 mV or more.
+
 ## Checking the worst points
 
 The receiver's corner rows (vih, vil, hysteresis and the others) are run at nine corners, at -40, 25 and 85 C and at 2.0, 3.7 and 5.5 V. A few project rows in `signoff/receiver.toml` repeat a corner row with 40 mismatch samples, but only at the corner where that row's corner run is worst. A later design change (of R2, for example) can move the worst point to another corner or supply, and the mismatch row then keeps passing at a point that no longer matters. `checks/worstpoint.tcl` catches this. It reads the values that signoff leaves after a receiver run:
@@ -420,8 +436,8 @@ In the values file a mismatch sample carries its number after the point, as in `
 | schmitt | six-transistor thick-oxide Schmitt trigger, with a ring list | 0.1 | built and passes DRC, LVS, extraction and its rows, plain and ringed |
 | guardring | closed p+ ring to VSS, or n-well ring to VDD or VCCD | 0.1 | built and passes DRC and LVS round the device that each ring set ties |
 | ring check (`checks/ringcheck.tcl`) | reports every missing or open guard ring, with the domain rule on listed blocks | 0.1 | built, clean on the ringed block and the six ringed stages, with three ring-deletion faults on the ringed block |
-| worst-point check (`checks/worstpoint.tcl`) | fails when a worst-corner mismatch row does not sample the worst point of its corner row | 0.2 | built and tested on its cases, and it cannot run on the receiver until the mismatch rows give values |
-| receiver (`olitrip_receiver`) | the input receiver, its benches and faults | 0.2 | not built yet |
+| worst-point check (`checks/worstpoint.tcl`) | fails when a worst-corner mismatch row does not sample the worst point of its corner row | 0.2 | built, and passes on the receiver's schematic run |
+| receiver (`olitrip_receiver`) | the input receiver, its benches and faults | 0.2 | schematic with the trip and iq benches, met on the schematic at every corner and mismatch sample; layout, delay and noise benches and faults not built yet |
 | core side | down-level stage into VCCD, XSPICE flip-flops, edge counter | 0.3 | not built yet |
 
 ## Repository layout
@@ -431,13 +447,14 @@ In the values file a mismatch sample carries its number after the point, as in `
 | `olitrip/` | the Tcl package, with rules, parameter checks, drawing and stage helpers, the netlist writer and one file per generator |
 | `cells/` | parameter sets of the signed-off primitives, the ringed block and the Magic batch script that builds them |
 | `checks/` | the guard-ring check and the worst-point check, each with its list |
-| `benches/` | ngspice decks of the primitive rows |
-| `analysis/` | the crossing-corner run |
+| `receiver/` | the receiver's schematic, part list, generated parts netlist and strap pattern |
+| `benches/` | ngspice decks of the primitive and receiver rows |
+| `analysis/` | the crossing-corner run and the trip bench's hold study |
 | `signoff/` | signoff configurations, locked limits and the pending list |
 | `tests/` | the test driver and tcltest files, with the project's own inputs in `cases/` and fault patches in `faults/` |
-| `doc/` | the design review (`design_review.rst`) and the crossing-corner figures (`crossings.rst`) |
+| `doc/` | the receiver datasheet (`receiver.rst`), the trip bench's hold study (`trip_hold.rst`, generated), the design review (`design_review.rst`) and the crossing-corner figures (`crossings.rst`) |
 
-Release 0.2 adds `receiver/` with the receiver schematic, layout script and strap pattern, the receiver benches, the hand equations and threshold study under `analysis/`, and the datasheet and study under `doc/`. Release 0.3 adds `core/` with the down-level stage and the Verilog edge counter. Files taken from elsewhere for the tests will go in `tests/fixtures/`, which does not exist yet.
+Release 0.2 goes on to add the receiver's layout script, its delay, noise and bounce benches, and the hand equations and threshold study under `analysis/`. Release 0.3 adds `core/` with the down-level stage and the Verilog edge counter. Files taken from elsewhere for the tests will go in `tests/fixtures/`, which does not exist yet.
 
 ## Open items
 
