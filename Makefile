@@ -16,7 +16,7 @@ RINGED = build/flat/olitrip_ringed_block.mag \
 	build/flat/olitrip_schmitt_ringed_wide.mag \
 	build/flat/olitrip_schmitt_ringed_narrow.mag
 
-.PHONY: all cells receiver hold-study test unit ringcheck ringcheck-blocks signoff worstpoint crossings clean
+.PHONY: all cells receiver hold-study fit test unit ringcheck ringcheck-blocks signoff worstpoint crossings clean
 
 all: cells receiver
 
@@ -35,6 +35,12 @@ receiver:
 # Run the trip bench with half and twice its hold and write doc/trip_hold.rst
 hold-study:
 	tclsh analysis/hold_study.tcl
+
+# Fit M0 and M3 at tt, 25 C, 3.7 V into build/study/fit.txt, and write the
+# hand-equation trips over the supply range to build/study/hand.txt
+fit:
+	tclsh analysis/hand.tcl fit
+	tclsh analysis/hand.tcl
 
 # Run the test suite with the ring-check cases, check the ringed blocks, run
 # every sign-off configuration whole, then check the receiver's worst points
