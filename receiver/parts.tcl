@@ -2,11 +2,29 @@
 
 # Run with tclsh from the project root. Writes the subcircuit of every part
 # of the receiver, from the generators' own netlist procedures, to the file
-# named as the first argument (receiver/parts.spice by default).
+# named as the first argument (receiver/parts.spice by default). A second
+# argument names a strap file to read in place of receiver/straps.tcl.
 set project [file normalize [file join [file dirname [info script]] ..]]
 lappend auto_path $project
 package require olitrip
-source [file join $project receiver straps.tcl]
+
+# Read the straps
+if {[llength $argv] > 2} {
+    error "parts: usage: tclsh receiver/parts.tcl ?OUTPUT? ?STRAPS?"
+}
+set straps_name receiver/straps.tcl
+set straps_path [file join $project $straps_name]
+if {[llength $argv] > 1} {
+    set straps_name [lindex $argv 1]
+    set straps_path [file normalize $straps_name]
+}
+unset -nocomplain r0_straps
+if {[catch {source $straps_path} message]} {
+    error "parts: cannot read the straps from $straps_name: $message"
+}
+if {![info exists r0_straps]} {
+    error "parts: $straps_name sets no r0_straps"
+}
 
 # Split the R0 straps into the bypass lists of the coarse and fine arrays
 set coarse_bypass {}
@@ -27,7 +45,7 @@ foreach {segment strap} $r0_straps {
     }
     incr index
 }
-if {[lindex $r0_straps 0] ne "coarse" || $index != 6} {
+if {[lindex $r0_straps 0] ne "coarse" || $index != 6 || [llength $r0_straps] != 14} {
     error "parts: the R0 straps must name the coarse segment first and then six fine segments"
 }
 
@@ -53,7 +71,7 @@ set output [file join $project receiver parts.spice]
 if {[llength $argv] > 0} {
     set output [lindex $argv 0]
 }
-set text "* Receiver parts, written by receiver/parts.tcl from receiver/straps.tcl\n"
+set text "* Receiver parts, written by receiver/parts.tcl from $straps_name\n"
 foreach {generator cell params} $parts {
     append text "\n" [olitrip::${generator}_netlist $cell $params]
 }
