@@ -16,7 +16,7 @@ RINGED = build/flat/olitrip_ringed_block.mag \
 	build/flat/olitrip_schmitt_ringed_wide.mag \
 	build/flat/olitrip_schmitt_ringed_narrow.mag
 
-.PHONY: all cells receiver hold-study test unit ringcheck ringcheck-blocks signoff worstpoint crossings clean
+.PHONY: all cells receiver hold-study strap-study test unit ringcheck ringcheck-blocks signoff worstpoint crossings clean
 
 all: cells receiver
 
@@ -35,6 +35,10 @@ receiver:
 # Run the trip bench with half and twice its hold and write doc/trip_hold.rst
 hold-study:
 	tclsh analysis/hold_study.tcl
+
+# Run the trip bench at every strap position of R0 and write doc/strap_study.rst
+strap-study:
+	tclsh analysis/strap_study.tcl
 
 # Run the test suite with the ring-check cases, check the ringed blocks, run
 # every sign-off configuration whole, then check the receiver's worst points

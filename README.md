@@ -394,13 +394,19 @@ Every part of the receiver is a generator cell. `receiver/parts.tcl` lists the p
 
     tclsh receiver/parts.tcl
 
-The hand-written `receiver/olitrip_receiver.spice` includes that file and joins the parts. `receiver/parts.spice` is committed, and `make` writes a fresh copy to `build/receiver/parts.spice`, which signoff compares with it, so a change of the parts or straps must be followed by the command above. The straps of the R0 option chain are in `receiver/straps.tcl`, one line for each segment, so a strap move is one line there.
+The hand-written `receiver/olitrip_receiver.spice` includes that file and joins the parts. `receiver/parts.spice` is committed, and `make` writes a fresh copy to `build/receiver/parts.spice`, which signoff compares with it, so a change of the parts or straps must be followed by the command above. The straps of the R0 option chain are in `receiver/straps.tcl`, one line for each segment, so a strap move is one line there. To write the parts with another strap pattern, name its file after the output:
+
+    tclsh receiver/parts.tcl build/try/parts.spice build/try/straps.tcl
+
+Two patterns cannot be written yet: the coarse strap shorted, and all six fine straps shorted. Each of the two R0 arrays would then have its two taps on one net, which resarray refuses.
 
 `benches/trip.sp` prints the rising and falling trips (vih, vil) and the hysteresis, found at zero ramp rate by bisection of held input levels, and `benches/iq.sp` prints the supply current with the input at 0 V. `signoff run signoff/receiver.toml` runs both over every corner and the mismatch samples, which takes about 7 minutes on 8 cores. While you work on the design, run one bench at a few points:
 
     signoff sim signoff/receiver.toml trip --schematic --corner fs_rlow --samples 0 --at temp=-40 --at vdd=5.5
 
 `make hold-study` runs the trip bench with half and twice its trial hold at fs_rhigh and ss_rhigh, -40 C, and writes `doc/trip_hold.rst`. It exits 1 when doubling the hold moves a trip by 0.05 mV or more.
+
+`make strap-study` runs the trip bench at every strap position of R0, at fs_rlow, -40 C, 5.5 V and at sf_rhigh, 85 C, 2.0 V and 5.5 V, and writes `doc/strap_study.rst` with each step beside its estimate. It takes about 2 minutes on 2 cores. It exits 1 when shorting the coarse strap does not carry a trip more than 1.5 times its margin towards its limit, and 2 when a run gives no trip.
 
 ## Checking the worst points
 
