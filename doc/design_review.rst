@@ -58,10 +58,13 @@ that brings it.
        ``resarray-trim-metal2-only`` shows that a new bypass pattern changes
        metal2 alone. The receiver's R0 is a coarse segment of 79% of R0 and
        six fine segments of 7% each, three of them strapped, with the straps
-       in ``receiver/straps.tcl`` (``doc/receiver.rst``). Not built yet: the
-       strap sweep of the threshold study at fs_rlow, -40 C, 5.5 V and
-       sf_rhigh, 85 C beside the hand estimate, and the strap_moved fault,
-       release 0.2.
+       in ``receiver/straps.tcl`` (``doc/receiver.rst``). The strap study
+       (``doc/strap_study.rst``, run of 2026-12-25 at commit 2482d22) gives
+       fine steps of 3.7 mV to 5.9 mV at
+       fs_rlow, -40 C, 5.5 V and 3.0 mV to 4.0 mV at sf_rhigh, 85 C, and
+       shorting the coarse strap moved the rising trip by 141 mV against a
+       48 mV margin. The strap_moved fault is planted but open, because
+       ``receiver/parts.tcl`` cannot write a shorted coarse strap.
    * - 2
      - The falling delay misses 1 us when the falling trip is close to 0.68 V.
        At ff_rhigh, 85 C, 5.5 V the filter alone needs
@@ -331,7 +334,8 @@ that brings it.
        about 16 mV of the 30 mV budget.
      - moderate
      - The study sweeps at fs_rlow, -40 C, 5.5 V and at sf_rhigh, 85 C.
-     - Not built yet: the strap table of the threshold study, release 0.2.
+     - The strap table of ``doc/strap_study.rst``, written by
+       ``analysis/strap_study.tcl``.
    * - 21
      - The bounce bench ramps through a narrow window round a bisected quiet
        trip, so its shift includes ramp lag (2.9 mV and 4.2 mV at 10 mV/us in

@@ -139,11 +139,53 @@ Trim straps
 R0 is an option chain. ``receiver/straps.tcl`` gives the strap of each of its
 segments, open or shorted, and ``receiver/parts.tcl`` builds the bypass lists
 of the two R0 arrays from it, so a strap move is one line of that file. The
-coarse segment is 79% of R0, so shorting it moves the rising trip by about
-80 mV at -40 C. Each fine segment is 7% of R0 and moves the trips by about
-3.5 mV at -40 C and 5 mV at 85 C. Three fine segments are shorted, which
-leaves three steps each way to centre the window. The straps are on metal2
-in the layout.
+coarse segment is 79% of R0 and each of the six fine segments 7%. Three fine
+segments are shorted, which leaves three steps each way to centre the window.
+The straps are on metal2 in the layout.
+
+``tclsh analysis/strap_study.tcl`` runs the trip bench at every strap position
+where the trips come nearest their limits and writes ``doc/strap_study.rst``.
+Its run of 2026-12-25 on the schematic of commit 2482d22 gave the steps below.
+Each shorted strap raises both trips.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trip
+     - Point
+     - Fine steps
+     - One fine strap fewer, more
+     - Coarse strap shorted
+   * - rising
+     - fs_rlow, -40 C, 5.5 V
+     - 3.7 mV to 5.9 mV
+     - -4.3 mV, +4.8 mV
+     - +141.3 mV
+   * - falling
+     - sf_rhigh, 85 C, 2.0 V
+     - 3.0 mV to 3.9 mV
+     - -3.3 mV, +3.4 mV
+     - +56.9 mV
+   * - falling
+     - sf_rhigh, 85 C, 5.5 V
+     - 3.0 mV to 4.0 mV
+     - -3.4 mV, +3.5 mV
+     - +59.1 mV
+
+Shorting the coarse strap takes the rising trip to 1.163 V, so the move is
+almost three times the rising margin of 48.0 mV and must fail vih. It moves the
+falling trip away from its limit. The fine steps follow n Vt ln(R / R') within
+0.4 mV, with n Vt taken from the fine positions of the same run (65.8 mV at
+-40 C and 75.8 mV at 85 C, 2.0 V). The coarse move on the rising trip is 37%
+larger than that estimate (103 mV), because the estimate holds only near the
+fine positions.
+
+Note that ``receiver/parts.tcl`` cannot write two of the positions: the coarse
+strap shorted, and all six fine straps shorted. Each of the two R0 arrays
+would then have its two taps on one net, which resarray refuses, so the study
+joins those taps in its schematic copy. The strap_moved fault of
+``signoff/receiver.toml`` shorts the coarse strap, so its build stops there,
+and it stays open on ``signoff/pending`` until the coarse strap can be written.
 
 Measuring the trips
 -------------------
@@ -280,9 +322,9 @@ parasitics. The same run gives:
      - sf_rhigh, 85 C, 2.0 V
 
 The rising edge meets the target. The falling edge misses it by 1.9 mV. One
-more fine strap shorted is estimated, from M0's gate voltage per e-fold of
-current, to raise both trips by about 3.5 mV at -40 C and 5 mV at 85 C. That
-would give the falling edge about 48 mV but leave the rising edge at about
-42.6 mV, so the straps are kept as they are. The remaining terms
+more fine strap shorted raised the rising trip by 4.8 mV and the falling trip
+by 3.4 mV at these points in the strap study. That would give the falling edge
+about 46.5 mV but leave the rising edge at about 41.3 mV, so the straps are
+kept as they are. The remaining terms
 are M0's temperature drift and the kit's process spread, which resizing the
 stages does not remove.
