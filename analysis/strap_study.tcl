@@ -76,21 +76,23 @@ proc strap::committed_name {straps} {
 
 # Give back the straps that receiver/parts.tcl can write for a position
 #
-# The coarse segment is an array of its own, and so are the fine segments,
-# and the generator refuses a strap pattern that joins the two taps of an
-# array. An array whose every segment is shorted is therefore written with
-# its straps open, and the schematic copy joins its taps instead. The joins
-# are given as the net that is renamed and the net that it joins.
+# The first R0 array holds the coarse segment and the first fine one, and the
+# second array the other five fine segments. The generator refuses a strap
+# pattern that joins the two taps of an array, so an array whose every
+# segment is shorted is written with its straps open, and the schematic copy
+# joins its taps instead. The joins are given as the net that is renamed and
+# the net that it joins.
 proc strap::buildable {position} {
     set coarse [dict get $position coarse]
     set fines [dict get $position fines]
     set joins {}
-    if {$coarse eq "shorted"} {
+    if {$coarse eq "shorted" && [lindex $fines 0] eq "shorted"} {
         set coarse open
+        lset fines 0 open
         lappend joins C A
     }
-    if {[lsort -unique $fines] eq "shorted"} {
-        set fines [lrepeat [llength $fines] open]
+    if {[lsort -unique [lrange $fines 1 end]] eq "shorted"} {
+        set fines [concat [lindex $fines 0] [lrepeat [expr {[llength $fines] - 1}] open]]
         lappend joins C B
     }
     if {[llength $joins] > 2} {
@@ -147,7 +149,7 @@ proc strap::segments {text} {
             dict lappend found $cell $length
         }
     }
-    foreach {cell count} {olitrip_receiver_r0c 1 olitrip_receiver_r0f 6 olitrip_receiver_r1 1} {
+    foreach {cell count} {olitrip_receiver_r0c 2 olitrip_receiver_r0f 5 olitrip_receiver_r1 1} {
         if {![dict exists $found $cell] || [llength [dict get $found $cell]] != $count} {
             error "strap: the parts netlist must give $cell $count segments"
         }
@@ -161,10 +163,12 @@ proc strap::segments {text} {
 # and the falling trip by R0 + R1.
 proc strap::pull_up {segments position figure} {
     set length 0
+    lassign [dict get $segments olitrip_receiver_r0c] coarse first
     if {[dict get $position coarse] eq "open"} {
-        set length [dict get $segments olitrip_receiver_r0c]
+        set length $coarse
     }
-    foreach fine [dict get $segments olitrip_receiver_r0f] strap [dict get $position fines] {
+    set fines [concat $first [dict get $segments olitrip_receiver_r0f]]
+    foreach fine $fines strap [dict get $position fines] {
         if {$strap eq "open"} {
             set length [expr {$length + $fine}]
         }

@@ -24,21 +24,21 @@ XM4 D G S B sky130_fd_pr__nfet_g5v0d10v5 L=16 W=4
 
 * olitrip_receiver_r0c, written by the olitrip generator
 .subckt olitrip_receiver_r0c A C VSS
-XR1 A C VSS sky130_fd_pr__res_xhigh_po_0p35 L=136
+XR1 A n1 VSS sky130_fd_pr__res_xhigh_po_0p35 L=136
+XR2 n1 C VSS sky130_fd_pr__res_xhigh_po_0p35 L=12
 XD1 VSS VSS VSS sky130_fd_pr__res_xhigh_po_0p35 L=136
 XD2 VSS VSS VSS sky130_fd_pr__res_xhigh_po_0p35 L=136
-XD3 VSS VSS VSS sky130_fd_pr__res_xhigh_po_0p35 L=136
-XD4 VSS VSS VSS sky130_fd_pr__res_xhigh_po_0p35 L=136
+XD3 VSS VSS VSS sky130_fd_pr__res_xhigh_po_0p35 L=12
+XD4 VSS VSS VSS sky130_fd_pr__res_xhigh_po_0p35 L=12
 .ends olitrip_receiver_r0c
 
 * olitrip_receiver_r0f, written by the olitrip generator
 .subckt olitrip_receiver_r0f C B VSS
 XR1 C n1 VSS sky130_fd_pr__res_xhigh_po_0p35 L=12
-XR2 n1 n2 VSS sky130_fd_pr__res_xhigh_po_0p35 L=12
-XR3 n2 B VSS sky130_fd_pr__res_xhigh_po_0p35 L=12
+XR2 n1 B VSS sky130_fd_pr__res_xhigh_po_0p35 L=12
+XR3 B B VSS sky130_fd_pr__res_xhigh_po_0p35 L=12
 XR4 B B VSS sky130_fd_pr__res_xhigh_po_0p35 L=12
 XR5 B B VSS sky130_fd_pr__res_xhigh_po_0p35 L=12
-XR6 B B VSS sky130_fd_pr__res_xhigh_po_0p35 L=12
 XD1 VSS VSS VSS sky130_fd_pr__res_xhigh_po_0p35 L=12
 XD2 VSS VSS VSS sky130_fd_pr__res_xhigh_po_0p35 L=12
 XD3 VSS VSS VSS sky130_fd_pr__res_xhigh_po_0p35 L=12

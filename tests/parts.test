@@ -64,7 +64,7 @@ test parts-moved {a strap file moves the bypass straps of the fine array} -body 
     lassign [parts_run moved [case_path moved]] status message text
     list $status [subcircuit_resistors $text olitrip_receiver_r0f] \
         [subcircuit_resistors $text olitrip_receiver_r0c]
-} -result {0 {{XR1 C C} {XR2 C n2} {XR3 n2 n3} {XR4 n3 B} {XR5 B B} {XR6 B B}} {{XR1 A C}}}
+} -result {0 {{XR1 C n1} {XR2 n1 n2} {XR3 n2 B} {XR4 B B} {XR5 B B}} {{XR1 A C} {XR2 C C}}}
 
 test parts-missing-file {a strap file that does not exist fails and writes nothing} -body {
     lassign [parts_run missing [file join $::run_folder none.tcl]] status message text

@@ -97,10 +97,10 @@ test strap-committed-garbled {a strap file that does not read as Tcl fails} -bod
     string match "strap: *garbled.tcl does not read as Tcl: *" $message
 } -result 1
 
-test strap-buildable {the shorted coarse array and the shorted fine array are joined in the schematic} -body {
+test strap-buildable {a shorted coarse segment is written as it is, and a fully shorted fine array is joined in the schematic} -body {
     list [strap::buildable [dict get $positions coarse]] [strap::buildable [dict get $positions fine_6]] \
         [lindex [strap::buildable [dict get $positions fine_3]] 1]
-} -result {{{coarse open fines {open open open shorted shorted shorted}} {C A}} {{coarse open fines {open open open open open open}} {C B}} {}}
+} -result {{{coarse shorted fines {open open open shorted shorted shorted}} {}} {{coarse open fines {shorted open open open open open}} {C B}} {}}
 
 test strap-schematic-joined {a join renames the net on the R0 lines alone} -body {
     set text "XR0C A C VSS olitrip_receiver_r0c\nXR0F C B VSS olitrip_receiver_r0f\nXC C D olitrip_other"
@@ -113,9 +113,9 @@ test strap-schematic-missing {a schematic without its coarse array fails} -body 
 } -result {strap: the schematic must have exactly one line of XR0C}
 
 test strap-segments-missing {a parts netlist without the fine array fails} -body {
-    catch {strap::segments ".subckt olitrip_receiver_r0c A C VSS\nXR1 A C VSS res L=136\n.ends\n"} message
+    catch {strap::segments ".subckt olitrip_receiver_r0c A C VSS\nXR1 A n1 VSS res L=136\nXR2 n1 C VSS res L=12\n.ends\n"} message
     set message
-} -result {strap: the parts netlist must give olitrip_receiver_r0f 6 segments}
+} -result {strap: the parts netlist must give olitrip_receiver_r0f 5 segments}
 
 test strap-limits {the vih and vil limits are read from the limits file} -body {
     strap::limits [file join $project_root signoff receiver.limits.toml]
