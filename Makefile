@@ -16,7 +16,7 @@ RINGED = build/flat/olitrip_ringed_block.mag \
 	build/flat/olitrip_schmitt_ringed_wide.mag \
 	build/flat/olitrip_schmitt_ringed_narrow.mag
 
-.PHONY: all cells receiver hold-study fit test unit ringcheck ringcheck-blocks signoff worstpoint crossings clean
+.PHONY: all cells receiver hold-study fit strap-study study test unit ringcheck ringcheck-blocks signoff worstpoint crossings clean
 
 all: cells receiver
 
@@ -41,6 +41,10 @@ hold-study:
 fit:
 	tclsh analysis/hand.tcl fit
 	tclsh analysis/hand.tcl
+
+# Run the trip bench at every strap position of R0 and write doc/strap_study.rst
+strap-study:
+	tclsh analysis/strap_study.tcl
 
 # Run the test suite with the ring-check cases, check the ringed blocks, run
 # every sign-off configuration whole, then check the receiver's worst points
