@@ -42,6 +42,10 @@ fit:
 	tclsh analysis/hand.tcl fit
 	tclsh analysis/hand.tcl
 
+# Fit the devices, sweep the open loop and write the threshold plot and table
+study:
+	tclsh analysis/threshold_study.tcl
+
 # Run the trip bench at every strap position of R0 and write doc/strap_study.rst
 strap-study:
 	tclsh analysis/strap_study.tcl

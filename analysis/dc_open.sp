@@ -11,18 +11,33 @@ Vin in 0 0.5
 Vfb fb 0 0
 
 .control
+
+* Find every operating point by source stepping alone, as the benches do
 option noopiter gminsteps=0
 
-* Sweep with M2 on
-dc vin 0.5 1.2 0.2m
+* Sweep with M2 on, coarsely and then round the crossing
+*
+* Source stepping at every point makes a sweep slow, so a coarse sweep finds
+* the crossing and a fine one of 0.05 mV steps measures it.
+dc vin 0.5 1.2 5m
+let mid = v(vdd)[0] / 2
+meas dc coarse find v(in) when v(out)=mid rise=1
+let low = coarse - 6m
+let high = coarse + 6m
+dc vin $&low $&high 50u
 let mid = v(vdd)[0] / 2
 meas dc vi_rise find v(in) when v(out)=mid rise=1
 meas dc va_rise find v(xdut.a) when v(out)=mid rise=1
 
-* Sweep with M2 off
+* Sweep with M2 off in the same way
 let off = v(vdd)[0]
 alter vfb dc = $&off
-dc vin 0.5 1.2 0.2m
+dc vin 0.5 1.2 5m
+let mid = v(vdd)[0] / 2
+meas dc coarse find v(in) when v(out)=mid rise=1
+let low = coarse - 6m
+let high = coarse + 6m
+dc vin $&low $&high 50u
 let mid = v(vdd)[0] / 2
 meas dc vi_fall find v(in) when v(out)=mid rise=1
 meas dc va_fall find v(xdut.a) when v(out)=mid rise=1
