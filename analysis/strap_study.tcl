@@ -392,12 +392,12 @@ proc strap::document {path tables verdicts misses committed stamp} {
     append text "compared with the committed straps. The estimate is n Vt ln(R / R') for\n"
     append text "the same move, with n Vt taken from this run as the change of the trip per\n"
     append text "e-fold of its pull-up between no fine segment and all six shorted.\n\n"
-    append text "Note that ``receiver/parts.tcl`` cannot write the shorted coarse strap,\n"
-    append text "nor all six fine straps shorted. The coarse segment\n"
-    append text "(``olitrip_receiver_r0c``) and the fine segments (``olitrip_receiver_r0f``)\n"
-    append text "are arrays of their own, and the resarray generator refuses straps that\n"
-    append text "join the two taps of an array. For those two positions the study writes\n"
-    append text "that array's straps open and joins its taps in the schematic copy.\n"
+    append text "Note that ``receiver/parts.tcl`` cannot write all six fine straps\n"
+    append text "shorted. The first R0 array (``olitrip_receiver_r0c``) holds the coarse\n"
+    append text "segment and the first fine one, and the second (``olitrip_receiver_r0f``)\n"
+    append text "the other five, and the resarray generator refuses straps that join the\n"
+    append text "two taps of an array. For that position the study writes the second\n"
+    append text "array's straps open and joins its taps in the schematic copy.\n"
     foreach table $tables {
         lassign $table point nvt rows
         lassign $point corner temp vdd figure
