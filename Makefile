@@ -60,6 +60,7 @@ test: all
 	    signoff run $$config || status=1; \
 	done; \
 	$(MAKE) --no-print-directory worstpoint || status=1; \
+	$(MAKE) --no-print-directory study || status=1; \
 	exit $$status
 
 unit:

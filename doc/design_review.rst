@@ -59,12 +59,13 @@ that brings it.
        metal2 alone. The receiver's R0 is a coarse segment of 79% of R0 and
        six fine segments of 7% each, three of them strapped, with the straps
        in ``receiver/straps.tcl`` (``doc/receiver.rst``). The strap study
-       (``doc/strap_study.rst``, run of 2026-12-25 at commit 2482d22) gives
+       (``doc/strap_study.rst``, run of 2026-12-25 at commit 32f4b03) gives
        fine steps of 3.7 mV to 5.9 mV at
        fs_rlow, -40 C, 5.5 V and 3.0 mV to 4.0 mV at sf_rhigh, 85 C, and
        shorting the coarse strap moved the rising trip by 141 mV against a
-       48 mV margin. The strap_moved fault is planted but open, because
-       ``receiver/parts.tcl`` cannot write a shorted coarse strap.
+       48 mV margin. The strap_moved fault shorts the coarse strap in
+       ``receiver/straps.tcl`` and is caught by the row ``vih_strap_point``
+       at fs_rlow, -40 C, 5.5 V in ``signoff run signoff/receiver.toml``.
    * - 2
      - The falling delay misses 1 us when the falling trip is close to 0.68 V.
        At ff_rhigh, 85 C, 5.5 V the filter alone needs

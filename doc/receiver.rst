@@ -99,7 +99,8 @@ LVS. Resistances are from the kit model at tt, 25 C.
      - ``olitrip_receiver_r0c``, ``olitrip_receiver_r0f``
      - res_xhigh_po_0p35
      - a coarse segment of 136 um and six fine segments of 12 um, three of
-       them strapped, 1268 kOhm in all
+       them strapped, 1268 kOhm in all. The first array holds the coarse
+       segment and the first fine one, the second the other five.
    * - R1
      - ``olitrip_receiver_r1``
      - res_xhigh_po_0p35
@@ -145,7 +146,7 @@ The straps are on metal2 in the layout.
 
 ``tclsh analysis/strap_study.tcl`` runs the trip bench at every strap position
 where the trips come nearest their limits and writes ``doc/strap_study.rst``.
-Its run of 2026-12-25 on the schematic of commit 2482d22 gave the steps below.
+Its run of 2026-12-25 on the schematic of commit 32f4b03 gave the steps below.
 Each shorted strap raises both trips.
 
 .. list-table::
@@ -180,12 +181,14 @@ falling trip away from its limit. The fine steps follow n Vt ln(R / R') within
 larger than that estimate (103 mV), because the estimate holds only near the
 fine positions.
 
-Note that ``receiver/parts.tcl`` cannot write two of the positions: the coarse
-strap shorted, and all six fine straps shorted. Each of the two R0 arrays
-would then have its two taps on one net, which resarray refuses, so the study
-joins those taps in its schematic copy. The strap_moved fault of
-``signoff/receiver.toml`` shorts the coarse strap, so its build stops there,
-and it stays open on ``signoff/pending`` until the coarse strap can be written.
+The first R0 array holds the coarse segment and the first fine one, so a
+shorted coarse strap joins node A to a node inside that array, which
+``receiver/parts.tcl`` can write. The strap_moved fault of
+``signoff/receiver.toml`` shorts it, and the row ``vih_strap_point`` at
+fs_rlow, -40 C, 5.5 V must then fail. The parts cannot be written with all
+six fine straps shorted, because the second array's two taps would then share
+a net, which resarray refuses, so the study joins those taps in its
+schematic copy for that position.
 
 Measuring the trips
 -------------------

@@ -29,11 +29,11 @@ On a fresh checkout these two commands do all the set-up:
 
 A cell that holds subcells (a stage, a ringed device, a block) is also flattened into `build/flat`, and its GDS is written from that flat copy. Magic grows the thick-oxide marker (HVI) of a lone area narrower than 0.84 um, but not of the same area once it joins a device's, so a thin ring's marker in its own cell disagrees with the marker of the block, and a hierarchical `gds write` leaves "parent and child disagree on CIF, layer HVI" feedback entries. `make` fails when Magic leaves any feedback entry on a cell, and prints each entry with its place in um.
 
-`make test` runs the tcltest suite through `tclsh tests/run.tcl`. The driver starts each `tests/*.test` file in its own Magic process and run folder (`build/tests/NAME`), as many at once as the machine has cores (set `OLITRIP_JOBS` to change that), and ends with the line `N passed, N failed`. A set-up error, such as an unset `PDK_ROOT` or a missing `signoff/pending`, is no test result, so the driver prints it and exits 2 without a count. `make test` then runs the guard-ring check on the ringed block and the ringed stages (see Checking the guard rings) and `signoff run` on `signoff/primitives.toml` and on `signoff/receiver.toml`, each of them whole, and last the worst-point check on the receiver's values (see Checking the worst points). `signoff/primitives.toml` must end in `SIGNOFF PASS`. The receiver run ends in `SIGNOFF OPEN` for now, because the receiver has no layout, delay or noise bench yet. The report of each run is written to `build/signoff/NAME/report.json`.
+`make test` runs the tcltest suite through `tclsh tests/run.tcl`. The driver starts each `tests/*.test` file in its own Magic process and run folder (`build/tests/NAME`), as many at once as the machine has cores (set `OLITRIP_JOBS` to change that), and ends with the line `N passed, N failed`. A set-up error, such as an unset `PDK_ROOT` or a missing `signoff/pending`, is no test result, so the driver prints it and exits 2 without a count. `make test` then runs the guard-ring check on the ringed block and the ringed stages (see Checking the guard rings) and `signoff run` on `signoff/primitives.toml` and on `signoff/receiver.toml`, each of them whole, then the worst-point check on the receiver's values (see Checking the worst points), and last the threshold study. `signoff/primitives.toml` must end in `SIGNOFF PASS`. The receiver run ends in `SIGNOFF OPEN` for now, because the receiver has no layout, delay or noise bench yet. The report of each run is written to `build/signoff/NAME/report.json`.
 
 `make crossings` runs the short benches once more at the crossing corners, where process, temperature, supply and the passives move against each other. It is not part of CI and needs the extraction of a `make test` run. Its figures are recorded in `doc/crossings.rst`.
 
-CI runs `.ci/run`. It updates the Debian package lists and installs the packages that it uses (make, patch, tcl and tcl8.6), checks that Magic, Netgen, ngspice, KLayout and signoff are on the path, runs `make test` with an empty HOME and prints `signoff/pending`.
+CI runs `.ci/run`. It updates the Debian package lists and installs the packages that it uses (make, patch, tcl, tcl8.6 and gnuplot-nox), checks that Magic, Netgen, ngspice, KLayout and signoff are on the path, runs `make test` with an empty HOME and prints `signoff/pending`.
 
 If you run ngspice on the kit models yourself, outside signoff, put `set ngbehavior=hsa` and `set num_threads=1` in a `.spiceinit` beside the deck. Do not give a `.param` the name of a BSIM model parameter, because names such as `ln` and `wn` break the kit's MOS models with undefined-parameter errors.
 
@@ -398,13 +398,15 @@ The hand-written `receiver/olitrip_receiver.spice` includes that file and joins 
 
     tclsh receiver/parts.tcl build/try/parts.spice build/try/straps.tcl
 
-Two patterns cannot be written yet: the coarse strap shorted, and all six fine straps shorted. Each of the two R0 arrays would then have its two taps on one net, which resarray refuses.
+The first R0 array holds the coarse segment and the first fine one, and the second array the other five fine segments, so a shorted coarse strap joins node A to a node inside the first array. Two patterns cannot be written, because resarray refuses straps that join the two taps of one array: the coarse segment and the first fine one both shorted, and the last five fine segments all shorted.
 
 `benches/trip.sp` prints the rising and falling trips (vih, vil) and the hysteresis, found at zero ramp rate by bisection of held input levels, and `benches/iq.sp` prints the supply current with the input at 0 V. `signoff run signoff/receiver.toml` runs both over every corner and the mismatch samples, which takes about 7 minutes on 8 cores. While you work on the design, run one bench at a few points:
 
     signoff sim signoff/receiver.toml trip --schematic --corner fs_rlow --samples 0 --at temp=-40 --at vdd=5.5
 
 `make hold-study` runs the trip bench with half and twice its trial hold at fs_rhigh and ss_rhigh, -40 C, and writes `doc/trip_hold.rst`. It exits 1 when doubling the hold moves a trip by 0.05 mV or more.
+
+`make study` fits M0 and M3 at tt, 25 C, sweeps the schematic with its feedback held open over 2.0 V to 5.5 V, runs the trip bench at 2.0, 3.7 and 5.5 V, and puts the hand equations of both stages beside them (`analysis/hand.tcl`). It writes the plot `doc/threshold_study.svg` and the table `doc/threshold_table.rst`, which `doc/threshold_study.rst` explains, and exits 1 when a hand input trip lies 10 mV or more from the sweep. It takes about 3 minutes on 2 cores and needs gnuplot. `make fit` runs the fit alone and writes the hand trips to `build/study/hand.txt`. `make test` runs the study after the sign-off runs, so the comparison is checked on every landing.
 
 `make strap-study` runs the trip bench at every strap position of R0, at fs_rlow, -40 C, 5.5 V and at sf_rhigh, 85 C, 2.0 V and 5.5 V, and writes `doc/strap_study.rst` with each step beside its estimate. It takes about 2 minutes on 2 cores. It exits 1 when shorting the coarse strap does not carry a trip more than 1.5 times its margin towards its limit, and 2 when a run gives no trip.
 
@@ -455,12 +457,12 @@ In the values file a mismatch sample carries its number after the point, as in `
 | `checks/` | the guard-ring check and the worst-point check, each with its list |
 | `receiver/` | the receiver's schematic, part list, generated parts netlist and strap pattern |
 | `benches/` | ngspice decks of the primitive and receiver rows |
-| `analysis/` | the crossing-corner run and the trip bench's hold study |
+| `analysis/` | the crossing-corner run, the trip bench's hold study, the device fit and hand equations, the threshold study and its plot script, and the strap study |
 | `signoff/` | signoff configurations, locked limits and the pending list |
 | `tests/` | the test driver and tcltest files, with the project's own inputs in `cases/` and fault patches in `faults/` |
-| `doc/` | the receiver datasheet (`receiver.rst`), the trip bench's hold study (`trip_hold.rst`, generated), the design review (`design_review.rst`) and the crossing-corner figures (`crossings.rst`) |
+| `doc/` | the receiver datasheet (`receiver.rst`), the threshold study (`threshold_study.rst`, with the generated `threshold_study.svg` and `threshold_table.rst`), the generated strap and hold studies (`strap_study.rst`, `trip_hold.rst`), the design review (`design_review.rst`) and the crossing-corner figures (`crossings.rst`) |
 
-Release 0.2 goes on to add the receiver's layout script, its delay, noise and bounce benches, and the hand equations and threshold study under `analysis/`. Release 0.3 adds `core/` with the down-level stage and the Verilog edge counter. Files taken from elsewhere for the tests will go in `tests/fixtures/`, which does not exist yet.
+Release 0.2 goes on to add the receiver's layout script and its delay, noise and bounce benches. Release 0.3 adds `core/` with the down-level stage and the Verilog edge counter. Files taken from elsewhere for the tests will go in `tests/fixtures/`, which does not exist yet.
 
 ## Open items
 
