@@ -121,8 +121,11 @@ set fall_far = "$&fall_far"
 * end, stage 2 the other crossing when the far end fails, and stage 3
 * bisects with steps of at most 50 ns to a bracket of 0.4 mV. Stages 4 and 5
 * hold its ends again with steps of at most 20 ns, since a coarse step can
-* misjudge a level next to the trip, and move an end out by 1 mV at a time
-* until it holds. Stage 6 bisects with the fine steps to 20 uV.
+* misjudge a level next to the trip. An end that does not hold moves out by
+* 1 mV, 2 mV, 4 mV and so on, and from then on every trial takes steps of at
+* most 5 ns, because near the fold of the loop even 20 ns steps can hold the
+* state at the saddle past the end of the trial. Stage 6 bisects with the
+* fine steps to 20 uV.
 foreach rising 1 0
   if $rising
     set from = 0.5
@@ -140,6 +143,8 @@ foreach rising 1 0
   set stage = 0
   set count = 0
   set moves = 0
+  set move = 100
+  set fine_step = 20n
   set done = 0
   while $count lt 40
     set trial_step = 50n
@@ -171,7 +176,7 @@ foreach rising 1 0
       set level = $high
     end
     if $stage ge 4
-      set trial_step = 20n
+      set trial_step = $fine_step
     end
     let volts = $level * 1e-5
     set volts = "$&volts"
@@ -250,10 +255,13 @@ foreach rising 1 0
     if $stage eq 4
       if above
         set high = $low
-        let moved = $low - 100
+        let moved = $low - $move
         set low = "$&moved"
         let more = $moves + 1
         set moves = "$&more"
+        let wider = 2 * $move
+        set move = "$&wider"
+        set fine_step = 5n
       else
         set next_stage = 5
       end
@@ -267,14 +275,17 @@ foreach rising 1 0
         end
       else
         set low = $high
-        let moved = $high + 100
+        let moved = $high + $move
         set high = "$&moved"
         let more = $moves + 1
         set moves = "$&more"
+        let wider = 2 * $move
+        set move = "$&wider"
+        set fine_step = 5n
       end
     end
-    if $moves gt 5
-      echo "Error: trip: the $direction trip's bracket did not hold with 20 ns steps after 5 moves of 1 mV"
+    if $moves gt 6
+      echo "Error: trip: the $direction trip's bracket did not hold with fine steps after 6 moves"
       quit
     end
     set stage = $next_stage

@@ -199,7 +199,10 @@ voided. The ramp's two crossings bracket both trips, and each trip is then
 found by bisection of held input levels: a trial starts settled on the side
 away from the trip, moves to its level in 1 us, holds it for 5 us, and counts
 as above the trip when OUT ends high. The bisection stops at 20 uV, and its
-two final ends are held once more with finer time steps. A bracket that does
+two final ends are held once more with finer time steps. An end that does not
+hold there moves out, and every later trial takes steps of at most 5 ns,
+because near the fold of the loop a coarser step can hold the state at the
+saddle past the end of the trial. A bracket that does
 not hold its trip, a rising trip below the falling one, or a false simulator
 state that repeats with finer steps voids the run. vih and vil are printed in
 V and the hysteresis in mV. The bench's own cases are in ``tests/trip.test``.
