@@ -188,8 +188,8 @@ that brings it.
        ``vih_mismatch_fs_rlow``, ``vil_mismatch_sf_rhigh`` and
        ``hysteresis_mismatch_fs_rhigh``, with ``vih_mismatch_ss_rlow`` kept
        beside them. Each was met on the schematic in the run of 2026-12-25
-       (``doc/receiver.rst``), the worst being 1.0239 V, 0.72306 V and
-       23.72 mV. Not built yet: ``delay_fall_mismatch_sf_rhigh``, whose delay
+       (``doc/receiver.rst``), the worst being 1.0237 V, 0.72305 V and
+       23.74 mV. Not built yet: ``delay_fall_mismatch_sf_rhigh``, whose delay
        bench comes later in release 0.2, and every row on the layout.
    * - 11
      - The inverter and Schmitt cells cannot be ringed. In
@@ -280,7 +280,7 @@ that brings it.
      - ``vih_mismatch_fs_rlow`` at fs_rlow, -40 C. In the run of 2026-12-25
        the highest rising trip was 1.0220 V at fs_rlow, -40 C, 5.5 V, 12 mV
        above ss_rlow at the same point, and the row's worst sample was
-       1.0239 V.
+       1.0237 V.
    * - 17
      - A ringed inverter has a p+ ring round its NMOS and an n-well ring round
        its PMOS, but no p+ ring round the PMOS. The domain rule would then

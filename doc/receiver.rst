@@ -221,7 +221,7 @@ Results
 -------
 
 Every figure below comes from one whole ``signoff run
-signoff/receiver.toml`` of 2026-12-25 on the schematic of commit 9268a27. The
+signoff/receiver.toml`` of 2026-12-25 on the schematic of commit 5ec2515. The
 corner rows ran at nine corners, -40, 25 and 85 C and 2.0, 3.7 and 5.5 V, and
 the mismatch rows with 40 fixed-seed samples at their points. Each item was
 met on the schematic. The rows are open on ``signoff/pending`` only for the
@@ -252,39 +252,39 @@ layout, which is not drawn yet.
      - fs_rhigh, 85 C, 5.5 V
    * - vih_mismatch
      - at most 1.07 V
-     - 0.97561 V
+     - 0.97551 V
      - tt, -40 C, 5.5 V, sample 18
    * - vil_mismatch
      - at least 0.68 V
-     - 0.76773 V
+     - 0.76772 V
      - tt, 85 C, 2.0 V, sample 16
    * - hysteresis_mismatch
      - at least 20 mV
-     - 25.34 mV
-     - tt, -40 C, 2.0 V, sample 13
+     - 25.35 mV
+     - tt, -40 C, 2.0 V, sample 23
    * - iq_mismatch
      - at most 500 nA
      - 0.25 nA
      - tt, 85 C, 5.5 V, sample 4
    * - vih_mismatch_fs_rlow
      - at most 1.07 V
-     - 1.0239 V
+     - 1.0237 V
      - fs_rlow, -40 C, 5.5 V, sample 18
    * - vih_mismatch_ss_rlow
      - at most 1.07 V
-     - 1.0118 V
+     - 1.0116 V
      - ss_rlow, -40 C, 5.5 V, sample 18
    * - vil_mismatch_sf_rhigh
      - at least 0.68 V
-     - 0.72306 V
+     - 0.72305 V
      - sf_rhigh, 85 C, 2.0 V, sample 16
    * - hysteresis_mismatch_fs_rhigh
      - at least 20 mV
-     - 23.72 mV
-     - fs_rhigh, -40 C, 2.0 V, sample 13
+     - 23.74 mV
+     - fs_rhigh, -40 C, 2.0 V, sample 23
    * - vih_sigma (stretch)
      - at most 5 mV
-     - 1.30 mV
+     - 1.27 mV
      - tt, 85 C, 5.5 V
    * - vil_sigma (stretch)
      - at most 5 mV
@@ -320,7 +320,7 @@ parasitics. The same run gives:
      - Set by
    * - rising, to 1.07 V
      - 48.0 mV
-     - 46.1 mV
+     - 46.3 mV
      - fs_rlow, -40 C, 5.5 V
    * - falling, to 0.68 V
      - 46.4 mV
@@ -330,7 +330,7 @@ parasitics. The same run gives:
 The rising edge meets the target. The falling edge misses it by 1.9 mV. One
 more fine strap shorted raised the rising trip by 4.8 mV and the falling trip
 by 3.4 mV at these points in the strap study. That would give the falling edge
-about 46.5 mV but leave the rising edge at about 41.3 mV, so the straps are
+about 46.5 mV but leave the rising edge at about 41.5 mV, so the straps are
 kept as they are. The remaining terms
 are M0's temperature drift and the kit's process spread, which resizing the
 stages does not remove.
