@@ -8,7 +8,8 @@
 * direction, since a falling trial starts high and a rising one low. Levels are
 * kept in steps of 10 uV, because ngspice gives six digits when a vector is
 * read into a variable. The receiver's node A is watched for false simulator
-* states, so a stand-in receiver must have a node A too.
+* states, and its filtered input F for the noise margins, so a stand-in
+* receiver must have both nodes too.
 Xdut in out vdd 0 olitrip_receiver
 Cload out 0 100f
 Vdd vdd 0 {vdd}
@@ -16,15 +17,22 @@ Vdd vdd 0 {vdd}
 .param v_low=0.5 v_high=1.2 t_ramp=14u
 .param v_from=0.5 v_level=0.5 t_step=0.2u t_trial=5u
 .param mode=0
+.param noise_low=0.68 noise_high=1.07 pulse_height=0 t_pulse=1
 
 * Carry the trial timing into the control script
 Vtrial trial 0 {t_step + 1.02u + t_trial}
-Vin in 0 pwl(0 {mode ? v_from : v_low}
+Vin in pulse_top pwl(0 {mode ? v_from : v_low}
 + {mode ? t_step : 2u} {mode ? v_from : v_low}
 + {mode ? t_step + 1u : 2u + t_ramp} {mode ? v_level : v_high}
 + {mode ? t_step + 1u + t_trial : 4u + t_ramp} {mode ? v_level : v_high}
 + {mode ? t_step + 1.01u + t_trial : 4u + 2 * t_ramp} {mode ? v_level : v_low}
 + {mode ? t_step + 1.02u + t_trial : 6u + 2 * t_ramp} {mode ? v_level : v_low})
+
+* Add one noise pulse, which lies beyond every run until a margin trial moves
+* it in
+Vpulse pulse_top 0 pulse(0 {pulse_height} {t_pulse} 1n 1n 1n 1 1)
+.csparam noise_low = {noise_low}
+.csparam noise_high = {noise_high}
 
 .control
 option noinit
@@ -308,15 +316,53 @@ foreach rising 1 0
   end
 end
 
-* A rising trip below the falling one is no hysteresis but a measurement
-* that the input's approach has upset
+* A rising trip below the falling one by more than the 20 uV of the
+* bisection is no hysteresis but a measurement that the input's approach has
+* upset. Within it, a receiver without hysteresis reads near zero.
 let hysteresis = ($vih - $vil) * 1000
-if hysteresis lt 0
+if hysteresis lt -0.02
   echo "Error: trip: the rising trip $vih V lies below the falling trip $vil V"
   quit
 end
+set hysteresis = "$&hysteresis"
+
+* Measure the noise margins
+*
+* A 1 V pulse with 1 ns edges and a 1 ns top is added once to each held
+* level of the noise bench, upward at the low level and downward at the high
+* one. Each margin is the distance from the filtered input's peak to the
+* trip on its side, in mV.
+foreach rising 1 0
+  if $rising
+    set level = $&noise_low
+    set height = 1
+  else
+    set level = $&noise_high
+    set height = -1
+  end
+  alterparam mode = 1
+  alterparam v_from = $level
+  alterparam v_level = $level
+  alterparam pulse_height = $height
+  alterparam t_pulse = 0.3u
+  reset
+  delete all
+  destroy all
+  tran 1n 0.8u 0 5n
+  if $rising
+    meas tran filtered_peak max v(xdut.f) from=0.3u to=0.8u
+    let margin = ($vih - filtered_peak) * 1000
+    set noise_margin_low = "$&margin"
+  else
+    meas tran filtered_dip min v(xdut.f) from=0.3u to=0.8u
+    let margin = (filtered_dip - $vil) * 1000
+    set noise_margin_high = "$&margin"
+  end
+end
 echo "vih = $vih"
 echo "vil = $vil"
-echo "hysteresis = $&hysteresis"
+echo "hysteresis = $hysteresis"
+echo "noise_margin_low = $noise_margin_low"
+echo "noise_margin_high = $noise_margin_high"
 .endc
 .end

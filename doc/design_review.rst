@@ -27,11 +27,11 @@ by reading and with a first-stage ngspice model of its own.
 The primitives of release 0.1 are complete. All seven generators, the ringed
 block, the ringed devices, the ringed stages and the ring check are built, and
 ``signoff run signoff/primitives.toml`` ends in ``SIGNOFF PASS`` with no pending
-row. Of the receiver of release 0.2, the schematic with its trip and iq
-benches is built and met on the schematic. Its layout, its other benches and
-its faults are not built yet, so some of the tests and runs in the last
-column do not exist yet. Each of those entries names the part and the release
-that brings it.
+row. Of the receiver of release 0.2, the schematic with its trip, iq, delay
+and noise benches and its three electrical faults is built and met on the
+schematic. Its layout and its bounce bench are not built yet, so some of the
+tests and runs in the last column do not exist yet. Each of those entries
+names the part and the release that brings it.
 
 .. list-table::
    :header-rows: 1
@@ -77,9 +77,11 @@ that brings it.
        for stages 2 to 4, with a trip margin of 30 mV and at most 35 fF on
        node A after extraction. M0 width and both resistors are scaled
        together, and the MIM capacitor is kept off R0 and R1.
-     - Not built yet: the delay bench on the RC extraction at ff_rhigh,
-       sf_rhigh and fs_rhigh, 85 C, 5.5 V, compared once with the hand
-       estimate, release 0.2.
+     - ``benches/delay.sp`` over every corner and mismatch sample of the
+       schematic, with ``delay_fall_mismatch_sf_rhigh`` at the longest fall,
+       and ``make delay-hand``, which compares the fall at ff_rhigh, 85 C,
+       5.5 V with the hand estimate (see ``doc/receiver.rst``). Not built yet:
+       the same on the RC extraction, with the layout of release 0.2.
    * - 3
      - A missing step edge would make the noise bench print -1, which a limit
        of at most 0 accepts. A missing step edge together with one glitch
@@ -88,9 +90,10 @@ that brings it.
      - extra_edges counts errors and is never negative. Every OUT edge outside
        the step window counts one, and a missing step edge counts one more.
        Row 9 widens this count.
-     - Not built yet: the noise bench and its own cases (OUT stuck low, and a
-       missing step edge with one glitch), each of which must give at least 1,
-       release 0.2.
+     - ``benches/noise.sp`` voids its run when the step edge is missing, so
+       extra_edges is never negative. Its own cases in ``tests/noise.test``:
+       OUT stuck low and a missing step edge with one glitch each void the
+       run, and a glitch inside the step window with no step edge counts 1.
    * - 4
      - The down-level PMOS of release 0.3 needs its n-well on VCCD. A 2/0.5
        device at ss, -40 C carries 26.5 uA with its well on 1.6 V and only
@@ -169,9 +172,10 @@ that brings it.
      - The trip bench's own cases in ``tests/trip.test``: OUT never
        switching, switching twice on a ramp, and switching and returning each
        void the run, as do a bracket that does not hold a trip and a rising
-       trip below the falling one. The trip bench ran clean over every corner
-       and mismatch sample of the receiver's schematic. Not built yet: the
-       receiver noise bench, release 0.2. Listed on ``signoff/pending``.
+       trip below the falling one. The noise bench's own cases in
+       ``tests/noise.test``: OUT going high, low and high again inside the
+       step window counts 2, and a receiver that follows every pulse counts
+       each of its edges.
    * - 10
      - Mismatch is sampled only at tt, where the trip rows have tens of
        millivolts of margin. A receiver whose rising trip is 1.065 V at
@@ -326,9 +330,10 @@ that brings it.
        against the lowest vih. A project check reads signoff's values and
        fails when a row's worst point leaves its mismatch row.
      - ``checks/worstpoint.tcl`` with its cases in ``tests/worstpoint.test``
-       runs in ``make test`` after signoff, and it found the vih, vil and
-       hysteresis rows at their worst points in the run of 2026-12-25. Not
-       built yet: the noise rows and the delay row in its list, release 0.2.
+       runs in ``make test`` after signoff. Its list holds the vih, vil,
+       hysteresis and falling delay rows and the two noise rows, each noise
+       row placed by the least noise margin of its side, which the trip bench
+       prints at every corner point.
    * - 20
      - The strap study swept at ss_rlow, -40 C, but the highest vih is at
        fs_rlow, about 14 mV higher, so straps centred from the study leave

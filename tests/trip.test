@@ -28,7 +28,35 @@ proc lines_beginning {output prefix} {
 
 # Count the figure lines of an output, whatever follows the equals sign
 proc figure_lines {output} {
-    return [regexp -all -line {^\s*(vih|vil|hysteresis)\s*=} $output]
+    return [regexp -all -line {^\s*(vih|vil|hysteresis|noise_margin_low|noise_margin_high)\s*=} $output]
+}
+
+# Give back the peak of the stand-ins' 100 ns RC filter for one noise pulse
+#
+# The pulse is 1 V high with 1 ns edges and a 1 ns top. The filter is
+# integrated in steps of 1 ps, apart from ngspice.
+proc filtered_peak {} {
+    set tau 100e-9
+    set step 1e-12
+    set filtered 0.0
+    set peak 0.0
+    for {set i 1} {$i <= 20000} {incr i} {
+        set time [expr {$i * $step}]
+        if {$time < 1e-9} {
+            set input [expr {$time / 1e-9}]
+        } elseif {$time < 2e-9} {
+            set input 1.0
+        } elseif {$time < 3e-9} {
+            set input [expr {(3e-9 - $time) / 1e-9}]
+        } else {
+            set input 0.0
+        }
+        set filtered [expr {$filtered + ($input - $filtered) * $step / $tau}]
+        if {$filtered > $peak} {
+            set peak $filtered
+        }
+    }
+    return $peak
 }
 
 # Check the clean stand-in itself
@@ -59,14 +87,16 @@ test trip-good-stand-in {the clean stand-in starts low at 0.5 V and high at 1.2 
 #
 # Each row gives the case, the supply and the trips at zero rate. The fast
 # case switches OUT within one step of the ramp.
+set pulse_peak [filtered_peak]
 foreach {case vdd rising falling} {
     good       2.0  0.90   0.87
     good       3.7  0.90   0.87
     good       5.5  0.90   0.87
     good_fast  3.7  0.903  0.873
+    flat       3.7  0.90   0.90
 } {
     set name trip-[string map {_ -} $case]-$vdd
-    test $name "the bench gives the $case stand-in's own trips at $vdd V, within 0.05 mV" -body {
+    test $name "the bench gives the $case stand-in's own trips and noise margins at $vdd V, within 0.05 mV" -body {
         set output [trip_run $case $vdd]
         set found [figures $output]
         set result [list [lines_beginning $output Error:]]
@@ -74,8 +104,12 @@ foreach {case vdd rising falling} {
             puts "trip: $case at $vdd V gives [regsub {^trip: } $line {}]"
         }
         set hysteresis [expr {($rising - $falling) * 1000}]
+        set margin_low [expr {($rising - 0.68 - $pulse_peak) * 1000}]
+        set margin_high [expr {(1.07 - $pulse_peak - $falling) * 1000}]
         foreach {figure hand scale unit} [list vih $rising 1000 V vil $falling 1000 V \
-                                              hysteresis $hysteresis 1 mV] {
+                                              hysteresis $hysteresis 1 mV \
+                                              noise_margin_low $margin_low 1 mV \
+                                              noise_margin_high $margin_high 1 mV] {
             if {![dict exists $found $figure]} {
                 lappend result $figure missing
                 continue
@@ -85,7 +119,7 @@ foreach {case vdd rising falling} {
             lappend result $figure [expr {abs($value - $hand) * $scale < 0.05}]
         }
         set result
-    } -result {{} vih 1 vil 1 hysteresis 1}
+    } -result {{} vih 1 vil 1 hysteresis 1 noise_margin_low 1 noise_margin_high 1}
 }
 
 # Void the run on every bad stand-in

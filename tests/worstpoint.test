@@ -241,19 +241,48 @@ test worstpoint-netlist-unsampled {a netlist on which the mismatch row has no va
     refusal [derived layout_corner_only.csv $text] $vih
 } -result {2 {mismatch row vih_mismatch_fs_rlow has no values on the layout netlist}}
 
+# Falling delay, highest is worst, with a tolerance in ns
+set delay [case_list delay]
+
+test worstpoint-delay-pass {the delay row that samples the longest fall passes} -body {
+    verdicts [case delay_pass] $delay
+} -result {0 {{delay_fall_mismatch_sf_rhigh on schematic pass}}}
+
+test worstpoint-delay-past {a longest fall 5.01 ns beyond the sampled point fails} -body {
+    verdicts [case delay_past] $delay
+} -result {1 {{delay_fall_mismatch_sf_rhigh on schematic FAIL}}}
+
+test worstpoint-delay-inside {a longest fall 4.99 ns beyond the sampled point passes} -body {
+    verdicts [case delay_inside] $delay
+} -result {0 {{delay_fall_mismatch_sf_rhigh on schematic pass}}}
+
+# Noise rows, placed by the least noise margin of their side
+set noise [case_list noise]
+
+test worstpoint-noise-pass {each noise row that samples its least margin passes} -body {
+    verdicts [case noise_pass] $noise
+} -result {0 {{noise_edges_mismatch_sf_rhigh on schematic pass} {noise_edges_mismatch_fs_rlow on schematic pass}}}
+
+test worstpoint-noise-moved {a least high-side margin moved to fs_rhigh fails that row alone} -body {
+    verdicts [case noise_moved] $noise
+} -result {1 {{noise_edges_mismatch_sf_rhigh on schematic pass} {noise_edges_mismatch_fs_rlow on schematic FAIL}}}
+
 # Project list
-test worstpoint-own-list {the list beside the check reads the three measured rows} -body {
+test worstpoint-own-list {the list beside the check reads the six measured rows} -body {
     set text [case_text vih_pass]
-    foreach name {vil_pass hysteresis_pass} {
+    foreach name {vil_pass hysteresis_pass delay_pass noise_pass} {
         append text [join [lrange [split [case_text $name] \n] 1 end] \n]
     }
-    set path [derived three_rows.csv $text]
+    set path [derived six_rows.csv $text]
     lassign [run_check [list $path]] status output
     list $status [lindex [split [string trim $output] \n] end]
-} -result {0 {worstpoint: 3 rows checked, 0 failed}}
+} -result {0 {worstpoint: 6 rows checked, 0 failed}}
 
+# A noise row follows the margin row of its side, whose least value is worst,
+# while its own figure is the edge count
 test worstpoint-own-list-sides {each listed row has the figure and side of its corner row in signoff} -body {
-    set corner_rows [spec_entries [file join $project_root signoff receiver.limits.toml]]
+    set corner_rows [dict merge [spec_entries [file join $project_root signoff receiver.limits.toml]] \
+                         [spec_entries [file join $project_root signoff receiver.toml]]]
     set project_rows [spec_entries [file join $project_root signoff receiver.toml]]
     set found {}
     set channel [open $own_list]
@@ -261,13 +290,18 @@ test worstpoint-own-list-sides {each listed row has the figure and side of its c
         if {[regexp {^(\w+)\s+(\w+)\s+(max|min)\s} $line -> mismatch corner side]} {
             lassign [dict get $corner_rows $corner] figure corner_side
             lassign [dict get $project_rows $mismatch] mismatch_figure mismatch_side
-            lappend found [expr {$figure eq $mismatch_figure && $side eq $corner_side
-                && $side eq $mismatch_side}]
+            if {[string match noise_edges_* $mismatch]} {
+                lappend found [expr {$figure eq "trip.$corner" && $side eq $corner_side
+                    && $side eq "min" && $mismatch_figure eq "noise.extra_edges"}]
+            } else {
+                lappend found [expr {$figure eq $mismatch_figure && $side eq $corner_side
+                    && $side eq $mismatch_side}]
+            }
         }
     }
     close $channel
     set found
-} -result {1 1 1}
+} -result {1 1 1 1 1 1}
 
 # Input that cannot be checked
 test worstpoint-missing-corner {a missing corner row fails} -body {

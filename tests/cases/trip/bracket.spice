@@ -23,4 +23,8 @@ Rout decision OUT 1k
 * Hold node A, which the trip bench watches for false simulator states, at VDD
 Ra A VDD 1k
 
+* Filter IN into node F, which the trip bench reads for its noise margins
+Rf IN F 100k
+Cf F VSS 1p
+
 .ends olitrip_receiver

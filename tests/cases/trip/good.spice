@@ -20,4 +20,8 @@ Cout OUT VSS 10p
 * Hold node A, which the trip bench watches for false simulator states, at VDD
 Ra A VDD 1k
 
+* Filter IN into node F, which the trip bench reads for its noise margins
+Rf IN F 100k
+Cf F VSS 1p
+
 .ends olitrip_receiver

@@ -29,7 +29,7 @@ On a fresh checkout these two commands do all the set-up:
 
 A cell that holds subcells (a stage, a ringed device, a block) is also flattened into `build/flat`, and its GDS is written from that flat copy. Magic grows the thick-oxide marker (HVI) of a lone area narrower than 0.84 um, but not of the same area once it joins a device's, so a thin ring's marker in its own cell disagrees with the marker of the block, and a hierarchical `gds write` leaves "parent and child disagree on CIF, layer HVI" feedback entries. `make` fails when Magic leaves any feedback entry on a cell, and prints each entry with its place in um.
 
-`make test` runs the tcltest suite through `tclsh tests/run.tcl`. The driver starts each `tests/*.test` file in its own Magic process and run folder (`build/tests/NAME`), as many at once as the machine has cores (set `OLITRIP_JOBS` to change that), and ends with the line `N passed, N failed`. A set-up error, such as an unset `PDK_ROOT` or a missing `signoff/pending`, is no test result, so the driver prints it and exits 2 without a count. `make test` then runs the guard-ring check on the ringed block and the ringed stages (see Checking the guard rings) and `signoff run` on `signoff/primitives.toml` and on `signoff/receiver.toml`, each of them whole, then the worst-point check on the receiver's values (see Checking the worst points), and last the threshold study. `signoff/primitives.toml` must end in `SIGNOFF PASS`. The receiver run ends in `SIGNOFF OPEN` for now, because the receiver has no layout, delay or noise bench yet. The report of each run is written to `build/signoff/NAME/report.json`.
+`make test` runs the tcltest suite through `tclsh tests/run.tcl`. The driver starts each `tests/*.test` file in its own Magic process and run folder (`build/tests/NAME`), as many at once as the machine has cores (set `OLITRIP_JOBS` to change that), and ends with the line `N passed, N failed`. A set-up error, such as an unset `PDK_ROOT` or a missing `signoff/pending`, is no test result, so the driver prints it and exits 2 without a count. `make test` then runs the guard-ring check on the ringed block and the ringed stages (see Checking the guard rings) and `signoff run` on `signoff/primitives.toml` and on `signoff/receiver.toml`, each of them whole, then the worst-point check on the receiver's values (see Checking the worst points), and last the threshold study. `signoff/primitives.toml` must end in `SIGNOFF PASS`. The receiver run ends in `SIGNOFF OPEN` for now, because the receiver has no layout yet. The report of each run is written to `build/signoff/NAME/report.json`.
 
 `make crossings` runs the short benches once more at the crossing corners, where process, temperature, supply and the passives move against each other. It is not part of CI and needs the extraction of a `make test` run. Its figures are recorded in `doc/crossings.rst`.
 
@@ -400,7 +400,16 @@ The hand-written `receiver/olitrip_receiver.spice` includes that file and joins 
 
 The first R0 array holds the coarse segment and the first fine one, and the second array the other five fine segments, so a shorted coarse strap joins node A to a node inside the first array. Two patterns cannot be written, because resarray refuses straps that join the two taps of one array: the coarse segment and the first fine one both shorted, and the last five fine segments all shorted.
 
-`benches/trip.sp` prints the rising and falling trips (vih, vil) and the hysteresis, found at zero ramp rate by bisection of held input levels, and `benches/iq.sp` prints the supply current with the input at 0 V. `signoff run signoff/receiver.toml` runs both over every corner and the mismatch samples, which takes about 7 minutes on 8 cores. While you work on the design, run one bench at a few points:
+The receiver has four benches:
+
+| bench | prints |
+|---|---|
+| `benches/trip.sp` | the rising and falling trips (vih, vil) and the hysteresis, found at zero ramp rate by bisection of held input levels, and the two noise margins, from the filtered peak of one noise pulse on 0.68 V and on 1.07 V to the trip on that side |
+| `benches/iq.sp` | the supply current with the input at 0 V |
+| `benches/delay.sp` | the rising and falling delays, from the 50% point of a 10 ns input edge between 0.68 V and 1.07 V to OUT at half the supply |
+| `benches/noise.sp` | extra_edges, every OUT edge of a run with 1 V pulses on both held levels less the one expected step edge |
+
+The delay bench voids its run unless OUT makes exactly one edge after each step and none before them, and the noise bench voids its run when the expected step edge is missing, so neither figure can pass by being short. `signoff run signoff/receiver.toml` runs all four over every corner and the mismatch samples, which takes about 12 minutes on 8 cores. While you work on the design, run one bench at a few points:
 
     signoff sim signoff/receiver.toml trip --schematic --corner fs_rlow --samples 0 --at temp=-40 --at vdd=5.5
 
@@ -423,8 +432,11 @@ The rows that it checks are listed in `checks/worst_points.txt`, one line each, 
 | vih_mismatch_fs_rlow | vih | max | 1 mV |
 | vil_mismatch_sf_rhigh | vil | min | 1 mV |
 | hysteresis_mismatch_fs_rhigh | hysteresis | min | 1 mV |
+| delay_fall_mismatch_sf_rhigh | delay_fall | max | 5 ns |
+| noise_edges_mismatch_sf_rhigh | noise_margin_low | min | 1 mV |
+| noise_edges_mismatch_fs_rlow | noise_margin_high | min | 1 mV |
 
-For each line the check takes the corner row's values, finds the highest (max) or lowest (min) of them, and collects every point (corner, temperature and supply) whose value lies within the tolerance of that worst value. The row passes when the mismatch row samples at least one of those points. The tolerance lets a near tie between two supplies pass whichever of them comes out worst. It is a hundred times the 10 uV step of the trip bench and well below both the mismatch spread and the margins of the rows, and the list file gives the reasons. Each netlist that the corner row was run on (the schematic now, the layout later) is judged on its own. `vih_mismatch_ss_rlow` is not listed, because it stays at the corner of the first plan rather than at a worst point. `delay_fall_mismatch_sf_rhigh` is added to the list together with the delay bench.
+For each line the check takes the corner row's values, finds the highest (max) or lowest (min) of them, and collects every point (corner, temperature and supply) whose value lies within the tolerance of that worst value. The row passes when the mismatch row samples at least one of those points. The tolerance lets a near tie between two supplies pass whichever of them comes out worst. It is a hundred times the 10 uV step of the trip bench and well below both the mismatch spread and the margins of the rows, and the list file gives the reasons. Each netlist that the corner row was run on (the schematic now, the layout later) is judged on its own. `vih_mismatch_ss_rlow` is not listed, because it stays at the corner of the first plan rather than at a worst point. The noise rows have no worst point of their own, because extra_edges is 0 at every corner point of a passing design, so each follows the least noise margin of its side. A noise margin is the distance from the filtered peak of one noise pulse to the trip on its side, which the trip bench prints.
 
 In the values file a mismatch sample carries its number after the point, as in `fs_rlow temp=-40 vdd=5.5 sample 4`, and a corner value has none. The check prints one line for each row and netlist with the worst value and its place, the points within the tolerance, the points that the mismatch row samples and the verdict, and then a count of the rows checked and failed. It exits 0 when every row passes and 1 when any fails. It exits 2 when it cannot check, which covers a missing or unreadable file, a missing header or column, a line with the wrong number of fields, a value that is not a number or a where that does not parse, a listed row with no values in the file, and a list that names no row. You can give a list of your own as a second argument:
 
@@ -445,7 +457,7 @@ In the values file a mismatch sample carries its number after the point, as in `
 | guardring | closed p+ ring to VSS, or n-well ring to VDD or VCCD | 0.1 | built and passes DRC and LVS round the device that each ring set ties |
 | ring check (`checks/ringcheck.tcl`) | reports every missing or open guard ring, with the domain rule on listed blocks | 0.1 | built, clean on the ringed block and the six ringed stages, with three ring-deletion faults on the ringed block |
 | worst-point check (`checks/worstpoint.tcl`) | fails when a worst-corner mismatch row does not sample the worst point of its corner row | 0.2 | built, and passes on the receiver's schematic run |
-| receiver (`olitrip_receiver`) | the input receiver, its benches and faults | 0.2 | schematic with the trip and iq benches, met on the schematic at every corner and mismatch sample; layout, delay and noise benches and faults not built yet |
+| receiver (`olitrip_receiver`) | the input receiver, its benches and faults | 0.2 | schematic with the trip, iq, delay and noise benches and three faults, met on the schematic at every corner and mismatch sample; layout and bounce bench not built yet |
 | core side | down-level stage into VCCD, XSPICE flip-flops, edge counter | 0.3 | not built yet |
 
 ## Repository layout
@@ -462,7 +474,7 @@ In the values file a mismatch sample carries its number after the point, as in `
 | `tests/` | the test driver and tcltest files, with the project's own inputs in `cases/` and fault patches in `faults/` |
 | `doc/` | the receiver datasheet (`receiver.rst`), the threshold study (`threshold_study.rst`, with the generated `threshold_study.svg` and `threshold_table.rst`), the generated strap and hold studies (`strap_study.rst`, `trip_hold.rst`), the design review (`design_review.rst`) and the crossing-corner figures (`crossings.rst`) |
 
-Release 0.2 goes on to add the receiver's layout script and its delay, noise and bounce benches. Release 0.3 adds `core/` with the down-level stage and the Verilog edge counter. Files taken from elsewhere for the tests will go in `tests/fixtures/`, which does not exist yet.
+Release 0.2 goes on to add the receiver's layout script and its bounce bench. Release 0.3 adds `core/` with the down-level stage and the Verilog edge counter. Files taken from elsewhere for the tests will go in `tests/fixtures/`, which does not exist yet.
 
 ## Open items
 
