@@ -39,7 +39,9 @@ let mid = v(vdd)[0] / 2
 let last = length(time) - 1
 let high = v(out) gt mid
 let change = high[1,last] - high[0,last - 1]
-let edges = mean(abs(change)) * last
+* Round the count, because mean() times the length carries a rounding error
+* that can print a clean run as -1e-16
+let edges = floor(mean(abs(change)) * last + 0.5)
 let inside = (time[1,last] ge window_start) and (time[1,last] lt window_end)
 let rises_inside = mean((change gt 0) * inside) * last
 
