@@ -14,6 +14,8 @@ Vin in 0 pwl(0 {v_low} {t_start} {v_low} {t_start + t_edge} {v_high}
 * Carry the edge times into the control script
 .csparam rise_mid = {t_start + t_edge / 2}
 .csparam fall_mid = {t_start + 1.5 * t_edge + t_hold}
+.csparam rise_start = {t_start}
+.csparam fall_start = {t_start + t_edge + t_hold}
 .csparam stop_time = {t_start + 2 * t_edge + 2 * t_hold}
 
 .control
@@ -26,21 +28,27 @@ option method=gear reltol=1e-4 trtol=1
 
 tran 1n $&stop_time 0 10n
 
-* Count OUT's edges in each half
+* Count OUT's edges before the steps and after each of them
+*
+* An edge before the rising step answers no input, so it voids the run as an
+* extra edge does.
 let mid = v(vdd)[0] / 2
 let last = length(time) - 1
 let high = v(out) gt mid
 let change = high[1,last] - high[0,last - 1]
-let first_half = time[1,last] lt fall_mid
-let rises_up = mean((change gt 0) * first_half) * last
-let falls_up = mean((change lt 0) * first_half) * last
-let rises_down = mean((change gt 0) * (1 - first_half)) * last
-let falls_down = mean((change lt 0) * (1 - first_half)) * last
-let edges_ok = (high[0] eq 0) and (high[last] eq 0)
+let before = time[1,last] lt rise_start
+let after_rise = (time[1,last] ge rise_start) and (time[1,last] lt fall_start)
+let after_fall = time[1,last] ge fall_start
+let edges_before = mean(abs(change) * before) * last
+let rises_up = mean((change gt 0) * after_rise) * last
+let falls_up = mean((change lt 0) * after_rise) * last
+let rises_down = mean((change gt 0) * after_fall) * last
+let falls_down = mean((change lt 0) * after_fall) * last
+let edges_ok = (high[0] eq 0) and (high[last] eq 0) and (edges_before lt 0.5)
 let edges_ok = edges_ok and (abs(rises_up - 1) lt 0.5) and (falls_up lt 0.5)
 let edges_ok = edges_ok and (rises_down lt 0.5) and (abs(falls_down - 1) lt 0.5)
 if edges_ok eq 0
-  echo "Error: delay: OUT made $&rises_up rising and $&falls_up falling edges after the rising step and $&rises_down rising and $&falls_down falling after the falling step, not exactly one each way"
+  echo "Error: delay: OUT made $&edges_before edges before the rising step, $&rises_up rising and $&falls_up falling after it, and $&rises_down rising and $&falls_down falling after the falling step, not exactly one each way"
   quit
 end
 
