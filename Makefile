@@ -16,7 +16,7 @@ RINGED = build/flat/olitrip_ringed_block.mag \
 	build/flat/olitrip_schmitt_ringed_wide.mag \
 	build/flat/olitrip_schmitt_ringed_narrow.mag
 
-.PHONY: all cells receiver hold-study fit strap-study study test unit ringcheck ringcheck-blocks signoff worstpoint crossings clean
+.PHONY: all cells receiver hold-study fit strap-study delay-hand study test unit ringcheck ringcheck-blocks signoff worstpoint crossings clean
 
 all: cells receiver
 
@@ -49,6 +49,10 @@ study:
 # Run the trip bench at every strap position of R0 and write doc/strap_study.rst
 strap-study:
 	tclsh analysis/strap_study.tcl
+
+# Compare the falling delay at ff_rhigh, 85 C, 5.5 V with its hand estimate
+delay-hand:
+	tclsh analysis/delay_hand.tcl
 
 # Run the test suite with the ring-check cases, check the ringed blocks, run
 # every sign-off configuration whole, then check the receiver's worst points
