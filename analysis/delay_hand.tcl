@@ -86,7 +86,7 @@ proc delayhand::estimate {trip parts} {
         error "delayhand: the parts run is at VDD [dict get $parts vdd] V, not $vdd V"
     }
     if {$vil <= $step_low || $vil >= $step_high} {
-        error "delayhand: vil = $vil V lies outside the input step, $step_low V to $step_high V"
+        error "delayhand: vil = $vil V does not lie inside the input step, between $step_low V and $step_high V"
     }
     foreach name {rf cf pull_up ca stages} {
         if {[dict get $parts $name] <= 0} {

@@ -128,7 +128,7 @@ let ca = imag(1 / v(a)) / (2 * pi * frequency) / 1f
 set ca = "$&ca"
 echo "ca = $ca"
 
-* Measure node A's and M0's gate capacitance at the trip
+* Measure node A's capacitance and M0's gate capacitance at the trip
 *
 * Neither enters the estimate. At the trip the second stage sits at its
 * threshold, and its Miller gain multiplies the gate-drain capacitance of M3
