@@ -334,3 +334,109 @@ about 46.5 mV but leave the rising edge at about 41.5 mV, so the straps are
 kept as they are. The remaining terms
 are M0's temperature drift and the kit's process spread, which resizing the
 stages does not remove.
+
+Falling delay against the hand estimate
+---------------------------------------
+
+The falling delay is the long one, and it is longest where the falling trip
+lies nearest 0.68 V. ``make delay-hand`` (``analysis/delay_hand.tcl``) compares
+the delay bench's ``fall`` at ff_rhigh, 85 C, 5.5 V with the hand estimate of
+the delay budget, and fails when the fall lies outside 0.7 to 1.4 times the
+estimate, which catches an error of a factor of 2 either way. It also fails
+when a run voids or a figure is missing or does not parse. The target is not
+part of ``make test``. Its cases are in ``tests/delayhand.test``.
+
+The estimate has three parts:
+
+- Filter. After the input step, F falls from 1.07 V towards 0.68 V as
+  0.68 V + 390 mV exp(-t / RC), so it reaches the falling trip vil after
+  RC ln(390 mV / (vil - 0.68 V)).
+- Node A. M0 is taken to hold node A at its low level VA_low until F reaches
+  vil, and to sink nothing after that. OUT is still high, so M2 is off and node
+  A charges through R0 + R1 as VDD - (VDD - VA_low) exp(-t / ((R0 + R1) CA)).
+  It reaches the second stage's threshold VA_trip after
+  (R0 + R1) CA ln((VDD - VA_low) / (VDD - VA_trip)).
+- Stages 2 to 4, from node A at VA_trip to OUT at half the supply. These are
+  simulated, with node A driven along the climb of the estimate.
+
+vil comes from the trip bench at the same point. Every other input comes from
+a second simulation, ``analysis/delay_parts.sp``, run by the script at the same
+point:
+
+- RF and CF from an AC run of the filter parts alone, with IN grounded.
+- R0 + R1 from an operating point of the chain with 1 V across it.
+- VA_low from an operating point with M0's gate at 1.07 V and the loop held
+  open with OUT high.
+- VA_trip from a sweep of node A into the second and third stages, taken
+  where the third stage's output crosses half the supply, as in
+  ``analysis/fit.sp``.
+- CA from an AC run of node A's impedance at 10 kHz, with M0's gate held where
+  node A sits halfway up its climb. M0 is then in saturation and the second
+  stage off, as over most of the climb.
+
+The same deck also runs the delay bench's falling step on the whole receiver
+and splits it where F crosses vil and where node A crosses VA_trip. The split
+is printed beside the estimate and is not judged.
+
+The run below is ``make delay-hand`` of 2026-12-25 at commit 97b2dda, on the
+schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Inputs
+     - Hand estimate
+     - Split of the simulated step
+   * - filter
+     - 39.895 kOhm x 2.0406 pF x ln(390 mV / 64.80 mV), with vil = 0.74480 V
+     - 146.1 ns
+     - 211.7 ns
+   * - node A
+     - 2305.5 kOhm x 13.312 fF x ln((5.5 V - 0.0906 V) / (5.5 V - 4.6988 V))
+     - 58.6 ns
+     - 78.4 ns
+   * - stages 2 to 4
+     - simulated, node A driven
+     - 12.3 ns
+     - 20.3 ns
+   * - total
+     -
+     - 217.1 ns
+     - 310.3 ns
+   * - delay bench, ``fall``
+     -
+     - 310.3 ns
+     -
+   * - ratio of the fall to the estimate
+     - band 0.7 to 1.4
+     - 1.429
+     -
+
+The fall is 1.429 times the estimate, just outside the band, so the
+comparison fails. The band is kept as it is. The filter part is the one that is
+wrong. The C of the filter parts alone leaves out the gate of M0, which loads F
+with 0.587 pF at vil (29% of CF) and with more while M0 is still in triode early
+in the step. In the split, F takes 211.7 ns to reach vil against the 146.1 ns of
+the estimate, which is 66 ns of the 93 ns that the estimate lacks. With M0's
+gate capacitance at vil added to CF, the filter's RC becomes 104.8 ns, which is
+the "about 104 ns" of the architecture's delay budget, the filter part becomes
+188.2 ns and the ratio 1.197. The delay budget must therefore count M0's gate in
+the filter's C.
+
+The other two parts are short as well, but by less. In the simulated step node
+A has already risen to 3.92 V when F crosses vil, while M0 still sinks most of
+its trip current and slows the rest of the climb. The estimate starts node A
+from 0.09 V and lets M0 stop at vil, and these two errors partly cancel (58.6 ns
+against 78.4 ns). Stages 2 to 4 take 20.3 ns in the whole receiver against
+12.3 ns with the estimate's climb, because node A crosses the threshold more
+slowly there.
+
+Note that node A's capacitance at the trip bias itself is 33.5 fF. The second
+stage sits at its threshold there, and its Miller gain multiplies the
+gate-drain capacitance of M3 and M5, which holds only over the last tens of
+millivolts of the climb. With that value the node-A part would be about 147 ns,
+twice its split, and the total would agree with the bench only because this
+error offsets the filter's. The layout will add the extracted capacitance of
+the R0 and R1 arrays to node A, so the comparison must be repeated on the RC
+extraction.

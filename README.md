@@ -410,6 +410,8 @@ The first R0 array holds the coarse segment and the first fine one, and the seco
 
 `make strap-study` runs the trip bench at every strap position of R0, at fs_rlow, -40 C, 5.5 V and at sf_rhigh, 85 C, 2.0 V and 5.5 V, and writes `doc/strap_study.rst` with each step beside its estimate. It takes about 2 minutes on 2 cores. It exits 1 when shorting the coarse strap does not carry a trip more than 1.5 times its margin towards its limit, and 2 when a run gives no trip.
 
+`make delay-hand` runs the trip and delay benches and `analysis/delay_parts.sp` at ff_rhigh, 85 C, 5.5 V and puts the delay bench's falling delay beside the hand estimate of the delay budget (`analysis/delay_hand.tcl`), part by part. It takes about 20 seconds. It exits 1 when the fall lies outside 0.7 to 1.4 times the estimate, and 2 when a run voids or a figure is missing or does not parse. `doc/receiver.rst` records its run.
+
 ## Checking the worst points
 
 The receiver's corner rows (vih, vil, hysteresis and the others) are run at nine corners, at -40, 25 and 85 C and at 2.0, 3.7 and 5.5 V. A few project rows in `signoff/receiver.toml` repeat a corner row with 40 mismatch samples, but only at the corner where that row's corner run is worst. A later design change (of R2, for example) can move the worst point to another corner or supply, and the mismatch row then keeps passing at a point that no longer matters. `checks/worstpoint.tcl` catches this. It reads the values that signoff leaves after a receiver run:
@@ -457,7 +459,7 @@ In the values file a mismatch sample carries its number after the point, as in `
 | `checks/` | the guard-ring check and the worst-point check, each with its list |
 | `receiver/` | the receiver's schematic, part list, generated parts netlist and strap pattern |
 | `benches/` | ngspice decks of the primitive and receiver rows |
-| `analysis/` | the crossing-corner run, the trip bench's hold study, the device fit and hand equations, the threshold study and its plot script, and the strap study |
+| `analysis/` | the crossing-corner run, the trip bench's hold study, the device fit and hand equations, the threshold study and its plot script, the strap study, and the falling-delay comparison with its parts deck |
 | `signoff/` | signoff configurations, locked limits and the pending list |
 | `tests/` | the test driver and tcltest files, with the project's own inputs in `cases/` and fault patches in `faults/` |
 | `doc/` | the receiver datasheet (`receiver.rst`), the threshold study (`threshold_study.rst`, with the generated `threshold_study.svg` and `threshold_table.rst`), the generated strap and hold studies (`strap_study.rst`, `trip_hold.rst`), the design review (`design_review.rst`) and the crossing-corner figures (`crossings.rst`) |
