@@ -61,8 +61,8 @@ proc delayhand::read_log {bench path} {
 # Give back the parts of the hand estimate, in ns
 #
 # Filter: F falls from 1.07 V towards 0.68 V as 0.68 V + 390 mV exp(-t / RC)
-# and so reaches vil after RC ln(390 mV / (vil - 0.68 V)). R and C are the
-# filter parts alone.
+# and so reaches vil after RC ln(390 mV / (vil - 0.68 V)). C is CF with the
+# gate of M0 at vil, which adds close to a third to CF.
 #
 # Node A: M0 holds node A at its low level until F reaches vil, and then sinks
 # nothing. M2 stays off while OUT is high, so node A charges through R0 + R1
@@ -88,7 +88,7 @@ proc delayhand::estimate {trip parts} {
     if {$vil <= $step_low || $vil >= $step_high} {
         error "delayhand: vil = $vil V does not lie inside the input step, between $step_low V and $step_high V"
     }
-    foreach name {rf cf pull_up ca stages} {
+    foreach name {rf cf gate_m0 pull_up ca stages} {
         if {[dict get $parts $name] <= 0} {
             error "delayhand: the parts run gives $name = [dict get $parts $name], which must be positive"
         }
@@ -102,7 +102,8 @@ proc delayhand::estimate {trip parts} {
 
     # Filter
     set margin [expr {$vil - $step_low}]
-    set filter_rc [expr {[dict get $parts rf] * [dict get $parts cf]}]
+    set filter_c [expr {[dict get $parts cf] + [dict get $parts gate_m0]}]
+    set filter_rc [expr {[dict get $parts rf] * $filter_c}]
     set filter_log [expr {log(($step_high - $step_low) / $margin)}]
     set filter [expr {$filter_rc * $filter_log}]
 
@@ -112,7 +113,7 @@ proc delayhand::estimate {trip parts} {
     set node_a [expr {$node_a_rc * $node_a_log}]
 
     set stages [dict get $parts stages]
-    return [dict create margin $margin filter_rc $filter_rc filter_log $filter_log \
+    return [dict create margin $margin filter_c $filter_c filter_rc $filter_rc filter_log $filter_log \
                 filter $filter node_a_rc $node_a_rc node_a_log $node_a_log node_a $node_a \
                 stages $stages total [expr {$filter + $node_a + $stages}]]
 }
@@ -151,8 +152,8 @@ proc delayhand::compare {trip delay parts} {
     set lines {}
     lappend lines [format "delayhand: vil %.5f V from the trip bench, %.2f mV above %.2f V" \
                        $vil [expr {$margin * 1000}] $step_low]
-    lappend lines [format "delayhand: filter, RF CF ln(%s mV / %.2f mV) = %.3f kOhm x %.4f pF x %.4f = %.1f ns" \
-                       $window [expr {$margin * 1000}] $rf $cf $filter_log $filter]
+    lappend lines [format "delayhand: filter, RF (CF + M0 gate) ln(%s mV / %.2f mV) = %.3f kOhm x (%.4f pF + %.4f pF) x %.4f = %.1f ns" \
+                       $window [expr {$margin * 1000}] $rf $cf $gate_m0 $filter_log $filter]
     lappend lines [format "delayhand: node A, (R0 + R1) CA ln((%.2f V - %.4f V) / (%.2f V - %.4f V)) = %.1f kOhm x %.3f fF x %.4f = %.1f ns" \
                        $vdd $va_low $vdd $va_trip $pull_up $ca $node_a_log $node_a]
     lappend lines [format "delayhand: stages 2 to 4, simulated with node A driven along that climb = %.1f ns" $stages]
@@ -162,9 +163,6 @@ proc delayhand::compare {trip delay parts} {
     # Print the split of the simulated step and the capacitances left out
     lappend lines [format "delayhand: split of the simulated step: filter %.1f ns, node A %.1f ns from %.3f V, stages %.1f ns, fall %.1f ns" \
                        $split_filter $split_node_a $split_va_at_vil $split_stages $split_fall]
-    set gate_filter [expr {$rf * ($cf + $gate_m0) * $filter_log}]
-    lappend lines [format "delayhand: with M0's gate (%.4f pF at vil) on F the filter part would be %.1f ns and the ratio %.3f" \
-                       $gate_m0 $gate_filter [expr {$fall / ($gate_filter + $node_a + $stages)}]]
     lappend lines [format "delayhand: node A's capacitance at the trip is %.2f fF, with the second stage's Miller gain, and is not used" \
                        $ca_trip]
 

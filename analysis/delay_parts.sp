@@ -130,9 +130,9 @@ echo "ca = $ca"
 
 * Measure node A's capacitance and M0's gate capacitance at the trip
 *
-* Neither enters the estimate. At the trip the second stage sits at its
-* threshold, and its Miller gain multiplies the gate-drain capacitance of M3
-* and M5 on node A.
+* The gate capacitance loads the filter. Node A's capacitance at the trip is
+* printed only, because the second stage sits at its threshold there and its
+* Miller gain multiplies the gate-drain capacitance of M3 and M5 on node A.
 alter vgate dc = $&trip_level
 ac lin 1 10k 10k
 let ca_trip = imag(1 / v(a)) / (2 * pi * frequency) / 1f

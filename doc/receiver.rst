@@ -350,7 +350,8 @@ The estimate has three parts:
 
 - Filter. After the input step, F falls from 1.07 V towards 0.68 V as
   0.68 V + 390 mV exp(-t / RC), so it reaches the falling trip vil after
-  RC ln(390 mV / (vil - 0.68 V)).
+  RC ln(390 mV / (vil - 0.68 V)). C is CF together with the gate of M0 at
+  vil, which loads F with close to a third of CF.
 - Node A. M0 is taken to hold node A at its low level VA_low until F reaches
   vil, and to sink nothing after that. OUT is still high, so M2 is off and node
   A charges through R0 + R1 as VDD - (VDD - VA_low) exp(-t / ((R0 + R1) CA)).
@@ -364,6 +365,8 @@ a second simulation, ``analysis/delay_parts.sp``, run by the script at the same
 point:
 
 - RF and CF from an AC run of the filter parts alone, with IN grounded.
+- M0's gate capacitance from an AC run of its gate current with the gate held
+  at vil.
 - R0 + R1 from an operating point of the chain with 1 V across it.
 - VA_low from an operating point with M0's gate at 1.07 V and the loop held
   open with OUT high.
@@ -378,56 +381,19 @@ The same deck also runs the delay bench's falling step on the whole receiver
 and splits it where F crosses vil and where node A crosses VA_trip. The split
 is printed beside the estimate and is not judged.
 
-The run below is ``make delay-hand`` of 2026-12-25 at commit 97b2dda, on the
-schematic.
+RESULTS_PLACEHOLDER
 
-.. list-table::
-   :header-rows: 1
+The filter part is the largest, and it is the one that the budget must get
+right. Without M0's gate the filter's RC would be 81.4 ns and the estimate
+fall outside the band (1.43 times). With it the RC is 104.8 ns, the "about
+104 ns" of the architecture's delay budget. The filter still takes longer in
+the split than in the estimate, because M0's gate capacitance is larger while
+M0 is in triode early in the step.
 
-   * - Part
-     - Inputs
-     - Hand estimate
-     - Split of the simulated step
-   * - filter
-     - 39.895 kOhm x 2.0406 pF x ln(390 mV / 64.80 mV), with vil = 0.74480 V
-     - 146.1 ns
-     - 211.7 ns
-   * - node A
-     - 2305.5 kOhm x 13.312 fF x ln((5.5 V - 0.0906 V) / (5.5 V - 4.6988 V))
-     - 58.6 ns
-     - 78.4 ns
-   * - stages 2 to 4
-     - simulated, node A driven
-     - 12.3 ns
-     - 20.3 ns
-   * - total
-     -
-     - 217.1 ns
-     - 310.3 ns
-   * - delay bench, ``fall``
-     -
-     - 310.3 ns
-     -
-   * - ratio of the fall to the estimate
-     - band 0.7 to 1.4
-     - 1.429
-     -
-
-The fall is 1.429 times the estimate, just outside the band, so the
-comparison fails. The band is kept as it is. The filter part is the one that is
-wrong. The C of the filter parts alone leaves out the gate of M0, which loads F
-with 0.587 pF at vil (29% of CF) and with more while M0 is still in triode early
-in the step. In the split, F takes 211.7 ns to reach vil against the 146.1 ns of
-the estimate, which is 66 ns of the 93 ns that the estimate lacks. With M0's
-gate capacitance at vil added to CF, the filter's RC becomes 104.8 ns, which is
-the "about 104 ns" of the architecture's delay budget, the filter part becomes
-188.2 ns and the ratio 1.197. The delay budget must therefore count M0's gate in
-the filter's C.
-
-The other two parts are short as well, but by less. In the simulated step node
-A has already risen to 3.92 V when F crosses vil, while M0 still sinks most of
-its trip current and slows the rest of the climb. The estimate starts node A
-from 0.09 V and lets M0 stop at vil, and these two errors partly cancel (58.6 ns
+The node-A part is short as well. In the simulated step node A has already
+risen to 3.92 V when F crosses vil, while M0 still sinks most of its trip
+current and slows the rest of the climb. The estimate starts node A from
+0.09 V and lets M0 stop at vil, and these two errors partly cancel (58.6 ns
 against 78.4 ns). Stages 2 to 4 take 20.3 ns in the whole receiver against
 12.3 ns with the estimate's climb, because node A crosses the threshold more
 slowly there.
@@ -436,7 +402,6 @@ Note that node A's capacitance at the trip bias itself is 33.5 fF. The second
 stage sits at its threshold there, and its Miller gain multiplies the
 gate-drain capacitance of M3 and M5, which holds only over the last tens of
 millivolts of the climb. With that value the node-A part would be about 147 ns,
-twice its split, and the total would agree with the bench only because this
-error offsets the filter's. The layout will add the extracted capacitance of
-the R0 and R1 arrays to node A, so the comparison must be repeated on the RC
-extraction.
+twice its split, so the estimate takes CA halfway up the climb instead. The
+layout will add the extracted capacitance of the R0 and R1 arrays to node A,
+so the comparison must be repeated on the RC extraction.

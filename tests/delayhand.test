@@ -45,8 +45,8 @@ proc near {value expected} {
 
 # Known point, from known_trip.txt and known_parts.txt
 #
-# Filter: RF CF = 40 kOhm x 2.5 pF = 100 ns, and vil = 0.758 V leaves 78 mV,
-# so 100 ns x ln(390 / 78) = 100 ns x ln 5 = 160.94379 ns.
+# Filter: RF (CF + M0 gate) = 40 kOhm x (2 pF + 0.5 pF) = 100 ns, and vil =
+# 0.758 V leaves 78 mV, so 100 ns x ln(390 / 78) = 100 ns x ln 5 = 160.94379 ns.
 # Node A: (R0 + R1) CA = 2000 kOhm x 20 fF = 40 ns, and
 # 40 ns x ln((5.5 - 0.5) / (5.5 - 4.5)) = 40 ns x ln 5 = 64.37752 ns.
 # Stages 2 to 4: 10 ns. The estimate is 235.32131 ns, and the band runs from
@@ -86,22 +86,22 @@ test delayhand-ends-exact {a fall at exactly either end of the band passes} -bod
 # run_trip.txt, run_delay.txt and run_parts.txt are the run logs of make
 # delay-hand at commit 97b2dda, copied from build/delay_hand. run_swapped.txt
 # is run_delay.txt with the names of its rise and fall lines swapped.
-test delayhand-run {the recorded run lies 1.429 times its estimate of 217.1 ns and fails} -body {
+test delayhand-run {the recorded run lies 1.197 times its estimate of 259.1 ns and passes} -body {
     lassign [comparison run_trip run_delay run_parts] status lines
     list $status [lindex $lines end]
-} -result {1 {delayhand: FAIL, the bench's fall of 310.3 ns is 1.429 times the hand estimate of 217.1 ns, outside 0.7 to 1.4}}
+} -result {0 {delayhand: PASS, the bench's fall of 310.3 ns is 1.197 times the hand estimate of 259.1 ns, inside 0.7 to 1.4}}
 
-test delayhand-run-parts {the recorded run gives filter 146.1 ns, node A 58.6 ns and stages 12.3 ns} -body {
+test delayhand-run-parts {the recorded run gives filter 188.2 ns, node A 58.6 ns and stages 12.3 ns} -body {
     set hand [delayhand::estimate [delayhand::read_log trip [case run_trip]] \
                   [delayhand::read_log parts [case run_parts]]]
     list [format %.1f [dict get $hand filter]] [format %.1f [dict get $hand node_a]] \
         [format %.1f [dict get $hand stages]]
-} -result {146.1 58.6 12.3}
+} -result {188.2 58.6 12.3}
 
 test delayhand-swapped {the recorded run with its rise of 88.5 ns read as the fall fails} -body {
     lassign [comparison run_trip run_swapped run_parts] status lines
     list $status [lindex $lines end]
-} -result {1 {delayhand: FAIL, the bench's fall of 88.5 ns is 0.408 times the hand estimate of 217.1 ns, outside 0.7 to 1.4}}
+} -result {1 {delayhand: FAIL, the bench's fall of 88.5 ns is 0.341 times the hand estimate of 259.1 ns, outside 0.7 to 1.4}}
 
 # Missing and garbled inputs
 test delayhand-missing-file {a missing log fails} -body {
