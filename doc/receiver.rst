@@ -334,3 +334,74 @@ about 46.5 mV but leave the rising edge at about 41.5 mV, so the straps are
 kept as they are. The remaining terms
 are M0's temperature drift and the kit's process spread, which resizing the
 stages does not remove.
+
+Falling delay against the hand estimate
+---------------------------------------
+
+The falling delay is the long one, and it is longest where the falling trip
+lies nearest 0.68 V. ``make delay-hand`` (``analysis/delay_hand.tcl``) compares
+the delay bench's ``fall`` at ff_rhigh, 85 C, 5.5 V with the hand estimate of
+the delay budget, and fails when the fall lies outside 0.7 to 1.4 times the
+estimate, which catches an error of a factor of 2 either way. It also fails
+when a run voids or a figure is missing or does not parse. The target is not
+part of ``make test``. Its cases are in ``tests/delayhand.test``.
+
+The estimate has three parts:
+
+- Filter. After the input step, F falls from 1.07 V towards 0.68 V as
+  0.68 V + 390 mV exp(-t / RC), so it reaches the falling trip vil after
+  RC ln(390 mV / (vil - 0.68 V)). C is CF together with the gate of M0 at
+  vil, which loads F with close to a third of CF.
+- Node A. M0 is taken to hold node A at its low level VA_low until F reaches
+  vil, and to sink nothing after that. OUT is still high, so M2 is off and node
+  A charges through R0 + R1 as VDD - (VDD - VA_low) exp(-t / ((R0 + R1) CA)).
+  It reaches the second stage's threshold VA_trip after
+  (R0 + R1) CA ln((VDD - VA_low) / (VDD - VA_trip)).
+- Stages 2 to 4, from node A at VA_trip to OUT at half the supply. These are
+  simulated, with node A driven along the climb of the estimate.
+
+vil comes from the trip bench at the same point. Every other input comes from
+a second simulation, ``analysis/delay_parts.sp``, run by the script at the same
+point:
+
+- RF and CF from an AC run of the filter parts alone, with IN grounded.
+- M0's gate capacitance from an AC run of its gate current with the gate held
+  at vil.
+- R0 + R1 from an operating point of the chain with 1 V across it.
+- VA_low from an operating point with M0's gate at 1.07 V and the loop held
+  open with OUT high.
+- VA_trip from a sweep of node A into the second and third stages, taken
+  where the third stage's output crosses half the supply, as in
+  ``analysis/fit.sp``.
+- CA from an AC run of node A's impedance at 10 kHz, with M0's gate held where
+  node A sits halfway up its climb. M0 is then in saturation and the second
+  stage off, as over most of the climb.
+
+The same deck also runs the delay bench's falling step on the whole receiver
+and splits it where F crosses vil and where node A crosses VA_trip. The split
+is printed beside the estimate and is not judged.
+
+RESULTS_PLACEHOLDER
+
+The filter part is the largest, and it is the one that the budget must get
+right. Without M0's gate the filter's RC would be 81.4 ns and the estimate
+fall outside the band (1.43 times). With it the RC is 104.8 ns, the "about
+104 ns" of the architecture's delay budget. The filter still takes longer in
+the split than in the estimate, because M0's gate capacitance is larger while
+M0 is in triode early in the step.
+
+The node-A part is short as well. In the simulated step node A has already
+risen to 3.92 V when F crosses vil, while M0 still sinks most of its trip
+current and slows the rest of the climb. The estimate starts node A from
+0.09 V and lets M0 stop at vil, and these two errors partly cancel (58.6 ns
+against 78.4 ns). Stages 2 to 4 take 20.3 ns in the whole receiver against
+12.3 ns with the estimate's climb, because node A crosses the threshold more
+slowly there.
+
+Note that node A's capacitance at the trip bias itself is 33.5 fF. The second
+stage sits at its threshold there, and its Miller gain multiplies the
+gate-drain capacitance of M3 and M5, which holds only over the last tens of
+millivolts of the climb. With that value the node-A part would be about 147 ns,
+twice its split, so the estimate takes CA halfway up the climb instead. The
+layout will add the extracted capacitance of the R0 and R1 arrays to node A,
+so the comparison must be repeated on the RC extraction.
