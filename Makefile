@@ -55,7 +55,8 @@ delay-hand:
 	tclsh analysis/delay_hand.tcl
 
 # Run the test suite with the ring-check cases, check the ringed blocks, run
-# every sign-off configuration whole, then check the receiver's worst points
+# every sign-off configuration whole, check the receiver's worst points, and
+# run the threshold study and the delay estimate
 test: all
 	@status=0; \
 	tclsh tests/run.tcl || status=1; \
@@ -65,6 +66,7 @@ test: all
 	done; \
 	$(MAKE) --no-print-directory worstpoint || status=1; \
 	$(MAKE) --no-print-directory study || status=1; \
+	$(MAKE) --no-print-directory delay-hand || status=1; \
 	exit $$status
 
 unit:

@@ -39,6 +39,7 @@ let mid = v(vdd)[0] / 2
 let last = length(time) - 1
 let high = v(out) gt mid
 let change = high[1,last] - high[0,last - 1]
+
 * Round the count, because mean() times the length carries a rounding error
 * that can print a clean run as -1e-16
 let edges = floor(mean(abs(change)) * last + 0.5)
@@ -52,5 +53,12 @@ if rises_inside lt 0.5
 end
 let extra_edges = edges - 1
 echo "extra_edges = $&extra_edges"
+
+* Print node A's nearest approach to the second stage under the pulses, in V
+*
+* The count is the same for every mismatch sample of a passing design, so
+* these levels show each sample's own response beside it.
+meas tran node_a_least min v(xdut.a) from=0 to=$&window_start
+meas tran node_a_most max v(xdut.a) from=$&window_end to=$&stop_time
 .endc
 .end

@@ -29,7 +29,7 @@ On a fresh checkout these two commands do all the set-up:
 
 A cell that holds subcells (a stage, a ringed device, a block) is also flattened into `build/flat`, and its GDS is written from that flat copy. Magic grows the thick-oxide marker (HVI) of a lone area narrower than 0.84 um, but not of the same area once it joins a device's, so a thin ring's marker in its own cell disagrees with the marker of the block, and a hierarchical `gds write` leaves "parent and child disagree on CIF, layer HVI" feedback entries. `make` fails when Magic leaves any feedback entry on a cell, and prints each entry with its place in um.
 
-`make test` runs the tcltest suite through `tclsh tests/run.tcl`. The driver starts each `tests/*.test` file in its own Magic process and run folder (`build/tests/NAME`), as many at once as the machine has cores (set `OLITRIP_JOBS` to change that), and ends with the line `N passed, N failed`. A set-up error, such as an unset `PDK_ROOT` or a missing `signoff/pending`, is no test result, so the driver prints it and exits 2 without a count. `make test` then runs the guard-ring check on the ringed block and the ringed stages (see Checking the guard rings) and `signoff run` on `signoff/primitives.toml` and on `signoff/receiver.toml`, each of them whole, then the worst-point check on the receiver's values (see Checking the worst points), and last the threshold study. `signoff/primitives.toml` must end in `SIGNOFF PASS`. The receiver run ends in `SIGNOFF OPEN` for now, because the receiver has no layout yet. The report of each run is written to `build/signoff/NAME/report.json`.
+`make test` runs the tcltest suite through `tclsh tests/run.tcl`. The driver starts each `tests/*.test` file in its own Magic process and run folder (`build/tests/NAME`), as many at once as the machine has cores (set `OLITRIP_JOBS` to change that), and ends with the line `N passed, N failed`. A set-up error, such as an unset `PDK_ROOT` or a missing `signoff/pending`, is no test result, so the driver prints it and exits 2 without a count. `make test` then runs the guard-ring check on the ringed block and the ringed stages (see Checking the guard rings) and `signoff run` on `signoff/primitives.toml` and on `signoff/receiver.toml`, each of them whole, then the worst-point check on the receiver's values (see Checking the worst points), the threshold study and last the falling delay against its hand estimate. `signoff/primitives.toml` must end in `SIGNOFF PASS`. The receiver run ends in `SIGNOFF OPEN` for now, because the receiver has no layout yet. The report of each run is written to `build/signoff/NAME/report.json`.
 
 `make crossings` runs the short benches once more at the crossing corners, where process, temperature, supply and the passives move against each other. It is not part of CI and needs the extraction of a `make test` run. Its figures are recorded in `doc/crossings.rst`.
 
@@ -419,7 +419,7 @@ The delay bench voids its run unless OUT makes exactly one edge after each step 
 
 `make strap-study` runs the trip bench at every strap position of R0, at fs_rlow, -40 C, 5.5 V and at sf_rhigh, 85 C, 2.0 V and 5.5 V, and writes `doc/strap_study.rst` with each step beside its estimate. It takes about 2 minutes on 2 cores. It exits 1 when shorting the coarse strap does not carry a trip more than 1.5 times its margin towards its limit, and 2 when a run gives no trip.
 
-`make delay-hand` runs the trip and delay benches and `analysis/delay_parts.sp` at ff_rhigh, 85 C, 5.5 V and puts the delay bench's falling delay beside the hand estimate of the delay budget (`analysis/delay_hand.tcl`), part by part. It takes about 20 seconds. It exits 1 when the fall lies outside 0.7 to 1.4 times the estimate, and 2 when a run voids or a figure is missing or does not parse. `doc/receiver.rst` records its run.
+`make delay-hand` runs the trip and delay benches and `analysis/delay_parts.sp` at ff_rhigh, 85 C, 5.5 V and puts the delay bench's falling delay beside the hand estimate of the delay budget (`analysis/delay_hand.tcl`), part by part. It takes about 20 seconds. It exits 1 when the fall lies outside 0.7 to 1.4 times the estimate, and 2 when a run voids or a figure is missing or does not parse. `make test` runs it after the threshold study. `doc/receiver.rst` records its run.
 
 ## Checking the worst points
 
