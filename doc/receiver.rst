@@ -8,9 +8,8 @@ process corners. It is the resistor-biased input buffer of the input buffer
 thesis, Section 3.2, built from the olitrip generators on the thick-oxide
 devices of SKY130.
 
-This release has the schematic only. The layout, the delay and noise benches
-and the hand equations follow in later steps of release 0.2, so every figure
-below is a schematic figure.
+This release has the schematic only. The layout follows in a later step of
+release 0.2, so every figure below is a schematic figure.
 
 Ports
 -----
@@ -212,16 +211,54 @@ ss_rhigh, -40 C, where the hysteresis is smallest and the trips slowest.
 ``tclsh analysis/hold_study.tcl`` runs it and writes
 ``doc/trip_hold.rst``. Doubling the hold moved no trip by 0.05 mV or more.
 
+After the trips, the bench adds one noise pulse of the noise bench (1 V, 1 ns
+edges, 1 ns top) to 0.68 V and, downward, to 1.07 V, each from the settled
+level. ``noise_margin_low`` is vih less the filtered peak at F, and
+``noise_margin_high`` the filtered dip less vil, both in mV. Each shows how
+close the noise bench is to an extra edge before one appears. The bench's
+stand-in cases check both margins against an RC filter integrated apart from
+ngspice.
+
 ``benches/iq.sp`` holds IN at 0 V and prints the current into VDD in nA at the
 operating point. Both benches find their operating points by source stepping
 alone, which brings the supply up as a power-up does, because the plain
 Newton start and gmin stepping can stop on a false state of this circuit.
 
+Measuring the delay and the noise
+---------------------------------
+
+``benches/delay.sp`` starts settled at 0.68 V, steps IN to 1.07 V with a 10 ns
+edge, holds it for 2 us and steps back. Each delay runs from the 50% point of
+the input edge to OUT at half the supply, with OUT loaded by 100 fF. OUT must
+make no edge before the first step and exactly one after each, or the run is
+voided, so a delay longer than the 2 us hold voids the run rather than
+passing.
+
+``benches/noise.sp`` holds IN at 0.68 V, steps it to 1.07 V at 2.25 us and
+holds it. On each settled level a 1 V pulse with 1 ns edges and a 1 ns top is
+added every 250 ns, positive and negative in turn, four of each. The step
+window runs from the step to the first pulse on the high level, 1.25 us later.
+The bench counts every OUT crossing of half the supply over the whole run and
+subtracts the one expected rising edge. A run without a rising edge in the
+step window is voided, so ``extra_edges`` is never negative. Beside the count
+it prints node A's lowest level under the pulses on 0.68 V and its highest
+under those on 1.07 V, which differ from one mismatch sample to the next while
+the count stays 0.
+
+The pulses come nearest a trip on 1.07 V against the highest falling trip
+(fs_rlow, -40 C) and on 0.68 V against the lowest rising trip (sf_rhigh,
+85 C). The filter passes the largest pulse with low resistors and capacitors,
+which is also where the falling trip is highest. The two noise mismatch rows
+sit at these points, and ``checks/worstpoint.tcl`` checks that each still
+samples the least noise margin of its side.
+
+The cases of both benches are in ``tests/delay.test`` and ``tests/noise.test``.
+
 Results
 -------
 
 Every figure below comes from one whole ``signoff run
-signoff/receiver.toml`` of 2026-12-25 on the schematic of commit 5ec2515. The
+signoff/receiver.toml`` of 2026-12-25 on the schematic of commit ac26650. The
 corner rows ran at nine corners, -40, 25 and 85 C and 2.0, 3.7 and 5.5 V, and
 the mismatch rows with 40 fixed-seed samples at their points. Each item was
 met on the schematic. The rows are open on ``signoff/pending`` only for the
@@ -250,6 +287,18 @@ layout, which is not drawn yet.
      - at most 500 nA
      - 0.39 nA
      - fs_rhigh, 85 C, 5.5 V
+   * - delay_rise
+     - at most 1000 ns
+     - 237.4 ns
+     - fs_rhigh, -40 C, 5.5 V
+   * - delay_fall
+     - at most 1000 ns
+     - 433.1 ns
+     - sf_rhigh, 85 C, 2.0 V
+   * - noise_edges
+     - at most 0
+     - 0
+     - every point
    * - vih_mismatch
      - at most 1.07 V
      - 0.97551 V
@@ -266,6 +315,18 @@ layout, which is not drawn yet.
      - at most 500 nA
      - 0.25 nA
      - tt, 85 C, 5.5 V, sample 4
+   * - delay_rise_mismatch
+     - at most 1000 ns
+     - 162.7 ns
+     - tt, -40 C, 5.5 V, sample 33
+   * - delay_fall_mismatch
+     - at most 1000 ns
+     - 300.8 ns
+     - tt, 85 C, 2.0 V, sample 40
+   * - noise_edges_mismatch
+     - at most 0
+     - 0
+     - every sample
    * - vih_mismatch_fs_rlow
      - at most 1.07 V
      - 1.0237 V
@@ -282,6 +343,34 @@ layout, which is not drawn yet.
      - at least 20 mV
      - 23.74 mV
      - fs_rhigh, -40 C, 2.0 V, sample 23
+   * - delay_fall_mismatch_sf_rhigh
+     - at most 1000 ns
+     - 439.0 ns
+     - sf_rhigh, 85 C, 2.0 V, sample 34
+   * - noise_edges_mismatch_sf_rhigh
+     - at most 0
+     - 0
+     - every sample at sf_rhigh, 85 C
+   * - noise_edges_mismatch_fs_rlow
+     - at most 0
+     - 0
+     - every sample at fs_rlow, -40 C
+   * - noise_margin_low (stretch)
+     - at least 0 mV
+     - 61.67 mV
+     - sf_rhigh, 85 C, 2.0 V
+   * - noise_margin_high (stretch)
+     - at least 0 mV
+     - 41.58 mV
+     - fs_rlow, -40 C, 5.5 V
+   * - noise_margin_low_mismatch_sf_rhigh (stretch)
+     - at least 0 mV
+     - 58.32 mV
+     - sf_rhigh, 85 C, 2.0 V, sample 16
+   * - noise_margin_high_mismatch_fs_rlow (stretch)
+     - at least 0 mV
+     - 39.19 mV
+     - fs_rlow, -40 C, 5.5 V, sample 18
    * - vih_sigma (stretch)
      - at most 5 mV
      - 1.27 mV
@@ -296,13 +385,62 @@ and temperature, and the falling trip by 10 mV to 15 mV. Over temperature the
 rising trip moves by 146 mV to 164 mV at 3.7 V, and the hysteresis grows from
 24.2 mV at the coldest point to 40.6 mV at the hottest.
 
+The falling delay is longest at sf_rhigh, 85 C, 2.0 V, where the falling trip
+lies nearest 0.68 V and the filter's RC is largest, and it stays under half
+the 1000 ns limit there with mismatch. The rising delay is longest at fs_rhigh,
+-40 C, 5.5 V, where a high rising trip meets the larger filter RC. No run gave an extra OUT edge.
+The smallest noise margin, 39.2 mV with mismatch, is on 1.07 V at fs_rlow,
+-40 C, 5.5 V, where the filtered pulse is largest (about 35 mV) and the
+falling trip highest.
+
 The worst-corner mismatch rows sit where the corner run puts each row's worst
-value, and ``checks/worstpoint.tcl`` found all three rows that it checks
-(vih, vil and hysteresis) at their worst points in the same run. Note that the
+value, and ``checks/worstpoint.tcl`` found all six rows that it checks (vih,
+vil, hysteresis, the falling delay and the two noise rows) at their worst
+points in the same run. Note that the
 thick-oxide NMOS is slowest at fs, so the highest rising trip falls at fs_rlow
 and not at ss_rlow, 12 mV higher at -40 C and 5.5 V. ``vih_mismatch_ss_rlow``
 is kept beside the fs_rlow row. The lowest hysteresis falls at fs_rhigh, where
 the row now samples it. ff_rhigh, -40 C, 2.0 V comes within 0.4 mV of it.
+
+Faults
+------
+
+Three faults in ``signoff/receiver.toml`` show that the rows can tell a broken
+receiver from a good one. Each patch under ``tests/faults/`` breaks a copy of
+the schematic, and signoff checks that the named row then fails. Each row
+holds the specification's limit at the one point where the fault must show,
+so a fault costs one run of the trip bench. The figures below are from the
+same run as the results above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - What the patch does
+     - Row and point
+     - Good
+     - Broken
+   * - strap_moved
+     - shorts the coarse strap of R0
+     - vih_strap_point, fs_rlow, -40 C, 5.5 V
+     - 1.0220 V
+     - 1.1633 V
+   * - r2_shorted
+     - ties both ends of R2 to VSS
+     - vih_r2_point, fs_rlow, -40 C, 5.5 V
+     - 1.0220 V
+     - 1.0991 V
+   * - bypass_drain_open
+     - leaves the drain of M2 on a net of its own
+     - hysteresis_bypass_point, fs_rhigh, -40 C, 2.0 V
+     - 24.2 mV
+     - 0 mV
+
+With R2 shorted the second stage's threshold no longer follows VDD, so node A
+must fall further and the rising trip climbs with the supply. With the drain
+of M2 open the first stage has the same pull-up in both directions, and both
+trips meet. The layout will extend the R2 and bypass patches to the drawn
+cells.
 
 Margins to the window
 ---------------------
