@@ -3,6 +3,7 @@
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS = signoff/primitives.toml signoff/receiver.toml
 RECEIVER_VALUES = build/signoff/receiver/spec/values.csv
+CROSSING_JOBS = 2
 
 # Flattened layouts that the ring check must find clean
 #
@@ -99,8 +100,14 @@ worstpoint:
 	tclsh checks/worstpoint.tcl $(RECEIVER_VALUES)
 
 # Run the benches at the crossing corners, after make test
+#
+# The receiver's benches run even when a primitive run fails or misses, so
+# that one pass gives every figure.
 crossings:
-	tclsh analysis/crossings.tcl primitives mos resarray stack mimcap inverter schmitt
+	@status=0; \
+	tclsh analysis/crossings.tcl -j $(CROSSING_JOBS) primitives mos resarray stack mimcap inverter schmitt || status=1; \
+	tclsh analysis/crossings.tcl -j $(CROSSING_JOBS) receiver trip iq delay noise || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build
