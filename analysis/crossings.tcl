@@ -106,10 +106,12 @@ proc kit_header {kit process temp vdd res cap} {
     return $text
 }
 
+# Tell a finite number from anything else
 proc is_number {text} {
     regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
 }
 
+# Join a value and its unit
 proc quantity {value unit} {
     string trim "$value $unit"
 }
@@ -165,8 +167,8 @@ foreach bench $benches {
 
 # Judge one finished run and print its figures
 #
-# A line NAME = VALUE whose value is no number counts as garbled, and so does
-# a judged figure that is missing, because either can hide a miss.
+# A line NAME = VALUE whose value is no number, or a judged figure that is
+# missing, fails the run, because either can hide a miss.
 proc judge {run output status} {
     global limits values
     lassign $run bench name folder

@@ -2,11 +2,13 @@ Crossing corners
 ================
 
 The signed-off corners move process, temperature, supply and the passives
-together. Each block's shortest bench is also run once, outside CI, at the
-crossings that the ranges allow, where these move against each other. You run
-them with ``make crossings`` after ``make test``, because the decks use the
-cells that signoff extracted. The script fails a run that prints no figure or
-an error line.
+together. The short benches of the primitive cells and every bench of the
+receiver are also run once, outside CI, at the crossings that the ranges
+allow, where these move against each other. You run them with ``make
+crossings`` after ``make test``, because the decks use the cells that signoff
+extracted. ``make crossings`` keeps two ngspice runs going at once, each on one
+thread. The script fails a run that prints no figure, an error line or a
+``NAME = VALUE`` line whose value is no number.
 
 Primitive cells
 ---------------
@@ -293,5 +295,279 @@ The MIM capacitance follows the cap corner alone. The three plates gave
 7.936 fF, 923.9 fF and 283.8 fF with cap low and 11.66 fF, 1166 fF and
 367.1 fF with cap high, the same as at the signed-off ff and ss corners.
 
-The receiver's crossings are not run yet, since the receiver is not built
-(release 0.2).
+Receiver
+--------
+
+The receiver has no layout yet, so its four benches run on the schematic
+netlist that signoff writes for each bench. The script reads it from the
+first tt folder of the bench,
+``build/signoff/receiver/spec/BENCH/tt_temp_-40_vdd_2.0/cells.spice``, and
+every folder of a bench holds the same netlist.
+
+Each of the processes ss, ff, sf and fs is run with the resistors high and the
+capacitors low, and with the resistors low and the capacitors high, at -40 C
+and 85 C and at 2.0 V and 5.5 V. These 32 crossings take in slow and cold and
+fast and hot at low supply, and both splits of the input filter, which
+signoff's corners never combine. A 33rd run repeats signoff's ss_rhigh point
+(ss, -40 C, 2.0 V, both passives high) as a cross-check. Every receiver figure is
+held to the limit of its binding row in ``signoff/receiver.limits.toml``. The
+script prints a miss for each figure past its limit, names the crossing
+closest to each limit, and exits 1 after a miss or a failed run.
+
+The figures below were printed by ``make crossings``, which runs ``tclsh
+analysis/crossings.tcl -j 2 receiver trip iq delay noise``, on 2026-12-25 at
+commit c6977bc. It ran on the netlists of the whole ``signoff run -j 2
+signoff/receiver.toml`` made just before it at commit 66168d3, which ended in
+``SIGNOFF OPEN`` with every schematic item passed. The receiver, its parts
+and its benches are the same at both commits.
+
+Every figure stays inside its limit, and no crossing misses. The closest
+crossing to each limit is given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - closest crossing
+     - value
+     - margin
+   * - vih
+     - at most 1.07 V
+     - fs, -40 C, 5.5 V, res low, cap high
+     - 1.0220 V
+     - 48.0 mV
+   * - vil
+     - at least 0.68 V
+     - sf, 85 C, 2.0 V, res high, cap low
+     - 0.7264 V
+     - 46.4 mV
+   * - hysteresis
+     - at least 20 mV
+     - fs, -40 C, 2.0 V, res high, cap low
+     - 24.19 mV
+     - 4.19 mV
+   * - iq
+     - at most 500 nA
+     - fs, 85 C, 5.5 V, res high, cap low
+     - 0.390 nA
+     - 499.6 nA
+   * - rise
+     - at most 1000 ns
+     - fs, -40 C, 5.5 V, res low, cap high
+     - 212.6 ns
+     - 787.4 ns
+   * - fall
+     - at most 1000 ns
+     - sf, 85 C, 2.0 V, res high, cap low
+     - 397.6 ns
+     - 602.4 ns
+   * - extra_edges
+     - at most 0
+     - every crossing
+     - 0
+     - 0
+
+The crossings find no point worse than signoff's corners. The trip points
+and the quiescent current do not depend on the filter capacitor, so each of
+their extremes is the figure of signoff's corner with the same resistors, to
+within the 20 uV steps of the trip search. The hysteresis comes closest to
+its limit, with 24.19 mV at fs, -40 C, 2.0 V and high resistors, where
+signoff's fs_rhigh corner gave 24.2 mV. The delays of a split lie between those
+of signoff's corners with both passives high and both low, because the input
+filter's time constant is longest with both high. The longest rising delay,
+212.6 ns at fs, -40 C, 5.5 V with res low and cap high, is below the 237.4 ns of
+signoff's fs_rhigh corner at that point, and the longest falling delay,
+397.6 ns at sf, 85 C, 2.0 V with res high and cap low, is below the 433.1 ns of
+its sf_rhigh corner.
+
+The ss run gave signoff's values for its ss_rhigh point, -40 C and 2.0 V, to
+every printed digit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - crossing run
+     - signoff
+   * - vih
+     - 0.9807 V
+     - 0.9807 V
+   * - vil
+     - 0.955375 V
+     - 0.955375 V
+   * - hysteresis
+     - 25.325 mV
+     - 25.325 mV
+   * - iq
+     - 0.0221101 nA
+     - 0.0221101 nA
+   * - rise
+     - 192.177 ns
+     - 192.177 ns
+   * - fall
+     - 254.339 ns
+     - 254.339 ns
+   * - extra_edges
+     - 0
+     - 0
+
+The trip bench gives the rising and falling trip points in V and the
+hysteresis in mV.
+
+=======  ========  =======  ====  ====  =======  =======  ===============
+process  temp (C)  VDD (V)  res   cap   vih (V)  vil (V)  hysteresis (mV)
+=======  ========  =======  ====  ====  =======  =======  ===============
+ss       -40       2.0      high  low   0.9807   0.9554   25.32
+ss       -40       5.5      high  low   0.9888   0.9621   26.62
+ss       85        2.0      high  low   0.8216   0.7863   35.21
+ss       85        5.5      high  low   0.8349   0.7980   37.00
+ss       -40       2.0      low   high  1.0000   0.9725   27.52
+ss       -40       5.5      low   high  1.0100   0.9807   29.36
+ss       85        2.0      low   high  0.8489   0.8112   37.72
+ss       85        5.5      low   high  0.8651   0.8248   40.26
+ff       -40       2.0      high  low   0.9336   0.9091   24.53
+ff       -40       5.5      high  low   0.9402   0.9147   25.49
+ff       85        2.0      high  low   0.7677   0.7336   34.08
+ff       85        5.5      high  low   0.7800   0.7448   35.16
+ff       -40       2.0      low   high  0.9524   0.9259   26.58
+ff       -40       5.5      low   high  0.9605   0.9326   27.94
+ff       85        2.0      low   high  0.7944   0.7581   36.30
+ff       85        5.5      low   high  0.8089   0.7709   38.02
+sf       -40       2.0      high  low   0.9199   0.8942   25.64
+sf       -40       5.5      high  low   0.9268   0.9000   26.84
+sf       85        2.0      high  low   0.7620   0.7264   35.62
+sf       85        5.5      high  low   0.7738   0.7366   37.23
+sf       -40       2.0      low   high  0.9396   0.9116   27.95
+sf       -40       5.5      low   high  0.9482   0.9186   29.62
+sf       85        2.0      low   high  0.7898   0.7515   38.26
+sf       85        5.5      low   high  0.8041   0.7635   40.56
+fs       -40       2.0      high  low   0.9942   0.9700   24.19
+fs       -40       5.5      high  low   1.0018   0.9765   25.28
+fs       85        2.0      high  low   0.8262   0.7926   33.65
+fs       85        5.5      high  low   0.8403   0.8053   34.99
+fs       -40       2.0      low   high  1.0127   0.9865   26.14
+fs       -40       5.5      low   high  1.0220   0.9943   27.64
+fs       85        2.0      low   high  0.8525   0.8168   35.73
+fs       85        5.5      low   high  0.8692   0.8314   37.75
+=======  ========  =======  ====  ====  =======  =======  ===============
+
+The iq bench gives the supply current in nA with the input held at 0 V.
+
+=======  ========  =======  ====  ====  =======
+process  temp (C)  VDD (V)  res   cap   iq (nA)
+=======  ========  =======  ====  ====  =======
+ss       -40       2.0      high  low   0.0221
+ss       -40       5.5      high  low   0.1811
+ss       85        2.0      high  low   0.0244
+ss       85        5.5      high  low   0.1889
+ss       -40       2.0      low   high  0.0221
+ss       -40       5.5      low   high  0.1811
+ss       85        2.0      low   high  0.0244
+ss       85        5.5      low   high  0.1889
+ff       -40       2.0      high  low   0.0221
+ff       -40       5.5      high  low   0.2641
+ff       85        2.0      high  low   0.0419
+ff       85        5.5      high  low   0.3619
+ff       -40       2.0      low   high  0.0221
+ff       -40       5.5      low   high  0.2641
+ff       85        2.0      low   high  0.0419
+ff       85        5.5      low   high  0.3619
+sf       -40       2.0      high  low   0.0221
+sf       -40       5.5      high  low   0.2147
+sf       85        2.0      high  low   0.0295
+sf       85        5.5      high  low   0.2266
+sf       -40       2.0      low   high  0.0221
+sf       -40       5.5      low   high  0.2147
+sf       85        2.0      low   high  0.0295
+sf       85        5.5      low   high  0.2266
+fs       -40       2.0      high  low   0.0221
+fs       -40       5.5      high  low   0.2147
+fs       85        2.0      high  low   0.0582
+fs       85        5.5      high  low   0.3902
+fs       -40       2.0      low   high  0.0221
+fs       -40       5.5      low   high  0.2147
+fs       85        2.0      low   high  0.0582
+fs       85        5.5      low   high  0.3902
+=======  ========  =======  ====  ====  =======
+
+The delay bench gives the delays in ns from the middle of each input edge to
+OUT at half VDD.
+
+=======  ========  =======  ====  ====  =========  =========
+process  temp (C)  VDD (V)  res   cap   rise (ns)  fall (ns)
+=======  ========  =======  ====  ====  =========  =========
+ss       -40       2.0      high  low   166.2      245.9
+ss       -40       5.5      high  low   180.1      115.2
+ss       85        2.0      high  low   89.1       311.4
+ss       85        5.5      high  low   95.9       206.2
+ss       -40       2.0      low   high  168.6      188.3
+ss       -40       5.5      low   high  185.1      85.8
+ss       85        2.0      low   high  89.0       238.2
+ss       85        5.5      low   high  96.4       154.4
+ff       -40       2.0      high  low   133.2      252.2
+ff       -40       5.5      high  low   143.5      152.4
+ff       85        2.0      high  low   72.3       377.2
+ff       85        5.5      high  low   79.2       275.7
+ff       -40       2.0      low   high  130.8      194.8
+ff       -40       5.5      low   high  141.7      110.4
+ff       85        2.0      low   high  72.2       280.1
+ff       85        5.5      low   high  79.2       202.6
+sf       -40       2.0      high  low   120.1      255.1
+sf       -40       5.5      high  low   128.1      150.1
+sf       85        2.0      high  low   67.2       397.6
+sf       85        5.5      high  low   72.9       278.0
+sf       -40       2.0      low   high  118.4      197.7
+sf       -40       5.5      low   high  127.0      113.2
+sf       85        2.0      low   high  67.9       290.9
+sf       85        5.5      low   high  73.8       201.8
+fs       -40       2.0      high  low   187.4      242.9
+fs       -40       5.5      high  low   205.7      121.1
+fs       85        2.0      high  low   95.1       305.4
+fs       85        5.5      high  low   103.5      210.5
+fs       -40       2.0      low   high  191.0      183.5
+fs       -40       5.5      low   high  212.6      90.6
+fs       85        2.0      low   high  94.1       234.5
+fs       85        5.5      low   high  102.9      157.2
+=======  ========  =======  ====  ====  =========  =========
+
+The noise bench counted no extra OUT edge at any crossing. Its count printed
+-1.1e-16 at four crossings, which is rounding in the bench's edge sum and is
+given as 0.
+
+=======  ========  =======  ====  ====  ===========
+process  temp (C)  VDD (V)  res   cap   extra_edges
+=======  ========  =======  ====  ====  ===========
+ss       -40       2.0      high  low   0
+ss       -40       5.5      high  low   0
+ss       85        2.0      high  low   0
+ss       85        5.5      high  low   0
+ss       -40       2.0      low   high  0
+ss       -40       5.5      low   high  0
+ss       85        2.0      low   high  0
+ss       85        5.5      low   high  0
+ff       -40       2.0      high  low   0
+ff       -40       5.5      high  low   0
+ff       85        2.0      high  low   0
+ff       85        5.5      high  low   0
+ff       -40       2.0      low   high  0
+ff       -40       5.5      low   high  0
+ff       85        2.0      low   high  0
+ff       85        5.5      low   high  0
+sf       -40       2.0      high  low   0
+sf       -40       5.5      high  low   0
+sf       85        2.0      high  low   0
+sf       85        5.5      high  low   0
+sf       -40       2.0      low   high  0
+sf       -40       5.5      low   high  0
+sf       85        2.0      low   high  0
+sf       85        5.5      low   high  0
+fs       -40       2.0      high  low   0
+fs       -40       5.5      high  low   0
+fs       85        2.0      high  low   0
+fs       85        5.5      high  low   0
+fs       -40       2.0      low   high  0
+fs       -40       5.5      low   high  0
+fs       85        2.0      low   high  0
+fs       85        5.5      low   high  0
+=======  ========  =======  ====  ====  ===========

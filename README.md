@@ -31,7 +31,7 @@ A cell that holds subcells (a stage, a ringed device, a block) is also flattened
 
 `make test` runs the tcltest suite through `tclsh tests/run.tcl`. The driver starts each `tests/*.test` file in its own Magic process and run folder (`build/tests/NAME`), as many at once as the machine has cores (set `OLITRIP_JOBS` to change that), and ends with the line `N passed, N failed`. A set-up error, such as an unset `PDK_ROOT` or a missing `signoff/pending`, is no test result, so the driver prints it and exits 2 without a count. `make test` then runs the guard-ring check on the ringed block and the ringed stages (see Checking the guard rings) and `signoff run` on `signoff/primitives.toml` and on `signoff/receiver.toml`, each of them whole, then the worst-point check on the receiver's values (see Checking the worst points), and last the threshold study. `signoff/primitives.toml` must end in `SIGNOFF PASS`. The receiver run ends in `SIGNOFF OPEN` for now, because the receiver has no layout, delay or noise bench yet. The report of each run is written to `build/signoff/NAME/report.json`.
 
-`make crossings` runs the short benches once more at the crossing corners, where process, temperature, supply and the passives move against each other. It is not part of CI and needs the extraction of a `make test` run. Its figures are recorded in `doc/crossings.rst`.
+`make crossings` runs the short benches of the primitive cells and every bench of the receiver once more at the crossing corners, where process, temperature, supply and the passives move against each other, with two ngspice runs at a time. It holds the receiver's figures to the receiver's limits and fails when one misses. It is not part of CI and needs the extraction of a `make test` run. Its figures are recorded in `doc/crossings.rst`.
 
 CI runs `.ci/run`. It updates the Debian package lists and installs the packages that it uses (make, patch, tcl, tcl8.6 and gnuplot-nox), checks that Magic, Netgen, ngspice, KLayout and signoff are on the path, runs `make test` with an empty HOME and prints `signoff/pending`.
 
