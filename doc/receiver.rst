@@ -519,7 +519,43 @@ The same deck also runs the delay bench's falling step on the whole receiver
 and splits it where F crosses vil and where node A crosses VA_trip. The split
 is printed beside the estimate and is not judged.
 
-RESULTS_PLACEHOLDER
+The run below is ``make delay-hand`` of 2026-12-25 at commit 230b6bd, on the
+schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Inputs
+     - Hand estimate
+     - Split of the simulated step
+   * - filter
+     - 39.895 kOhm x (2.0406 pF + 0.5870 pF) x ln(390 mV / 64.80 mV), with
+       vil = 0.74480 V
+     - 188.2 ns
+     - 211.7 ns
+   * - node A
+     - 2305.5 kOhm x 13.312 fF x ln((5.5 V - 0.0906 V) / (5.5 V - 4.6988 V))
+     - 58.6 ns
+     - 78.4 ns
+   * - stages 2 to 4
+     - simulated, node A driven
+     - 12.3 ns
+     - 20.3 ns
+   * - total
+     -
+     - 259.1 ns
+     - 310.3 ns
+   * - delay bench, ``fall``
+     -
+     - 310.3 ns
+     -
+   * - ratio of the fall to the estimate
+     - band 0.7 to 1.4
+     - 1.197
+     -
+
+The fall is 1.197 times the estimate, inside the band.
 
 The filter part is the largest, and it is the one that the budget must get
 right. Without M0's gate the filter's RC would be 81.4 ns and the estimate
