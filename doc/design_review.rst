@@ -191,10 +191,10 @@ names the part and the release that brings it.
        to the worst points that the corner run found (rows 16 and 19):
        ``vih_mismatch_fs_rlow``, ``vil_mismatch_sf_rhigh`` and
        ``hysteresis_mismatch_fs_rhigh``, with ``vih_mismatch_ss_rlow`` kept
-       beside them. Each was met on the schematic in the run of 2026-12-25
-       (``doc/receiver.rst``), the worst being 1.0237 V, 0.72305 V and
-       23.74 mV. Not built yet: ``delay_fall_mismatch_sf_rhigh``, whose delay
-       bench comes later in release 0.2, and every row on the layout.
+       beside them, and ``delay_fall_mismatch_sf_rhigh`` at the longest fall.
+       Each was met on the schematic in the run of 2026-12-25 at commit
+       ac26650 (``doc/receiver.rst``), the worst being 1.0237 V, 0.72305 V,
+       23.74 mV and 439.0 ns. Not built yet: every row on the layout.
    * - 11
      - The inverter and Schmitt cells cannot be ringed. In
        ``olitrip_inv_strong`` the NMOS and PMOS diffusions are 1.27 um apart
