@@ -3,6 +3,7 @@
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS = signoff/primitives.toml signoff/receiver.toml
 RECEIVER_VALUES = build/signoff/receiver/spec/values.csv
+BENCH_RUNS = build/signoff
 
 # Flattened layouts that the ring check must find clean
 #
@@ -16,7 +17,7 @@ RINGED = build/flat/olitrip_ringed_block.mag \
 	build/flat/olitrip_schmitt_ringed_wide.mag \
 	build/flat/olitrip_schmitt_ringed_narrow.mag
 
-.PHONY: all cells receiver hold-study fit strap-study delay-hand study test unit ringcheck ringcheck-blocks signoff worstpoint crossings clean
+.PHONY: all cells receiver hold-study fit strap-study delay-hand study test unit ringcheck ringcheck-blocks signoff worstpoint crossings bench-time clean
 
 all: cells receiver
 
@@ -107,6 +108,11 @@ worstpoint:
 # Run the benches at the crossing corners, after make test
 crossings:
 	tclsh analysis/crossings.tcl primitives mos resarray stack mimcap inverter schmitt
+
+# Count the bench runs of the last sign-off, time a sample of each bench once
+# more and project the bench time of sign-off on two cores, after make test
+bench-time:
+	tclsh analysis/bench_time.tcl --runs $(BENCH_RUNS) $(notdir $(basename $(CONFIGS)))
 
 clean:
 	rm -rf build

@@ -1,0 +1,10 @@
+* run at tt, 3.7 V
+.param bottom=1k
+.include nosuch.spice
+Xdut vdd out divider
+Vdd vdd 0 3.7
+.control
+op
+echo "half = $&v(out)"
+.endc
+.end
