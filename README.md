@@ -37,6 +37,29 @@ CI runs `.ci/run`. It updates the Debian package lists and installs the packages
 
 If you run ngspice on the kit models yourself, outside signoff, put `set ngbehavior=hsa` and `set num_threads=1` in a `.spiceinit` beside the deck. Do not give a `.param` the name of a BSIM model parameter, because names such as `ln` and `wn` break the kit's MOS models with undefined-parameter errors.
 
+### Bench run time
+
+`make bench-time` measures what the benches of sign-off cost and projects that cost onto a CI machine with two cores. Run it after `make test`, because it reads the run folders that the last `signoff run` of `primitives` and `receiver` left in `build/signoff/NAME`. It counts the run folders of each bench under `spec/`, and the fault runs under `faults/` with their bench. It then runs the first, middle and last folder of each bench, in dictionary order, once more and one at a time. Each of these runs is made in a copy under `build/bench_time` with `set ngbehavior=hsa` and `set num_threads=1` in its `.spiceinit`, and the user CPU seconds of ngspice are read from `/usr/bin/time` (Debian package `time`). The total of a bench costs every run at the mean of its sample, and the projection is the sum over all benches divided by two. It leaves out DRC, LVS, extraction, the builds of the fault copies and the tcltest suite. To read the run folders of another checkout, copy them and pass `BENCH_RUNS=DIR`.
+
+Every bench run must take less than 3 CPU seconds on the extracted netlist (the bounce run less than 10), and the largest run of each sample is judged against that budget. The target exits 1 when a bench is over its budget. It stops with exit 2 when sign-off has not run or did not finish, when a run folder has no `run.sp`, when ngspice prints an error or no figure, and when a time cannot be read.
+
+The table below was printed on 2026-12-25 by `analysis/bench_time.tcl` of commit 5409a89. It read copies of the receiver folders of `signoff run signoff/receiver.toml` at commit ac26650, and of the primitives folders of the last primitives run before it, whose benches, cells and faults are the same at ac26650. Other simulations shared the machine during the run, so a single time can move by a few tenths of a second from one timing to the next.
+
+| configuration | bench | runs | fault runs | mean CPU s | largest CPU s | total CPU s | budget |
+|---|---|---|---|---|---|---|---|
+| primitives | inverter | 6 | 3 | 1.44 | 1.91 | 13.0 | under |
+| primitives | mimcap | 3 | 0 | 0.15 | 0.16 | 0.4 | under |
+| primitives | mos | 3 | 3 | 0.33 | 0.40 | 2.0 | under |
+| primitives | resarray | 3 | 3 | 0.28 | 0.33 | 1.7 | under |
+| primitives | schmitt | 6 | 0 | 0.82 | 0.90 | 4.9 | under |
+| primitives | stack | 3 | 3 | 0.19 | 0.21 | 1.2 | under |
+| receiver | delay | 321 | 0 | 0.91 | 1.17 | 292.1 | under |
+| receiver | iq | 241 | 0 | 0.33 | 0.34 | 79.5 | under |
+| receiver | noise | 401 | 0 | 1.20 | 1.31 | 479.9 | under |
+| receiver | trip | 561 | 3 | 6.03 | 6.14 | 3399.0 | over |
+
+The 1563 runs cost 4274 CPU s (71.2 CPU minutes) in all, which projects to 35.6 minutes on two cores. The trip bench holds four fifths of that time. Note that it already takes about 6 CPU s a run on the schematic, twice its budget, before the extracted netlist adds its parasitics. A timed `.ci/run` on two cores has not been recorded yet.
+
 ## Drawing a cell
 
 Start Magic with the kit's rc file:
