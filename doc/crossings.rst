@@ -316,8 +316,8 @@ closest to each limit, and exits 1 after a miss or a failed run.
 
 The figures below were printed by ``make crossings``, which runs ``tclsh
 analysis/crossings.tcl -j 2 receiver trip iq delay noise``, on 2026-12-25 at
-commit c6977bc. It ran on the netlists of the whole ``signoff run -j 2
-signoff/receiver.toml`` made just before it at commit 66168d3, which ended in
+commit 230b6bd. It ran on the netlists of the whole ``signoff run -j 4
+signoff/receiver.toml`` made just before it at commit ac26650, which ended in
 ``SIGNOFF OPEN`` with every schematic item passed. The receiver, its parts
 and its benches are the same at both commits.
 
@@ -367,7 +367,20 @@ crossing to each limit is given below.
      - every crossing
      - 0
      - 0
+   * - noise_margin_low
+     - at least 0 mV (stretch)
+     - sf, 85 C, 2.0 V, res high, cap low
+     - 57.45 mV
+     - 57.45 mV
+   * - noise_margin_high
+     - at least 0 mV (stretch)
+     - fs, -40 C, 5.5 V, res low, cap high
+     - 47.30 mV
+     - 47.30 mV
 
+The script judges the seven figures of the binding rows. The two noise
+margins of the trip bench are printed and not judged by the script, and the
+last two lines of the table were read from its output.
 The crossings find no point worse than signoff's corners. The trip points
 and the quiescent current do not depend on the filter capacitor, so each of
 their extremes is the figure of signoff's corner with the same resistors, to
@@ -380,6 +393,14 @@ filter's time constant is longest with both high. The longest rising delay,
 signoff's fs_rhigh corner at that point, and the longest falling delay,
 397.6 ns at sf, 85 C, 2.0 V with res high and cap low, is below the 433.1 ns of
 its sf_rhigh corner.
+
+The noise margin on 0.68 V is the one figure that a split makes worse than
+signoff's corners. With the resistors high and the capacitor low, the rising
+trip is as low as at sf_rhigh while the filter passes a larger pulse, and the
+margin falls to 57.45 mV against 61.67 mV at sf_rhigh, 85 C, 2.0 V. No noise
+run of the crossings gave an extra edge. On 1.07 V the split is better than
+signoff's fs_rlow corner (47.30 mV against 41.58 mV), because the low
+resistors that raise the falling trip come with the larger capacitor there.
 
 The ss run gave signoff's values for its ss_rhigh point, -40 C and 2.0 V, to
 every printed digit.
@@ -531,9 +552,7 @@ fs       85        2.0      low   high  94.1       234.5
 fs       85        5.5      low   high  102.9      157.2
 =======  ========  =======  ====  ====  =========  =========
 
-The noise bench counted no extra OUT edge at any crossing. Its count printed
--1.1e-16 at four crossings, which is rounding in the bench's edge sum and is
-given as 0.
+The noise bench counted no extra OUT edge at any crossing.
 
 =======  ========  =======  ====  ====  ===========
 process  temp (C)  VDD (V)  res   cap   extra_edges
