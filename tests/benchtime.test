@@ -107,6 +107,16 @@ test benchtime-given-garbled {a given time that is not a number fails before the
         [lindex [split [string trim $output] \n] end]
 } -result {2 0 {bench-time: cannot time: trip: time '3.0l' is not a number of seconds}}
 
+# Recorded timing of the sign-off runs
+#
+# The trip bench took about 6 CPU s a run at ac26650, so this case fails and
+# stands as a listed miss until the bench is made cheaper and timed again.
+test benchtime-recorded {every bench of the recorded timing at ac26650 stays within its budget} -body {
+    lassign [run_script [list --given [case recorded_ac26650]]] status output
+    puts [lindex [split [string trim $output] \n] end]
+    set status
+} -result 0
+
 test benchtime-given-missing {a given file that does not exist fails} -body {
     lindex [run_script [list --given [file join $run_folder nothing.txt]]] 0
 } -result 2
