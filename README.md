@@ -33,7 +33,7 @@ A cell that holds subcells (a stage, a ringed device, a block) is also flattened
 
 `make crossings` runs the short benches of the primitive cells and every bench of the receiver once more at the crossing corners, where process, temperature, supply and the passives move against each other, with two ngspice runs at a time. It holds the receiver's figures to the receiver's limits and fails when one misses. It is not part of CI and needs the extraction of a `make test` run. Its figures are recorded in `doc/crossings.rst`.
 
-CI runs `.ci/run`. It updates the Debian package lists and installs the packages that it uses (make, patch, tcl, tcl8.6 and gnuplot-nox), checks that Magic, Netgen, ngspice, KLayout and signoff are on the path, runs `make test` with an empty HOME and prints `signoff/pending`.
+CI runs `.ci/run`. It updates the Debian package lists and installs the packages that it uses (make, patch, tcl, tcl8.6, gnuplot-nox and time, whose `/usr/bin/time` the bench-time tests read), checks that Magic, Netgen, ngspice, KLayout and signoff are on the path, runs `make test` with an empty HOME and prints `signoff/pending`.
 
 If you run ngspice on the kit models yourself, outside signoff, put `set ngbehavior=hsa` and `set num_threads=1` in a `.spiceinit` beside the deck. Do not give a `.param` the name of a BSIM model parameter, because names such as `ln` and `wn` break the kit's MOS models with undefined-parameter errors.
 
