@@ -45,14 +45,7 @@ proc delayhand::read_log {bench path} {
     }
     set figures [dict create]
     foreach name [dict get $needs $bench] {
-        set lines [regexp -all -inline -line "^$name\\s*=\\s*(\\S*)\\s*\$" $text]
-        if {[llength $lines] != 2} {
-            error "delayhand: the $bench log prints $name [expr {[llength $lines] / 2}] times, not once"
-        }
-        set value [lindex $lines 1]
-        if {![hand::number $value]} {
-            error "delayhand: the $bench log prints $name = '$value', which is not a number"
-        }
+        set value [hand::figure_once $text $name delayhand "the $bench log"]
         dict set figures $name [expr {double($value)}]
     }
     return $figures

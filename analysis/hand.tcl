@@ -58,6 +58,22 @@ proc hand::number {text} {
     return [expr {abs(double($text)) < Inf}]
 }
 
+# Read one figure that a run log prints exactly once, as NAME = VALUE
+#
+# The errors begin with the caller's prefix and name the log as the caller
+# words it.
+proc hand::figure_once {text name prefix what} {
+    set lines [regexp -all -inline -line "^$name\\s*=\\s*(\\S*)\\s*\$" $text]
+    if {[llength $lines] != 2} {
+        error "$prefix: $what prints $name [expr {[llength $lines] / 2}] times, not once"
+    }
+    set value [lindex $lines 1]
+    if {![number $value]} {
+        error "$prefix: $what prints $name = '$value', which is not a number"
+    }
+    return $value
+}
+
 # Read a fit file into a dict, in the units of the parameter list
 #
 # Blank lines and lines starting with # are skipped. Every other line must be

@@ -36,15 +36,7 @@ proc study::open_loop {text} {
 
 # Read one figure that a run log prints once, as NAME = VALUE
 proc study::figure {text name log} {
-    set lines [regexp -all -inline -line "^$name\\s*=\\s*(\\S+)" $text]
-    if {[llength $lines] != 2} {
-        error "study: $log prints $name [expr {[llength $lines] / 2}] times, not once"
-    }
-    set value [lindex $lines 1]
-    if {![hand::number $value]} {
-        error "study: $log prints $name = '$value', which is not a number"
-    }
-    return $value
+    return [hand::figure_once $text $name study $log]
 }
 
 # Read the figures of every supply from the run logs of one bench
