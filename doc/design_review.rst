@@ -155,9 +155,12 @@ names the part and the release that brings it.
      - Bounce is measured in a narrow window around each quiet trip point.
        Each electrical fault names a project row at its one point.
        ``make bench-time`` projects the whole CI run.
-     - Not built yet: ``make bench-time`` and the receiver benches that it
-       projects, with a timed ``.ci/run`` on two cores beside the projection,
-       release 0.2.
+     - ``make bench-time`` (``analysis/bench_time.tcl``) counts the runs of
+       each bench in the last sign-off runs, times a sample of them and
+       projects the bench time on two cores, and ``README.md`` records its
+       table beside a timed ``.ci/run``. The trip bench is over its per-run
+       budget already on the schematic, which ``tests/benchtime.test`` keeps
+       as a listed miss. Not built yet: the bounce bench, release 0.2.
    * - 9
      - The noise bench counts only OUT edges outside the step window. If the
        rising OUT edge couples through M2 and the feedback wire back into

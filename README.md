@@ -432,7 +432,7 @@ The receiver has four benches:
 | `benches/delay.sp` | the rising and falling delays, from the 50% point of a 10 ns input edge between 0.68 V and 1.07 V to OUT at half the supply |
 | `benches/noise.sp` | extra_edges, every OUT edge of a run with 1 V pulses on both held levels less the one expected step edge |
 
-The delay bench voids its run unless OUT makes exactly one edge after each step and none before them, and the noise bench voids its run when the expected step edge is missing, so neither figure can pass by being short. `signoff run signoff/receiver.toml` runs all four over every corner and the mismatch samples, which takes about 12 minutes on 8 cores. While you work on the design, run one bench at a few points:
+The delay bench voids its run unless OUT makes exactly one edge after each step and none before them, and the noise bench voids its run when the expected step edge is missing, so neither figure can pass by being short. `signoff run signoff/receiver.toml` runs all four over every corner and the mismatch samples, which took 18 minutes with `-j 4` at commit ac26650. While you work on the design, run one bench at a few points:
 
     signoff sim signoff/receiver.toml trip --schematic --corner fs_rlow --samples 0 --at temp=-40 --at vdd=5.5
 
