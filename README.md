@@ -58,7 +58,7 @@ The table below was printed on 2026-12-25 by `analysis/bench_time.tcl` of commit
 | receiver | noise | 401 | 0 | 1.20 | 1.31 | 479.9 | under |
 | receiver | trip | 561 | 3 | 6.03 | 6.14 | 3399.0 | over |
 
-The 1563 runs cost 4274 CPU s (71.2 CPU minutes) in all, which projects to 35.6 minutes on two cores. The trip bench holds four fifths of that time. Note that it already takes about 6 CPU s a run on the schematic, twice its budget, before the extracted netlist adds its parasitics. The sampled times of a later timing of the same runs are kept in `tests/cases/benchtime/recorded_ac26650.txt`, and the test `benchtime-recorded` holds them to the budget. It fails on the trip bench and stands as a listed miss on `signoff/pending` until the bench is made cheaper and timed again. A timed `.ci/run` on two cores has not been recorded yet.
+The 1563 runs cost 4274 CPU s (71.2 CPU minutes) in all, which projects to 35.6 minutes on two cores. The trip bench holds four fifths of that time. Note that it already takes about 6 CPU s a run on the schematic, twice its budget, before the extracted netlist adds its parasitics. The sampled times of a later timing of the same runs are kept in `tests/cases/benchtime/recorded_ac26650.txt`, and the test `benchtime-recorded` holds them to the budget. It fails on the trip bench and stands as a listed miss on `signoff/pending` until the bench is made cheaper and timed again. A timed `.ci/run` on a clean clone at commit 25f9e4e, held to two cores with `taskset` and with an empty HOME, took 41.1 minutes on 2026-12-25, of which the receiver's spec check took 34.8 minutes beside the projected 35.6 minutes of bench time.
 
 ## Drawing a cell
 
