@@ -21,8 +21,8 @@ Vin in 0 pwl(0 {v_low} {t_start} {v_low} {t_start + t_edge} {v_high}
 .control
 option noinit
 
-* Find the operating point by source stepping alone, as the trip bench does,
-* and integrate with gear and tight tolerances
+* Find the operating point by source stepping alone, as the trip bench does
+* for its ramp, and integrate with gear and tight tolerances
 option noopiter gminsteps=0
 option method=gear reltol=1e-4 trtol=1
 

@@ -27,8 +27,8 @@ Vhigh_down in high_up pulse(0 -1 {t_high + t_period} 1n 1n 1n {2 * t_period} 4)
 .control
 option noinit
 
-* Find the operating point by source stepping alone, as the trip bench does,
-* and integrate with gear and tight tolerances
+* Find the operating point by source stepping alone, as the trip bench does
+* for its ramp, and integrate with gear and tight tolerances
 option noopiter gminsteps=0
 option method=gear reltol=1e-4 trtol=1
 

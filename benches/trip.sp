@@ -37,16 +37,16 @@ Vpulse pulse_top 0 pulse(0 {pulse_height} {t_pulse} 1n 1n 1n 1 1)
 .control
 option noinit
 
-* Find each operating point by source stepping alone, which brings the
+* Find the ramp's operating point by source stepping alone, which brings the
 * supply up as a power-up does. A plain Newton start can throw a resistor's
 * voltage coefficient out of range and print an error, and gmin stepping can
 * settle on a state with the second stage above VDD.
 option noopiter gminsteps=0
 
-* Integrate with gear and tight tolerances. At 5.5 V the fast edges of the
-* last stages make trapezoidal steps of 40 ns ring into extra OUT edges, and
-* with the default reltol a Newton step there can land on a false state with
-* node A far above VDD.
+* Integrate the ramp with gear and tight tolerances. At 5.5 V the fast edges
+* of the last stages make trapezoidal steps of 40 ns ring into extra OUT
+* edges, and with the default reltol a Newton step there can land on a false
+* state with node A far above VDD.
 option method=gear reltol=1e-4 trtol=1
 
 * Ramp up and down once
@@ -188,6 +188,11 @@ foreach rising 1 0
     end
     let volts = $level * 1e-5
     set volts = "$&volts"
+
+    * Note that reset reloads the circuit with ngspice's default options, so
+    * every trial and noise run is integrated trapezoidally with the default
+    * tolerances from a plain Newton operating point. A false state that this
+    * lets through shows in the node-A watch below or in the fine re-holds.
     alterparam mode = 1
     alterparam v_from = $from
     alterparam v_level = $volts

@@ -220,9 +220,22 @@ stand-in cases check both margins against an RC filter integrated apart from
 ngspice.
 
 ``benches/iq.sp`` holds IN at 0 V and prints the current into VDD in nA at the
-operating point. Both benches find their operating points by source stepping
-alone, which brings the supply up as a power-up does, because the plain
-Newton start and gmin stepping can stop on a false state of this circuit.
+operating point. It finds its operating point by source stepping alone, which
+brings the supply up as a power-up does, because the plain Newton start and
+gmin stepping can stop on a false state of this circuit. The trip bench does
+the same for its ramp, which it integrates with gear and a reltol of 1e-4.
+
+Note that these options of the trip bench hold for its ramp alone. Each trial
+reloads the circuit with ``reset``, which restores ngspice's default options,
+so the trials and the noise runs are integrated trapezoidally with the default
+tolerances and start from a plain Newton operating point. This was found
+after the runs above, and the bench is unchanged. In the runs of the
+receiver's sign-off points at commit 797f969, two trials reached node A far
+above VDD and were caught by the node-A watch and repeated with 5 ns steps.
+In a comparison on a few of those points, setting the options again after
+each reset moved no trip by more than 0.03 mV and cost about a third more CPU
+time a run. Those comparison runs were made outside the project's build and
+are not committed.
 
 Measuring the delay and the noise
 ---------------------------------
