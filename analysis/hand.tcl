@@ -274,15 +274,7 @@ proc hand::log_figures {text} {
     variable reported
     set figures {}
     foreach {name unit meaning} [concat $parameters $reported] {
-        set lines [regexp -all -inline -line "^$name\\s*=\\s*(\\S*)\\s*\$" $text]
-        if {[llength $lines] != 2} {
-            error "hand: the fit log prints $name [expr {[llength $lines] / 2}] times, not once"
-        }
-        set value [lindex $lines 1]
-        if {![number $value]} {
-            error "hand: the fit log prints $name = '$value', which is not a number"
-        }
-        lappend figures $name $value
+        lappend figures $name [figure_once $text $name hand "the fit log"]
     }
     return $figures
 }
