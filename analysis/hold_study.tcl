@@ -17,12 +17,12 @@ namespace eval hold {
 
 # Give back the hold of the bench deck and the deck with the hold scaled
 proc hold::scaled {text factor} {
-    if {[regexp -all {t_trial=([0-9.]+)u} $text] != 1} {
-        error "hold: the trip bench must set t_trial once, in us"
+    if {[regexp -all {t_hold=([0-9.]+)u} $text] != 1} {
+        error "hold: the trip bench must set t_hold once, in us"
     }
-    regexp {t_trial=([0-9.]+)u} $text -> hold
+    regexp {t_hold=([0-9.]+)u} $text -> hold
     set scaled [expr {$hold * $factor}]
-    return [list $hold [regsub {t_trial=[0-9.]+u} $text "t_trial=${scaled}u"]]
+    return [list $hold [regsub {t_hold=[0-9.]+u} $text "t_hold=${scaled}u"]]
 }
 
 # Read the trips from the run logs, keyed by bench, corner and supply

@@ -83,18 +83,18 @@ test hold-twice-printed {a log that prints a trip twice fails} -body {
 } -result 1
 
 test hold-scaled {the hold is doubled in the deck} -body {
-    lassign [hold::scaled ".param v_from=0.5 t_step=0.2u t_trial=5u\n" 2] hold text
+    lassign [hold::scaled ".param v_from=0.5 t_step=0.2u t_hold=5u\n" 2] hold text
     list $hold [string trim $text]
-} -result {5 {.param v_from=0.5 t_step=0.2u t_trial=10u}}
+} -result {5 {.param v_from=0.5 t_step=0.2u t_hold=10u}}
 
 test hold-scaled-missing {a deck without its hold fails} -body {
     catch {hold::scaled ".param t_step=0.5u\n" 2} message
     set message
-} -result {hold: the trip bench must set t_trial once, in us}
+} -result {hold: the trip bench must set t_hold once, in us}
 
 test hold-scaled-twice {a deck that sets the hold twice fails} -body {
-    catch {hold::scaled ".param t_trial=5u\n.param t_trial=6u\n" 2} message
+    catch {hold::scaled ".param t_hold=5u\n.param t_hold=6u\n" 2} message
     set message
-} -result {hold: the trip bench must set t_trial once, in us}
+} -result {hold: the trip bench must set t_hold once, in us}
 
 finish

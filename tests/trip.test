@@ -15,6 +15,31 @@ proc trip_run {case vdd} {
     return [run_bench trip trip_${case}_$vdd "trip bench on the $case stand-in" $header]
 }
 
+# Run a copy of benches/trip.sp with one line replaced on the good stand-in
+proc trip_run_changed {name old new} {
+    set bench [file join $::project_root benches trip.sp]
+    set channel [open $bench]
+    set text [read $channel]
+    close $channel
+    if {[string first $old $text] < 0} {
+        error "benches/trip.sp has no line '$old'"
+    }
+    set lines [split [string map [list $old $new] $text] \n]
+    set path [file join $::project_root tests cases trip good.spice]
+    set header ".param vdd=3.7\n.temp 25\n.include $path\n"
+    set deck "* trip bench with $name\n$header[join [lrange $lines 1 end] \n]"
+    return [run_ngspice trip_$name $deck]
+}
+
+# Give back the first bracket of one trip from the bench's output, in V
+proc first_bracket {output direction} {
+    set pattern "trip: the $direction trip is first sought from (\\S+) V to (\\S+) V"
+    if {![regexp $pattern $output -> low high]} {
+        error "the output names no first $direction bracket"
+    }
+    return [list $low $high]
+}
+
 # Give back the lines of an output that begin with a prefix
 proc lines_beginning {output prefix} {
     set found {}
@@ -89,11 +114,13 @@ test trip-good-stand-in {the clean stand-in starts low at 0.5 V and high at 1.2 
 # case switches OUT within one step of the ramp.
 set pulse_peak [filtered_peak]
 foreach {case vdd rising falling} {
-    good       2.0  0.90   0.87
-    good       3.7  0.90   0.87
-    good       5.5  0.90   0.87
-    good_fast  3.7  0.903  0.873
-    flat       3.7  0.90   0.90
+    good         2.0  0.90   0.87
+    good         3.7  0.90   0.87
+    good         5.5  0.90   0.87
+    good_fast    3.7  0.903  0.873
+    flat         3.7  0.90   0.90
+    lag_rising   3.7  0.90   0.87
+    lag_falling  3.7  0.90   0.87
 } {
     set name trip-[string map {_ -} $case]-$vdd
     test $name "the bench gives the $case stand-in's own trips and noise margins at $vdd V, within 0.05 mV" -body {
@@ -122,6 +149,41 @@ foreach {case vdd rising falling} {
     } -result {{} vih 1 vil 1 hysteresis 1 noise_margin_low 1 noise_margin_high 1}
 }
 
+# Find trips that the first brackets miss
+#
+# The slow rising OUT of lag_rising puts both trips below their first
+# brackets, and the slow falling OUT of lag_falling puts the falling trip
+# above its first bracket. The flat stand-in's falling trip lies exactly at
+# the end of its first bracket, which stops at the rising trip.
+test trip-missed-low {both first brackets of lag_rising lie above their trips, and both trips are found} -body {
+    set output [trip_run lag_rising 3.7]
+    set found [figures $output]
+    lassign [first_bracket $output rising] rise_low rise_high
+    lassign [first_bracket $output falling] fall_low fall_high
+    puts "trip: lag_rising is first sought from $rise_low V and from $fall_low V"
+    list [expr {$rise_low > 0.90}] [expr {$fall_low > 0.87}] \
+        [expr {abs([dict get $found vih] - 0.90) < 5e-5}] \
+        [expr {abs([dict get $found vil] - 0.87) < 5e-5}]
+} -result {1 1 1 1}
+
+test trip-missed-high {the first falling bracket of lag_falling lies below its trip, and the trip is found} -body {
+    set output [trip_run lag_falling 3.7]
+    set found [figures $output]
+    lassign [first_bracket $output falling] fall_low fall_high
+    puts "trip: lag_falling's falling trip is first sought up to $fall_high V"
+    list [expr {$fall_high < 0.87}] [expr {abs([dict get $found vil] - 0.87) < 5e-5}]
+} -result {1 1}
+
+test trip-at-bracket-end {the flat stand-in's falling trip lies at the end of its first bracket and is found} -body {
+    set output [trip_run flat 2.0]
+    set found [figures $output]
+    lassign [first_bracket $output falling] fall_low fall_high
+    set vih [dict get $found vih]
+    puts "trip: flat's falling trip is first sought up to $fall_high V, with vih = $vih V"
+    list [expr {$fall_high >= $vih - 1e-9 && $fall_high - $vih < 1e-5 - 1e-9}] \
+        [expr {abs([dict get $found vil] - 0.90) < 5e-5}]
+} -result {1 1}
+
 # Void the run on every bad stand-in
 #
 # Each row gives the case, a word that the error line must hold to show which
@@ -133,8 +195,12 @@ foreach {case word about} {
     twice         edges    {OUT switches twice on each ramp}
     returns       edges    {OUT switches and returns on each ramp}
     crossed       crossing {the ramp reads the rising trip below the falling one}
-    bracket       bracket  {the trips at zero rate lie outside the ramp's crossings}
-    bracket_wide  {below the falling} {the trips at zero rate lie outside the ramp's crossings, with wide hysteresis}
+    bracket       crossing {the trips at zero rate lie outside the ramp's crossings}
+    bracket_wide  leads    {the trips at zero rate lie outside the ramp's crossings, with wide hysteresis}
+    relaxes       leads    {OUT falls back while a level is held}
+    creeps        {below its widest} {a held level far below the ramp's crossings switches OUT}
+    droops        {above its widest} {a held level far above the ramp's crossings switches OUT low}
+    inverted      {below the falling} {the held rising trip lies below the held falling one}
 } {
     set name trip-[string map {_ -} $case]
     test $name "the bench voids the run when $about" -body {
@@ -148,6 +214,23 @@ foreach {case word about} {
             puts "trip: $case gives no error, and [join $printed {, }]"
         }
         list [llength $errors] [string match "*$word*" [lindex $errors 0]] [figure_lines $output]
+    } -result {1 1 0}
+}
+
+# Void the run on a garbled option line
+#
+# ngspice passes over a misspelt option name, and it takes an unknown method
+# for trapezoidal with only a note, so the bench reads its options back.
+foreach {name old new} {
+    misspelt_option  {.options method=gear reltol=1e-4} {.options methd=gear reltol=1e-4}
+    unknown_method   {.options method=gear reltol=1e-4} {.options method=gaer reltol=1e-4}
+    loose_reltol     {.options method=gear reltol=1e-4} {.options method=gear reltol=1e-3}
+} {
+    test trip-[string map {_ -} $name] "the bench voids the run when its option line reads '$new'" -body {
+        set output [trip_run_changed $name $old $new]
+        set errors [lines_beginning $output "Error: trip:"]
+        puts "trip: $name gives [lindex $errors 0]"
+        list [llength $errors] [string match "*options*" [lindex $errors 0]] [figure_lines $output]
     } -result {1 1 0}
 }
 

@@ -2,12 +2,9 @@
 
 * The receiver compares IN plus 0.2 us times its slope against 0.90 V rising
 * and 0.86 V falling. These are its trips at zero rate, but on the ramp, at
-* 50 mV/us, it switches 10 mV early each way, near 0.89 V and 0.87 V, so the
-* ramp's crossings lie inside both trips.
-*
-* A trial's 1 us step from 0.5 V to the bracket's low end is about seven
-* times steeper than the ramp, so the receiver leads by about 70 mV there and
-* switches during the step.
+* 100 mV/us, it switches 20 mV early each way, near 0.88 V both ways, so the
+* ramp's crossings lie inside both trips and the rising one falls below the
+* falling one.
 .subckt olitrip_receiver IN OUT VDD VSS
 
 * Sense the slope over 10 ns

@@ -2,13 +2,13 @@
 
 * The receiver of bracket.spice with its falling trip at 0.80 V. It compares
 * IN plus 0.2 us times its slope against 0.90 V rising and 0.80 V falling,
-* which are its trips at zero rate, and the ramp reads them 10 mV inside,
-* near 0.89 V and 0.81 V.
+* which are its trips at zero rate, and the ramp reads them 20 mV inside,
+* near 0.88 V and 0.82 V.
 *
-* During a trial's 1 us step the lead is 60 mV to 80 mV. That is too little
-* to reach the rising trip from the bracket's low end, so both end trials
-* pass, and the bisection closes on the levels at which the step, not the
-* held level, switches the receiver.
+* During a trial's 0.5 us move the lead is about 28 mV, so the bisection
+* closes on the levels at which the move, not the held level, switches the
+* receiver, near 0.872 V and 0.829 V. Held once more after a slow move, the
+* rising level no longer switches.
 .subckt olitrip_receiver IN OUT VDD VSS
 
 * Sense the slope over 10 ns

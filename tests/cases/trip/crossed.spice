@@ -1,9 +1,9 @@
 * Stand-in receiver that leads its input by its hysteresis
 
 * The receiver compares IN plus 0.6 us times its slope against 0.90 V rising
-* and 0.87 V falling. On the ramp, at 50 mV/us, it switches 30 mV early each
-* way, so the ramp reads the rising trip near 0.87 V and the falling one
-* near 0.90 V.
+* and 0.87 V falling. On the ramp, at 100 mV/us, it switches 60 mV early each
+* way, so the ramp reads the rising trip near 0.84 V and the falling one
+* near 0.93 V.
 .subckt olitrip_receiver IN OUT VDD VSS
 
 * Sense the slope over 10 ns

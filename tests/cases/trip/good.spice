@@ -5,8 +5,8 @@
 * is 30 mV at every supply.
 *
 * OUT is slowed to a 0.4 us time constant, which makes the ramp read each trip
-* about 14 mV late. A fast OUT would jump within one 40 ns step of the ramp,
-* and the crossing read between two steps could then lie up to 2 mV before
+* about 28 mV late. A fast OUT would jump within one 40 ns step of the ramp,
+* and the crossing read between two steps could then lie up to 4 mV before
 * the trip.
 .subckt olitrip_receiver IN OUT VDD VSS
 

@@ -2,12 +2,12 @@
 
 * OUT is driven high once IN rises above 0.903 V and low once it falls below
 * 0.873 V, so the trips at zero rate are 0.903 V and 0.873 V and the
-* hysteresis is 30 mV. IN is filtered over 20 ns, which is 1 mV of lag on the
-* ramp, and OUT switches within a nanosecond.
+* hysteresis is 30 mV. IN is filtered over 20 ns, which is 2 mV of lag on the
+* ramp, and OUT switches within a nanosecond, so the ramp reads each trip
+* about 1 mV late.
 *
-* On the rising ramp OUT switches in the upper half of the bench's 200 ns
-* step from 0.895 V to 0.905 V. The crossing read between those two points,
-* near 0.900 V, then lies below the trip.
+* A trial's OUT switches within 200 ns of the end of its move, so the bench
+* holds the level next to each trip once more after a slow move.
 .subckt olitrip_receiver IN OUT VDD VSS
 
 * Filter IN
