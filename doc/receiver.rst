@@ -69,10 +69,10 @@ temperature, because M0's gate voltage per e-fold of current does.
 Devices
 -------
 
-Every part is a generator cell. ``receiver/parts.tcl`` lists them and writes
-their subcircuits to ``receiver/parts.spice`` with the generators' own netlist
-procedures, and the hand-written ``receiver/olitrip_receiver.spice`` joins
-them. The layout will place the same cells, so it can match the schematic in
+Every part is a generator cell. ``receiver/partlist.tcl`` lists them, and
+``receiver/parts.tcl`` writes their subcircuits to ``receiver/parts.spice``
+with the generators' own netlist procedures. The hand-written
+``receiver/olitrip_receiver.spice`` joins them. The layout will place the same cells, so it can match the schematic in
 LVS. Resistances are from the kit model at tt, 25 C.
 
 .. list-table::
@@ -137,8 +137,8 @@ Trim straps
 -----------
 
 R0 is an option chain. ``receiver/straps.tcl`` gives the strap of each of its
-segments, open or shorted, and ``receiver/parts.tcl`` builds the bypass lists
-of the two R0 arrays from it, so a strap move is one line of that file. The
+segments, open or shorted, and ``receiver/partlist.tcl`` builds the bypass
+lists of the two R0 arrays from it, so a strap move is one line of that file. The
 coarse segment is 79% of R0 and each of the six fine segments 7%. Three fine
 segments are shorted, which leaves three steps each way to centre the window.
 The straps are on metal2 in the layout.

@@ -413,7 +413,7 @@ The check reports the two device rings that the stage lacks and exits 1:
 
 `olitrip_receiver` is the fixed-threshold input of release 0.2. Its schematic is drawn and signed off on the schematic, and its layout is not drawn yet. `doc/receiver.rst` is its datasheet, with the circuit, the device sizes, the trip bench and the results of the last whole sign-off run.
 
-Every part of the receiver is a generator cell. `receiver/parts.tcl` lists the parts with their parameters and writes their subcircuits to `receiver/parts.spice`, from the generators' own netlist procedures and without Magic:
+Every part of the receiver is a generator cell. `receiver/partlist.tcl` lists the parts with their parameters, and `receiver/parts.tcl` reads that list and writes their subcircuits to `receiver/parts.spice`, from the generators' own netlist procedures and without Magic:
 
     tclsh receiver/parts.tcl
 
