@@ -18,7 +18,7 @@ RINGED = build/flat/olitrip_ringed_block.mag \
 	build/flat/olitrip_schmitt_ringed_wide.mag \
 	build/flat/olitrip_schmitt_ringed_narrow.mag
 
-.PHONY: all cells receiver hold-study fit strap-study delay-hand study test unit ringcheck ringcheck-blocks signoff worstpoint crossings bench-time clean
+.PHONY: all cells receiver parts-extracted hold-study fit strap-study delay-hand study test unit ringcheck ringcheck-blocks signoff worstpoint crossings bench-time clean
 
 all: cells receiver
 
@@ -33,6 +33,12 @@ cells:
 # Write the receiver's parts netlist from the generators and the strap pattern
 receiver:
 	tclsh receiver/parts.tcl build/receiver/parts.spice
+
+# Draw and extract the receiver's parts and join them into
+# build/parts_extracted/olitrip_receiver.spice, with routing stand-ins
+parts-extracted:
+	@test -n "$(PDK_ROOT)" || { echo "make: PDK_ROOT is not set"; exit 1; }
+	tclsh receiver/parts_extracted.tcl
 
 # Run the trip bench with half and twice its hold and write doc/trip_hold.rst
 hold-study:
