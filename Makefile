@@ -5,6 +5,7 @@ CONFIGS = signoff/primitives.toml signoff/receiver.toml
 RECEIVER_VALUES = build/signoff/receiver/spec/values.csv
 CROSSING_JOBS = 2
 BENCH_RUNS = build/signoff
+EXTRACTED = build/parts_extracted/olitrip_receiver.spice
 
 # Flattened layouts that the ring check must find clean
 #
@@ -123,9 +124,12 @@ crossings:
 	exit $$status
 
 # Count the bench runs of the last sign-off, time a sample of each bench once
-# more and project the bench time of sign-off on two cores, after make test
+# more, on the receiver's extracted parts too, and project the bench time of
+# sign-off and the receiver's CI on two cores, after make test and make
+# parts-extracted
 bench-time:
-	tclsh analysis/bench_time.tcl --runs $(BENCH_RUNS) $(notdir $(basename $(CONFIGS)))
+	tclsh analysis/bench_time.tcl --runs $(BENCH_RUNS) --extracted $(EXTRACTED) \
+	    $(notdir $(basename $(CONFIGS)))
 
 clean:
 	rm -rf build

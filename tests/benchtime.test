@@ -219,4 +219,185 @@ test benchtime-usage {a run without a configuration fails} -body {
     lindex [run_script {}] 0
 } -result 2
 
+# Receiver CI with its layout
+#
+# The extracted runs of the under case cost 2000 x 2.6 = 5200 CPU s and its
+# estimates 198 CPU s, 5398 CPU s in all, or 2699 s on two cores. The past
+# case has 4 CPU s more, which gives 2701 s against the 2700 s of 45 minutes.
+test benchtime-ci-under {a CI just within 45 minutes on the extracted parts passes} -body {
+    lassign [run_script [list --given [case given_ci_under]]] status output
+    list $status \
+        [regexp {receiver +trip +2000 +0 +3 +2\.60 +2\.60 +3 +5200\.0 +under} $output] \
+        [regexp {receiver CI on the schematic: 4198\.0 CPU s, 2099 s \(35\.0 min\) on 2 cores} \
+             $output] \
+        [regexp {receiver CI on the extracted parts: 5398\.0 CPU s, 2699 s \(45\.0 min\) on 2 cores, within the 45 min limit} $output]
+} -result {0 1 1 1}
+
+test benchtime-ci-past {a CI just past 45 minutes on the extracted parts fails} -body {
+    lassign [run_script [list --given [case given_ci_past]]] status output
+    list $status \
+        [regexp {receiver CI on the extracted parts: 5402\.0 CPU s, 2701 s \(45\.0 min\) on 2 cores, OVER the 45 min limit} $output] \
+        [lindex [split [string trim $output] \n] end]
+} -result {1 1 {bench-time: every sampled run is under its budget}}
+
+test benchtime-ci-estimates {every estimate is printed as an estimate with its source} -body {
+    lassign [run_script [list --given [case given_ci_under]]] status output
+    list [regexp -all -line {^\w+ +[0-9.]+ +estimate +the case$} $output] \
+        [regexp -all -line {^benches on \w+ +[0-9.]+ +measured } $output]
+} -result {5 2}
+
+test benchtime-estimate-garbled {an estimate whose seconds are not a number fails} -body {
+    lassign [run_script [list --given [case given_estimate_garbled]]] status output
+    list $status [string match *config* $output] [lindex [split [string trim $output] \n] end]
+} -result [list 2 0 "bench-time: cannot time: [case given_estimate_garbled] line 4:\
+    estimate drc: '1O' is not a number of CPU seconds"]
+
+test benchtime-estimate-unsourced {an estimate that does not say where it comes from fails} -body {
+    lassign [run_script [list --given [case given_estimate_unsourced]]] status output
+    list $status [lindex [split [string trim $output] \n] end]
+} -result [list 2 "bench-time: cannot time: [case given_estimate_unsourced] line 7:\
+    'estimate bounce_bench 100 the case' is not 'estimate NAME CPU_SECONDS from SOURCE'"]
+
+test benchtime-estimate-missing {a layout projection without the start-up estimate fails} -body {
+    lassign [run_script [list --given [case given_estimate_missing]]] status output
+    list $status [lindex [split [string trim $output] \n] end]
+} -result {2 {bench-time: cannot time: there is no estimate of startup_bench}}
+
+test benchtime-extracted-missing-bench {a receiver bench without extracted times fails} -body {
+    lassign [run_script [list --given [case given_extracted_missing]]] status output
+    list $status [lindex [split [string trim $output] \n] end]
+} -result {2 {bench-time: cannot time: receiver iq has no time on the extracted parts}}
+
+test benchtime-extracted-first {the largest extracted run is found when it comes first} -body {
+    lassign [run_script [list --given [case given_extracted_first]]] status output
+    list $status [regexp {receiver +trip +100 +0 +2 +2\.98 +3\.01 +3 +298\.0 +OVER} $output] \
+        [lindex [split [string trim $output] \n] end]
+} -result {1 1 {bench-time: the largest sampled run is over its budget in receiver trip on the extracted parts}}
+
+test benchtime-extracted-last {the largest extracted run is found when it comes last} -body {
+    lassign [run_script [list --given [case given_extracted_last]]] status output
+    list $status [regexp {receiver +trip +100 +0 +2 +2\.98 +3\.01 +3 +298\.0 +OVER} $output] \
+        [lindex [split [string trim $output] \n] end]
+} -result {1 1 {bench-time: the largest sampled run is over its budget in receiver trip on the extracted parts}}
+
+test benchtime-ci-not-given {a given file without extracted times says that the CI is not projected} -body {
+    lassign [run_script [list --given [case given_under]]] status output
+    list $status [regexp {no times on the extracted parts are given, so the CI of receiver\
+        with its layout is not projected} $output]
+} -result {0 1}
+
+# Sources of the estimates
+test benchtime-parts-times {the recorded drawing and extraction are read} -body {
+    benchtime::read_parts_times [case parts_times]
+} -result {parts 12 drawing 0.42 extraction 9.3}
+
+test benchtime-parts-times-garbled {a garbled line of the recorded times fails} -body {
+    catch {benchtime::read_parts_times [case parts_times_garbled]} message
+    set message
+} -result "[case parts_times_garbled] line 3 is not 'parts COUNT', 'drawing CPU_SECONDS'\
+    or 'extraction CPU_SECONDS'"
+
+test benchtime-parts-times-missing {missing recorded times fail} -body {
+    catch {benchtime::read_parts_times [file join $run_folder nothing.txt]} message
+    set message
+} -result "cannot read [file join $run_folder nothing.txt]; run make parts-extracted first"
+
+test benchtime-drc-read {the drc seconds and cell count of a report are read} -body {
+    benchtime::read_drc [file join $cases drc_report.json]
+} -result {9.1 2}
+
+test benchtime-drc-missing {a report without a drc check fails} -body {
+    catch {benchtime::read_drc [file join $cases drc_report_nodrc.json]} message
+    set message
+} -result "[file join $cases drc_report_nodrc.json] has no seconds of the drc check"
+
+test benchtime-drc-garbled {a report that is not JSON fails} -body {
+    catch {benchtime::read_drc [case parts_times]} message
+    string match "[case parts_times] is not JSON: *" $message
+} -result 1
+
+test benchtime-row-runs {the bounce row runs at every corner and point} -body {
+    benchtime::row_runs [file join $cases limits.toml] bounce_shift
+} -result {corners 3 row_corners 3 points 4 runs 12}
+
+test benchtime-row-missing {a limits file without the bounce row fails} -body {
+    catch {benchtime::row_runs [file join $cases limits_no_bounce.toml] bounce_shift} message
+    set message
+} -result "[file join $cases limits_no_bounce.toml] has no row named bounce_shift"
+
+# Layout case tree
+#
+# Each run folder loads its resistor model in run.sp and its divider from
+# cells.spice. The extracted divider adds 100 Ohm above the tap, so its half
+# is 3.7 x 1000 / 2100 = 1.7619 V.
+set layout_runs [file join $cases layout_runs]
+set layout_options [list --scratch $scratch --extracted [file join $cases extracted_divider.spice] \
+    --parts-times [case parts_times] --drc-report [file join $cases drc_report.json] \
+    --limits [file join $cases limits.toml]]
+
+test benchtime-layout-tree {the layout tree is timed on both netlists and projected} -body {
+    lassign [run_script [list --runs $layout_runs {*}$layout_options receiver]] status output
+    list $status \
+        [regexp -all {bench-time: receiver divider \w+ [0-9.]+ s, on the extracted parts [0-9.]+ s} \
+             $output] \
+        [regexp -line {^drc +9\.1 +estimate +the drc check of } $output] \
+        [regexp -line {^fault_rebuilds +9\.7 +estimate +1 fault in } $output] \
+        [regexp -line {^bounce_bench +120\.0 +estimate +12 runs of the bounce_shift row } \
+             $output] \
+        [regexp -line {^startup_bench +54\.0 +estimate +18 runs } $output] \
+        [regexp {receiver CI on the extracted parts: .* within the 45 min limit} $output]
+} -result {0 2 1 1 1 1 1}
+
+test benchtime-layout-copy {the extracted run replaces the cells and keeps the models} -body {
+    run_script [list --runs $layout_runs {*}$layout_options receiver]
+    set copy [file join $scratch receiver divider tt.extracted]
+    set channel [open [file join $copy cells.spice]]
+    set cells [read $channel]
+    close $channel
+    set channel [open [file join $cases extracted_divider.spice]]
+    set wanted [read $channel]
+    close $channel
+    set channel [open [file join $copy timed.log]]
+    set log [read $channel]
+    close $channel
+    list [expr {$cells eq $wanted}] [file exists [file join $copy models.spice]] \
+        [regexp {half = 1\.7619} $log]
+} -result {1 1 1}
+
+test benchtime-layout-record {the record of a timing reads back to the same projection} -body {
+    lassign [run_script [list --runs $layout_runs {*}$layout_options receiver]] status output
+    regexp -line {^bench-time: receiver CI on the extracted parts: .*$} $output timed
+    lassign [run_script [list --given [file join $scratch timing.txt]]] status again
+    regexp -line {^bench-time: receiver CI on the extracted parts: .*$} $again given
+    list $status [expr {$timed eq $given}]
+} -result {0 1}
+
+test benchtime-layout-no-netlist {a missing extracted netlist fails with its reason} -body {
+    set options [lreplace $layout_options 3 3 [file join $run_folder nothing.spice]]
+    lassign [run_script [list --runs $layout_runs {*}$options receiver]] status output
+    list $status [lindex [split [string trim $output] \n] end]
+} -result [list 2 "bench-time: cannot time: the extracted parts netlist\
+    [file join $run_folder nothing.spice] is missing; run make parts-extracted first"]
+
+test benchtime-layout-no-cells {a run folder whose run.sp does not include cells.spice fails} -body {
+    lassign [run_script [list --runs [file join $cases nocells_runs] {*}$layout_options receiver]] \
+        status output
+    list $status [lindex [split [string trim $output] \n] end]
+} -result [list 2 "bench-time: cannot time: [file join $cases nocells_runs receiver spec divider tt\
+    run.sp] does not include cells.spice, so the extracted parts cannot take the place of its cells"]
+
+test benchtime-layout-model-cells {a run folder whose cells.spice loads the models fails} -body {
+    lassign [run_script [list --runs [file join $cases modelcells_runs] {*}$layout_options \
+                             receiver]] status output
+    list $status [lindex [split [string trim $output] \n] end]
+} -result [list 2 "bench-time: cannot time: [file join $cases modelcells_runs receiver spec divider\
+    tt cells.spice] loads models ('.include models.spice'), which the extracted parts would drop"]
+
+test benchtime-layout-no-estimate-source {missing recorded times fail before any run is timed} -body {
+    set options [lreplace $layout_options 5 5 [file join $run_folder nothing.txt]]
+    lassign [run_script [list --runs $layout_runs {*}$options receiver]] status output
+    list $status [regexp {timing user CPU} $output] [lindex [split [string trim $output] \n] end]
+} -result [list 2 0 "bench-time: cannot time: cannot read [file join $run_folder nothing.txt];\
+    run make parts-extracted first"]
+
 finish

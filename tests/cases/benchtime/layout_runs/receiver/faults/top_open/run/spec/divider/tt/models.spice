@@ -1,0 +1,2 @@
+* case resistor model
+.model rcase r rsh=100

@@ -1,0 +1,9 @@
+* run at tt, 3.7 V, with the models loaded from the cells
+.include cells.spice
+Xdut vdd out divider
+Vdd vdd 0 3.7
+.control
+op
+echo "half = $&v(out)"
+.endc
+.end
