@@ -14,6 +14,7 @@ Each generator draws a new cell in Magic from a parameter dict and returns the S
 | ngspice 45 | the testbenches |
 | sky130A PDK under `$PDK_ROOT` | Magic tech file, rules and device models |
 | tclsh with tcltest | the test driver |
+| tcllib | its json package, which reads sign-off reports in `make bench-time` |
 | `signoff` | sign-off of every cell and block |
 
 The project needs `signoff` but does not ship it, so it must be installed on your machine (`signoff help` describes it). Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is on the pending list (see Open items below). `SIGNOFF FAIL` and `SIGNOFF ERROR` fail the run.
@@ -33,15 +34,31 @@ A cell that holds subcells (a stage, a ringed device, a block) is also flattened
 
 `make crossings` runs the short benches of the primitive cells and every bench of the receiver once more at the crossing corners, where process, temperature, supply and the passives move against each other, with two ngspice runs at a time. It holds the receiver's figures to the receiver's limits and fails when one misses. It is not part of CI and needs the extraction of a `make test` run. Its figures are recorded in `doc/crossings.rst`.
 
-CI runs `.ci/run`. It updates the Debian package lists and installs the packages that it uses (make, patch, tcl, tcl8.6, gnuplot-nox and time, whose `/usr/bin/time` the bench-time tests read), checks that Magic, Netgen, ngspice, KLayout and signoff are on the path, runs `make test` with an empty HOME and prints `signoff/pending`.
+CI runs `.ci/run`. It updates the Debian package lists and installs the packages that it uses (make, patch, tcl, tcl8.6, tcllib, gnuplot-nox and time), checks that Magic, Netgen, ngspice, KLayout and signoff are on the path, runs `make test` with an empty HOME and prints `signoff/pending`. The bench-time tests need `/usr/bin/time` from the time package and the json package of tcllib, which reads sign-off reports.
 
 If you run ngspice on the kit models yourself, outside signoff, put `set ngbehavior=hsa` and `set num_threads=1` in a `.spiceinit` beside the deck. Do not give a `.param` the name of a BSIM model parameter, because names such as `ln` and `wn` break the kit's MOS models with undefined-parameter errors.
 
 ### Bench run time
 
-`make bench-time` measures what the benches of sign-off cost and projects that cost onto a CI machine with two cores. Run it after `make test`, because it reads the run folders that the last `signoff run` of `primitives` and `receiver` left in `build/signoff/NAME`. It counts the run folders of each bench under `spec/`, and the fault runs under `faults/` with their bench. It then runs the first, middle and last folder of each bench, in dictionary order, once more and one at a time. Each of these runs is made in a copy under `build/bench_time` with `set ngbehavior=hsa` and `set num_threads=1` in its `.spiceinit`, and the user CPU seconds of ngspice are read from `/usr/bin/time` (Debian package `time`). The total of a bench costs every run at the mean of its sample, and the projection is the sum over all benches divided by two. It leaves out DRC, LVS, extraction, the builds of the fault copies and the tcltest suite. To read the run folders of another checkout, copy them and pass `BENCH_RUNS=DIR`.
+`make bench-time` measures what the benches of sign-off cost and projects that cost onto a CI machine with two cores. Run it after `make test` and `make parts-extracted` (see The receiver), because it reads the run folders that the last `signoff run` of `primitives` and `receiver` left in `build/signoff/NAME`, and the receiver's extracted parts. It counts the run folders of each bench under `spec/`, and the fault runs under `faults/` with their bench. It then runs the first, middle and last folder of each bench, in dictionary order, once more and one at a time. Each of these runs is made in a copy under `build/bench_time` with `set ngbehavior=hsa` and `set num_threads=1` in its `.spiceinit`, and the user CPU seconds of ngspice are read from `/usr/bin/time` (Debian package `time`). The total of a bench costs every run at the mean of its sample, and the projection of the bench time is the sum over all benches divided by two. To read the run folders of another checkout, copy them and pass `BENCH_RUNS=DIR`.
 
-Every bench run must take less than 3 CPU seconds on the extracted netlist (the bounce run less than 10), and the largest run of each sample is judged against that budget. The target exits 1 when a bench is over its budget. It stops with exit 2 when sign-off has not run or did not finish, when a run folder has no `run.sp`, when ngspice prints an error or no figure, and when a time cannot be read.
+Each sampled run of the receiver is timed a second time with the copy's `cells.spice` replaced by `build/parts_extracted/olitrip_receiver.spice`. The models must be loaded by `run.sp`, which must include `cells.spice`. A folder that breaks either rule stops the target, and so does a `cells.spice` that loads models of its own, because they would be lost with it.
+
+The target then projects the receiver's CI on two cores as it will be once the layout exists, once with the receiver's benches timed on the schematic and once on the extracted parts. Both projections add what the layout brings with it. Nothing of that exists yet, so each addition is an estimate in CPU seconds, printed as an estimate with its source:
+
+| addition | estimate | read from |
+|---|---|---|
+| drc | the wall seconds of the drc check of the last primitives run | `build/signoff/primitives/report.json` |
+| lvs_extraction | the CPU seconds of `signoff extract` on the parts | `build/parts_extracted/times.txt` |
+| fault_rebuilds | the drawing and the extraction of the parts, once for each receiver fault of the last run | `build/parts_extracted/times.txt` and `build/signoff/receiver/faults` |
+| bounce_bench | the runs of the bounce_shift row, each at the 10 CPU s budget of a bounce run | the corners and the row in `signoff/receiver.limits.toml` |
+| startup_bench | three VDD ramps and two input levels at each corner, each at the 3 CPU s budget of a bench run | the corners in `signoff/receiver.limits.toml` |
+
+The projection on the extracted parts must stay within 45 minutes. The tcltest suite and the primitives run are in neither projection. The counts, times and estimates of every timing are written to `build/bench_time/timing.txt` in the form that `--given` reads, so you can print the tables again without any run:
+
+    tclsh analysis/bench_time.tcl --given build/bench_time/timing.txt
+
+Every bench run must take less than 3 CPU seconds on the extracted netlist (the bounce run less than 10), and the largest run of each sample, on the schematic and on the extracted parts, is judged against that budget. The target exits 1 when a bench is over its budget or the receiver's CI on the extracted parts is over 45 minutes. It stops with exit 2 when sign-off has not run or did not finish, when a run folder has no `run.sp`, when ngspice prints an error or no figure, when a time cannot be read, and when the extracted netlist, the times of `make parts-extracted`, the primitives report or the bounce row is missing or cannot be read.
 
 The table below was printed on 2026-12-25 by `analysis/bench_time.tcl` of commit 5409a89. It read copies of the receiver folders of `signoff run signoff/receiver.toml` at commit ac26650, and of the primitives folders of the last primitives run before it, whose benches, cells and faults are the same at ac26650. Other simulations shared the machine during the run, so a single time can move by a few tenths of a second from one timing to the next.
 
@@ -421,6 +438,8 @@ The hand-written `receiver/olitrip_receiver.spice` includes that file and joins 
 
     tclsh receiver/parts.tcl build/try/parts.spice build/try/straps.tcl
 
+`make parts-extracted` draws every part with its generator in Magic, through `cells/build.tcl` into `build/parts_extracted/build`, and extracts the parts with `parasitics = "rc"` through `signoff extract` on a scratch configuration, `build/parts_extracted/parts.toml`, that lists them as cells. It then joins the extracted parts as `receiver/olitrip_receiver.spice` does into `build/parts_extracted/olitrip_receiver.spice`, with the same instance and net names, so a bench that probes `v(xdut.a)` runs on it unchanged. The layout that routes the parts is not drawn yet, and the joined netlist holds capacitors to VSS in its place: 20 fF on node A and 10 fF on every other inner net and on OUT. The target prints the wiring capacitance of node A inside the parts, and records the CPU seconds of the drawing and of the extraction in `build/parts_extracted/times.txt` for `make bench-time`. It fails on a missing tool or file, on a Magic feedback entry and on any step that fails.
+
 The first R0 array holds the coarse segment and the first fine one, and the second array the other five fine segments, so a shorted coarse strap joins node A to a node inside the first array. Two patterns cannot be written, because resarray refuses straps that join the two taps of one array: the coarse segment and the first fine one both shorted, and the last five fine segments all shorted.
 
 The receiver has four benches:
@@ -492,9 +511,9 @@ In the values file a mismatch sample carries its number after the point, as in `
 | `olitrip/` | the Tcl package, with rules, parameter checks, drawing and stage helpers, the netlist writer and one file per generator |
 | `cells/` | parameter sets of the signed-off primitives, the ringed block and the Magic batch script that builds them |
 | `checks/` | the guard-ring check and the worst-point check, each with its list |
-| `receiver/` | the receiver's schematic, part list, generated parts netlist and strap pattern |
+| `receiver/` | the receiver's schematic, part list, generated parts netlist and strap pattern, and the script that draws, extracts and joins the parts |
 | `benches/` | ngspice decks of the primitive and receiver rows |
-| `analysis/` | the crossing-corner run, the trip bench's hold study, the device fit and hand equations, the threshold study and its plot script, the strap study, and the falling-delay comparison with its parts deck |
+| `analysis/` | the bench-time projection, the crossing-corner run, the trip bench's hold study, the device fit and hand equations, the threshold study and its plot script, the strap study, and the falling-delay comparison with its parts deck |
 | `signoff/` | signoff configurations, locked limits and the pending list |
 | `tests/` | the test driver and tcltest files, with the project's own inputs in `cases/` and fault patches in `faults/` |
 | `doc/` | the receiver datasheet (`receiver.rst`), the threshold study (`threshold_study.rst`, with the generated `threshold_study.svg` and `threshold_table.rst`), the generated strap and hold studies (`strap_study.rst`, `trip_hold.rst`), the design review (`design_review.rst`) and the crossing-corner figures (`crossings.rst`) |
