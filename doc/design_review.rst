@@ -158,7 +158,11 @@ names the part and the release that brings it.
      - ``make bench-time`` (``analysis/bench_time.tcl``) counts the runs of
        each bench in the last sign-off runs, times a sample of them and
        projects the bench time on two cores, and ``README.md`` records its
-       table beside a timed ``.ci/run``. The trip bench is over its per-run
+       table beside a timed ``.ci/run``. It times the receiver's sample again
+       on the parts that ``make parts-extracted`` draws and extracts, adds
+       estimates for DRC, LVS, extraction, the fault copies' rebuilds and the
+       bounce and start-up benches, and fails when the receiver's CI on the
+       extracted parts is over 45 minutes. The trip bench is over its per-run
        budget already on the schematic, which ``tests/benchtime.test`` keeps
        as a listed miss. Not built yet: the bounce bench, release 0.2.
    * - 9
