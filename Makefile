@@ -5,6 +5,7 @@ CONFIGS = signoff/primitives.toml signoff/receiver.toml
 RECEIVER_VALUES = build/signoff/receiver/spec/values.csv
 CROSSING_JOBS = 2
 BENCH_RUNS = build/signoff
+EXTRACTED = build/parts_extracted/olitrip_receiver.spice
 
 # Flattened layouts that the ring check must find clean
 #
@@ -18,7 +19,7 @@ RINGED = build/flat/olitrip_ringed_block.mag \
 	build/flat/olitrip_schmitt_ringed_wide.mag \
 	build/flat/olitrip_schmitt_ringed_narrow.mag
 
-.PHONY: all cells receiver hold-study fit strap-study delay-hand study test unit ringcheck ringcheck-blocks signoff worstpoint crossings bench-time clean
+.PHONY: all cells receiver parts-extracted hold-study fit strap-study delay-hand study test unit ringcheck ringcheck-blocks signoff worstpoint crossings bench-time clean
 
 all: cells receiver
 
@@ -33,6 +34,12 @@ cells:
 # Write the receiver's parts netlist from the generators and the strap pattern
 receiver:
 	tclsh receiver/parts.tcl build/receiver/parts.spice
+
+# Draw and extract the receiver's parts and join them into
+# build/parts_extracted/olitrip_receiver.spice, with routing stand-ins
+parts-extracted:
+	@test -n "$(PDK_ROOT)" || { echo "make: PDK_ROOT is not set"; exit 1; }
+	tclsh receiver/parts_extracted.tcl
 
 # Run the trip bench with half and twice its hold and write doc/trip_hold.rst
 hold-study:
@@ -117,9 +124,12 @@ crossings:
 	exit $$status
 
 # Count the bench runs of the last sign-off, time a sample of each bench once
-# more and project the bench time of sign-off on two cores, after make test
+# more, on the receiver's extracted parts too, and project the bench time of
+# sign-off and the receiver's CI on two cores, after make test and make
+# parts-extracted
 bench-time:
-	tclsh analysis/bench_time.tcl --runs $(BENCH_RUNS) $(notdir $(basename $(CONFIGS)))
+	tclsh analysis/bench_time.tcl --runs $(BENCH_RUNS) --extracted $(EXTRACTED) \
+	    $(notdir $(basename $(CONFIGS)))
 
 clean:
 	rm -rf build
