@@ -41,9 +41,10 @@ parts-extracted:
 	@test -n "$(PDK_ROOT)" || { echo "make: PDK_ROOT is not set"; exit 1; }
 	tclsh receiver/parts_extracted.tcl
 
-# Run the trip bench with half and twice its hold and write doc/trip_hold.rst
-hold-study:
-	tclsh analysis/hold_study.tcl
+# Run the trip bench with half and twice its hold, on the schematic and on
+# the extracted parts, and write doc/trip_hold.rst
+hold-study: parts-extracted
+	tclsh analysis/hold_study.tcl --extracted $(EXTRACTED)
 
 # Fit M0 and M3 at tt, 25 C, 3.7 V into build/study/fit.txt, and write the
 # hand-equation trips over the supply range to build/study/hand.txt

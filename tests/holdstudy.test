@@ -97,4 +97,38 @@ test hold-scaled-twice {a deck that sets the hold twice fails} -body {
     set message
 } -result {hold: the trip bench must set t_hold once, in us}
 
+# Refuse a missing extracted netlist before any run
+proc study_script {arguments} {
+    set script [file join $::project_root analysis hold_study.tcl]
+    set status 0
+    if {[catch {exec tclsh $script {*}$arguments 2>@1} output options]} {
+        set status [lindex [dict get $options -errorcode] 2]
+        regsub {\n?child process exited abnormally$} $output {} output
+    }
+    return [list $status [lindex [split [string trim $output] \n] end]]
+}
+
+test hold-extracted-missing {an extracted netlist that does not exist stops the study with exit 2} -body {
+    study_script [list --extracted [file join $run_folder nothing.spice] [file join $run_folder out.rst]]
+} -result {2 {hold: cannot read the extracted netlist */nothing.spice, run make parts-extracted first}} -match glob
+
+test hold-extracted-no-value {--extracted without a netlist stops the study with exit 2} -body {
+    study_script --extracted
+} -result {2 {hold: --extracted needs a netlist}}
+
+# Write both tables
+test hold-document-two {the document holds one table for each netlist, with its own verdict} -body {
+    set rows [list [list fs_rhigh 2.0 vih 0.9942 0.99417 0.99417 0.03 0.0]]
+    set missed [list [list fs_rhigh 2.0 vil 0.9700 0.96990 0.96998 0.1 0.08]]
+    set path [file join $run_folder two.rst]
+    hold::document $path 5 [list schematic $rows 0 "extracted parts" $missed 1] "run of test"
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    list [regexp -all {\nOn the schematic\n-+\n} $text] [regexp -all {\nOn the extracted parts\n-+\n} $text] \
+        [regexp {schematic and on its extracted parts\.} $text] \
+        [regexp {less than 0.05 mV\.\n\nOn the extracted} $text] \
+        [regexp {moved 1 trips by 0.05 mV or more\.\n$} $text]
+} -result {1 1 1 1 1}
+
 finish
