@@ -6,10 +6,11 @@
 * beyond the ramp's crossing of the other trip, where the receiver has one
 * state only, moves to its level in 0.5 us and holds it for t_hold. OUT high
 * at the end puts the level above the trip in either direction, since a
-* falling trial starts high and a rising one low. Levels are kept in steps of 10 uV, because ngspice gives six digits
-* when a vector is read into a variable. The receiver's node A is watched for
-* false simulator states, and its filtered input F for the noise margins, so a
-* stand-in receiver must have both nodes too.
+* falling trial starts high and a rising one low. Levels are kept in steps of
+* 10 uV, because ngspice gives six digits when a vector is read into a
+* variable. The receiver's node A is watched for false simulator states, and
+* its filtered input F for the noise margins, so a stand-in receiver must
+* have both nodes too.
 Xdut in out vdd 0 olitrip_receiver
 Cload out 0 100f
 Vdd vdd 0 {vdd}
@@ -26,7 +27,7 @@ Vdd vdd 0 {vdd}
 .options noopiter gminsteps=0
 
 .param v_low=0.5 v_high=1.2 t_flat=0.5u t_ramp=7u
-.param t_settle=0.2u t_move=0.5u t_hold=5u
+.param t_settle=20n t_move=0.5u t_hold=5u
 .param noise_low=0.68 noise_high=1.07
 
 * Sum the ramp, the trial level and the noise pulse
@@ -392,9 +393,9 @@ set hysteresis = "$&hysteresis"
 * A 1 V pulse with 1 ns edges and a 1 ns top is added once to each held
 * level of the noise bench, upward at the low level and downward at the high
 * one. Each margin is the distance from the filtered input's peak to the
-* trip on its side, in mV. The peak comes at the end of the pulse. Steps of
-* 0.25 ns keep it within 5 uV of the exact RC response, where steps of 1 ns
-* with gear were 70 uV out on the falling side.
+* trip on its side, in mV. The peak comes at the end of the pulse, 5 ns into
+* the run. Steps of 0.25 ns keep it within 5 uV of the exact RC response,
+* where steps of 1 ns with gear were 70 uV out on the falling side.
 foreach rising 1 0
   if $rising
     set level = $&noise_low
@@ -407,13 +408,13 @@ foreach rising 1 0
   alter @vpulse[pulse] = [ 0 $height 2n 1n 1n 1n 1 1 ]
   delete all
   destroy all
-  tran 0.05n 20n 0 0.25n
+  tran 0.05n 10n 0 0.25n
   if $rising
-    meas tran filtered_peak max v(xdut.f) from=2n to=20n
+    meas tran filtered_peak max v(xdut.f) from=2n to=10n
     let margin = ($vih - filtered_peak) * 1000
     set noise_margin_low = "$&margin"
   else
-    meas tran filtered_dip min v(xdut.f) from=2n to=20n
+    meas tran filtered_dip min v(xdut.f) from=2n to=10n
     let margin = (filtered_dip - $vil) * 1000
     set noise_margin_high = "$&margin"
   end
