@@ -25,6 +25,7 @@ Vdd vdd 0 {vdd}
 * stage above VDD.
 .options method=gear reltol=1e-4
 .options noopiter gminsteps=0
+.options noinit
 
 .param v_low=0.5 v_high=1.2 t_flat=0.5u t_ramp=7u
 .param t_settle=20n t_move=0.5u t_hold=5u
@@ -200,6 +201,8 @@ foreach rising 1 0
   set move_low = "$&span"
   set move_high = "$&span"
   set due = 0
+  set confirmed = 0
+  set corrections = 0
   set low_held = 0
   set high_held = 0
   set low_runs = 0
@@ -219,13 +222,22 @@ foreach rising 1 0
     end
     set due = 0
     if (width le 4) and ($low_held eq 1) and ($high_held eq 1)
-      set done = 1
-      break
+      if $confirmed
+        set done = 1
+        break
+      end
+      set end = 3
     end
     if $end eq 1
       set level = $low
     end
     if $end eq 2
+      set level = $high
+    end
+    if ($end eq 3) and $rising
+      set level = $low
+    end
+    if ($end eq 3) and ($rising eq 0)
       set level = $high
     end
     if $end eq 0
@@ -237,6 +249,13 @@ foreach rising 1 0
 
     * Hold the level, and stop once OUT has left its start well behind,
     * since the stages after the first then carry it over
+    *
+    * The end held once more takes steps of at most 50 ns, so that its step
+    * sequence differs.
+    set this_step = 100n
+    if $end eq 3
+      set this_step = 50n
+    end
     alter @vstep[pulse] = [ $from $volts $trial_settle $trial_move 1n 1 2 ]
     delete all
     if $rising
@@ -244,11 +263,24 @@ foreach rising 1 0
     else
       stop when v(out) < $out_switched_low
     end
-    tran 1n $trial_end 0 100n
+    tran 1n $trial_end 0 $this_step
     meas tran a_top max v(xdut.a)
+
+    * Repeat a trial that reached a false state from a fresh circuit, because
+    * without the reset the repeat starts from an operating point that the
+    * earlier runs have moved within the Newton tolerance
     if a_top gt $vdd_top
-      echo "trip: a trial at $volts V reached a false state with node A at $&a_top V, repeated with 5 ns steps"
+      echo "trip: a trial at $volts V reached a false state with node A at $&a_top V, repeated with 5 ns steps after a reset"
       destroy all
+      reset
+      alter @vin[pwl] = [ 0 0 1 0 ]
+      alter @vstep[pulse] = [ $from $volts $trial_settle $trial_move 1n 1 2 ]
+      delete all
+      if $rising
+        stop when v(out) > $out_switched_high
+      else
+        stop when v(out) < $out_switched_low
+      end
       tran 1n $trial_end 0 5n
       meas tran a_top max v(xdut.a)
       if a_top gt $vdd_top
@@ -321,6 +353,50 @@ foreach rising 1 0
         let wider = 2 * $move_high
         set move_high = "$&wider"
         set due = 2
+      end
+      set low_runs = 0
+      set high_runs = 0
+    end
+    if $end eq 3
+      set confirmed = 1
+      if $rising & $above
+        set confirmed = 0
+        set high = $low
+        set high_time = $switched_at
+        let moved = max($wide_low, $low - $move_low)
+        if moved ge $low
+          echo "Error: trip: the rising trip lies below its widest bracket, OUT ended high at $volts V"
+          quit
+        end
+        set low = "$&moved"
+        set low_held = 0
+        let wider = 2 * $move_low
+        set move_low = "$&wider"
+        set due = 1
+      end
+      if ($rising eq 0) & ($above eq 0)
+        set confirmed = 0
+        set low = $high
+        set low_time = $switched_at
+        let moved = min($wide_high, $high + $move_high)
+        if moved le $high
+          echo "Error: trip: the falling trip lies above its widest bracket, OUT ended low at $volts V"
+          quit
+        end
+        set high = "$&moved"
+        set high_held = 0
+        let wider = 2 * $move_high
+        set move_high = "$&wider"
+        set due = 2
+      end
+      if $confirmed eq 0
+        let more = $corrections + 1
+        set corrections = "$&more"
+        echo "trip: the $direction trip's end at $volts V switched when held again, so the bracket moves out"
+        if $corrections gt 3
+          echo "Error: trip: the $direction trip's end switched when held again after 3 moves"
+          quit
+        end
       end
       set low_runs = 0
       set high_runs = 0
