@@ -24,6 +24,11 @@ signoff, and the generators were tried as a new user would. Rows 17 to 21 come
 from the check of the changes that this review brought, made by one reviewer
 by reading and with a first-stage ngspice model of its own.
 
+Row 22 comes from the review of the receiver's schematic that is recorded with
+the plan. That review ran a clean-clone CI on two cores and drew and extracted
+the receiver's parts. Its other findings belong to work of release 0.2 that is
+not done yet, and they are not listed here.
+
 The primitives of release 0.1 are complete. All seven generators, the ringed
 block, the ringed devices, the ringed stages and the ring check are built, and
 ``signoff run signoff/primitives.toml`` ends in ``SIGNOFF PASS`` with no pending
@@ -163,8 +168,8 @@ names the part and the release that brings it.
        estimates for DRC, LVS, extraction, the fault copies' rebuilds and the
        bounce and start-up benches, and fails when the receiver's CI on the
        extracted parts is over 45 minutes. The trip bench is over its per-run
-       budget already on the schematic, which ``tests/benchtime.test`` keeps
-       as a listed miss. Not built yet: the bounce bench, release 0.2.
+       budget on the extracted parts, which ``tests/benchtime.test`` keeps as
+       a listed miss. Not built yet: the bounce bench, release 0.2.
    * - 9
      - The noise bench counts only OUT edges outside the step window. If the
        rising OUT edge couples through M2 and the feedback wire back into
@@ -357,3 +362,20 @@ names the part and the release that brings it.
      - The shift is the difference between two identical narrow ramps, one
        quiet and one with the aggressor.
      - Not built yet: the bounce bench, release 0.2.
+   * - 22
+     - The trip bench cost 5.1 CPU s a run on the schematic and 8.1 s on the
+       receiver's extracted parts. With the 1,524 bench runs of the last
+       sign-off, the receiver's CI on two cores projected to 54 to 63 minutes
+       once every row is judged on the extraction, over the 60-minute limit.
+     - serious
+     - The trip bench was made cheaper before the layout. Its options are
+       deck options, its ramp takes 7 us each way, and its trials set the
+       input with a pulse source, without a reset, from 20 mV beyond the
+       ramp's other crossing. A bracket end is tested only when the
+       bisection needs it, and the end that did not switch is held once more.
+       ``make bench-time`` times the receiver's runs on its extracted parts
+       too and projects its CI with the layout's estimates against 45 minutes.
+     - The timing of 29 points and the comparison of every trip with the
+       earlier bench, in the trip bench section of ``doc/receiver.rst``.
+       ``make bench-time`` and a timed ``.ci/run`` on two cores, recorded in
+       ``README.md``. The trip bench's stand-in cases in ``tests/trip.test``.

@@ -72,8 +72,9 @@ Devices
 Every part is a generator cell. ``receiver/partlist.tcl`` lists them, and
 ``receiver/parts.tcl`` writes their subcircuits to ``receiver/parts.spice``
 with the generators' own netlist procedures. The hand-written
-``receiver/olitrip_receiver.spice`` joins them. The layout will place the same cells, so it can match the schematic in
-LVS. Resistances are from the kit model at tt, 25 C.
+``receiver/olitrip_receiver.spice`` joins them. The layout will place the same
+cells, so it can match the schematic in LVS. Resistances are from the kit
+model at tt, 25 C.
 
 .. list-table::
    :header-rows: 1
@@ -138,8 +139,8 @@ Trim straps
 
 R0 is an option chain. ``receiver/straps.tcl`` gives the strap of each of its
 segments, open or shorted, and ``receiver/partlist.tcl`` builds the bypass
-lists of the two R0 arrays from it, so a strap move is one line of that file. The
-coarse segment is 79% of R0 and each of the six fine segments 7%. Three fine
+lists of the two R0 arrays from it, so a strap move is one line of that file.
+The coarse segment is 79% of R0 and each of the six fine segments 7%. Three fine
 segments are shorted, which leaves three steps each way to centre the window.
 The straps are on metal2 in the layout.
 
@@ -192,50 +193,164 @@ schematic copy for that position.
 Measuring the trips
 -------------------
 
-``benches/trip.sp`` ramps IN from 0.5 V to 1.2 V and back in 14 us each way,
+``benches/trip.sp`` ramps IN from 0.5 V to 1.2 V and back in 7 us each way,
 with OUT loaded by 100 fF. OUT must switch exactly once each way, or the run is
 voided. The ramp's two crossings bracket both trips, and each trip is then
-found by bisection of held input levels: a trial starts settled on the side
-away from the trip, moves to its level in 1 us, holds it for 5 us, and counts
-as above the trip when OUT ends high. The bisection stops at 20 uV, and its
-two final ends are held once more with finer time steps. An end that does not
-hold there moves out, and every later trial takes steps of at most 5 ns,
-because near the fold of the loop a coarser step can hold the state at the
-saddle past the end of the trial. A bracket that does
-not hold its trip, a rising trip below the falling one, or a false simulator
-state that repeats with finer steps voids the run. vih and vil are printed in
-V and the hysteresis in mV. The bench's own cases are in ``tests/trip.test``.
+found by bisection of held input levels. A trial starts settled 20 mV beyond
+the ramp's crossing of the other trip, where the receiver has one state only,
+moves to its level in 0.5 us, holds it for 5 us, and counts as above the trip
+when OUT ends high. The bisection stops at 40 uV and prints the middle of its
+last bracket. vih and vil are printed in V and the hysteresis in mV.
 
-The hold was checked once with half and twice its length at fs_rhigh and
-ss_rhigh, -40 C, where the hysteresis is smallest and the trips slowest.
-``tclsh analysis/hold_study.tcl`` runs it and writes
-``doc/trip_hold.rst``. Doubling the hold moved no trip by 0.05 mV or more.
+The bench's options are two ``.options`` lines, gear with a reltol of 1e-4 and
+every operating point by source stepping alone. They hold in the ramp, in
+every trial and in the noise runs, because the trials set the input with
+``alter`` on a pulse source and never reload the circuit with ``reset``. The
+ramp's own source is flattened once it has run, since trials set by altering a
+``pwl`` source integrated differently from fresh runs of the same trials, and
+trials set by the pulse source did not. The control script reads the options
+back and voids the run when they are not what the lines say, because ngspice
+passes over a misspelt option name and takes an unknown method for trapezoidal
+with no error.
+
+Trials take steps of at most 100 ns. A source that nothing reads puts
+breakpoints from the end of each move to 500 ns after it, so the steps are
+short there. A step of 30 ns or more just after the move can land on the
+switched branch of a level just short of the trip, which then reads as above
+it. The ramp takes steps of at most 40 ns, 4 mV of input.
+
+Because the circuit is not reloaded, each trial starts from an operating point
+that the earlier runs have moved within the Newton tolerance, about 0.1 mV on
+node A, and so takes a slightly different step sequence. In one sign-off run
+such sequences held OUT high at three levels 0.3 mV to 0.45 mV past a falling
+trip, twice with 100 ns steps and once in a 5 ns repeat of a false state. So
+once a bracket has closed, its end that did not switch is held once more with
+steps of at most 50 ns. If it switches then, that end moves out and the
+bisection goes on, and after three such moves the run is voided. A trial that
+reaches a false state, node A above 1.2 times VDD, is repeated with 5 ns steps
+after a ``reset``, which gives the repeat a fresh operating point.
+
+On the schematic and on the extracted parts the ramp lagged each trip by
+11 mV to 31 mV, and the falling lag was 0.9 to 1.7 times the rising one. The
+rising trip is first sought from 35 mV below its crossing to 5 mV above it,
+and the falling trip from 0.8 to 1.8 times the rising lag above its crossing,
+never above the rising trip. An end that no trial has held yet is tested once
+three trials in a row have moved the other end towards it, or once the
+bracket has closed on it. An end that fails moves out in growing steps, up to
+5 mV beyond the other crossing, and a trip beyond that voids the run. When the
+level next to a trip switched OUT within 200 ns of the end of its move, it is
+held once more after a move four times as slow. A receiver that then does not
+switch leads its input, and the run is voided. A rising trip below the falling
+one by more than 40 uV, and a false simulator state that repeats with 5 ns
+steps, void the run too. The bench's own cases are in ``tests/trip.test``, with
+stand-in receivers in ``tests/cases/trip``.
+
+The hold was checked with half and twice its length at fs_rhigh and ss_rhigh,
+-40 C, where the hysteresis is smallest and the trips slowest, on the
+schematic and on the extracted parts. ``make hold-study`` runs it and writes
+``doc/trip_hold.rst``. Half the hold moved trips on the extracted parts by up
+to 0.21 mV, and doubling it moved no trip by 0.05 mV or more.
 
 After the trips, the bench adds one noise pulse of the noise bench (1 V, 1 ns
 edges, 1 ns top) to 0.68 V and, downward, to 1.07 V, each from the settled
 level. ``noise_margin_low`` is vih less the filtered peak at F, and
 ``noise_margin_high`` the filtered dip less vil, both in mV. Each shows how
-close the noise bench is to an extra edge before one appears. The bench's
-stand-in cases check both margins against an RC filter integrated apart from
-ngspice.
+close the noise bench is to an extra edge before one appears. These runs take
+steps of 0.25 ns, since 1 ns steps with gear put the falling dip 70 uV out.
+The bench's stand-in cases check both margins against an RC filter integrated
+apart from ngspice.
 
 ``benches/iq.sp`` holds IN at 0 V and prints the current into VDD in nA at the
 operating point. It finds its operating point by source stepping alone, which
 brings the supply up as a power-up does, because the plain Newton start and
 gmin stepping can stop on a false state of this circuit. The trip bench does
-the same for its ramp, which it integrates with gear and a reltol of 1e-4.
+the same for every operating point it needs.
 
-Note that these options of the trip bench hold for its ramp alone. Each trial
-reloads the circuit with ``reset``, which restores ngspice's default options,
-so the trials and the noise runs are integrated trapezoidally with the default
-tolerances and start from a plain Newton operating point. This was found
-after the runs above, and the bench is unchanged. In the runs of the
-receiver's sign-off points at commit 797f969, two trials reached node A far
-above VDD and were caught by the node-A watch and repeated with 5 ns steps.
-In a comparison on a few of those points, setting the options again after
-each reset moved no trip by more than 0.03 mV and cost about a third more CPU
-time a run. Those comparison runs were made outside the project's build and
-are not committed.
+Cost of the trip bench
+----------------------
+
+The trip bench holds most of the receiver's sign-off time, and once the
+layout exists every row is judged on the extraction. The table gives the user
+CPU seconds of one run at 29 points. These are each of the nine corners at
+one point (tt at 25 C and 3.7 V, ss_rhigh and fs_rhigh at -40 C and 2.0 V,
+ss_rlow and fs_rlow at -40 C and 5.5 V, ff_rhigh and sf_rlow at 85 C and
+5.5 V, ff_rlow and sf_rhigh at 85 C and 2.0 V), and ten mismatch samples at
+each of fs_rlow, -40 C, 5.5 V and sf_rhigh, 85 C, 2.0 V. Each run folder of a
+whole ``signoff run signoff/receiver.toml`` was run again with
+``/usr/bin/time``, two at a time on two otherwise idle cores, once as it was
+and once with its ``cells.spice`` replaced by the extracted parts of ``make
+parts-extracted``. The earlier bench's folders came from a run at commit
+2842848 and this bench's from a run at commit 641f4f4. The script that did
+the timing ran outside the project's build and is not committed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Schematic, mean
+     - Schematic, largest
+     - Extracted parts, mean
+     - Extracted parts, largest
+   * - earlier bench, commit 2842848
+     - 3.88 s
+     - 4.50 s
+     - 6.14 s
+     - 7.73 s
+   * - this bench, commit 641f4f4
+     - 2.24 s
+     - 2.68 s
+     - 3.84 s
+     - 4.97 s
+
+The review that asked for this work had timed the earlier bench at 5.08 s and
+8.14 s over 29 points of the same kind, and the difference to the timing above
+was not traced. On this machine the saving is 42% on the schematic and 37% on
+the extracted parts, which is less than a half, while both means are within
+the 2.5 s and 4 s that the review set. The plan's budget of 3 CPU s a run on
+the extracted netlist is not met, and ``make bench-time`` keeps it as a listed
+miss.
+
+In the whole sign-off run at commit 641f4f4, every vih and vil lay within
+0.04 mV of the earlier bench's run at commit 2842848, at all 561 trip runs.
+A second run of the same commit with its trials started 0.2 us after their
+operating point, which changes every step sequence, agreed with the first
+within 0.03 mV. On the 29 points of the extracted parts the two benches
+agreed within 0.04 mV. In the run at commit 641f4f4, two runs held an end
+again and moved it, one repeated a false state, and three repeated the ramp
+with 10 ns steps.
+
+Three designs were timed on the schematic on the way, in runs made outside
+the project's build with other runs on the machine:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Mean CPU s
+     - Outcome
+   * - deck options, and the earlier bisection without its fine re-holds,
+       with a ``reset`` for every trial
+     - 3.0
+     - every trip within 0.03 mV at the 19 of the points that were timed, too
+       slow
+   * - the ramp's ``pwl`` source altered for each trial, without a reset
+     - 2.2
+     - rejected, because an altered ``pwl`` source keeps its breakpoints, and
+       trips moved by up to 0.9 mV with the history of earlier trials
+   * - a pulse source for the trials, started 20 mV beyond the other
+       crossing, and breakpoints after each move
+     - 1.7 to 2.1
+     - kept, with the end held again and the slow-move check added later
+
+Other changes were tried and dropped. Trial steps of at most 100 ns or 200 ns,
+without the breakpoints after each move and from a start at 0.5 V or 1.2 V,
+moved trips by up to 0.9 mV and 1.8 mV. Gear with a reltol of 1e-3 moved trips
+by up to 1.96 mV. A hold of 4 us would be too short on the extracted parts,
+where half of the 5 us hold moved trips by 0.21 mV. KLU was slower than the
+default solver, a plain Newton start printed resistor voltage-coefficient
+errors, and fixed source steps took 60% more iterations. Shorter holds for the
+first trials of a bisection, with a 1 mV allowance on their verdicts, needed
+two more trials and saved nothing.
 
 Measuring the delay and the noise
 ---------------------------------

@@ -109,10 +109,11 @@ test benchtime-given-garbled {a given time that is not a number fails before the
 
 # Recorded timing of the sign-off runs
 #
-# The trip bench took about 6 CPU s a run at ac26650, so this case fails and
-# stands as a listed miss until the bench is made cheaper and timed again.
-test benchtime-recorded {every bench of the recorded timing at ac26650 stays within its budget} -body {
-    lassign [run_script [list --given [case recorded_ac26650]]] status output
+# The trip bench took up to 4.33 CPU s a run on the extracted parts in the
+# timing of the sign-off runs at 641f4f4, so this case fails and stands as a
+# listed miss until the bench is made cheaper and timed again.
+test benchtime-recorded {every bench of the recorded timing at 641f4f4 stays within its budget} -body {
+    lassign [run_script [list --given [case recorded_641f4f4]]] status output
     puts [lindex [split [string trim $output] \n] end]
     set status
 } -result 0

@@ -60,22 +60,31 @@ The projection on the extracted parts must stay within 45 minutes. The tcltest s
 
 Every bench run must take less than 3 CPU seconds on the extracted netlist (the bounce run less than 10), and the largest run of each sample, on the schematic and on the extracted parts, is judged against that budget. The target exits 1 when a bench is over its budget or the receiver's CI on the extracted parts is over 45 minutes. It stops with exit 2 when sign-off has not run or did not finish, when a run folder has no `run.sp`, when ngspice prints an error or no figure, when a time cannot be read, and when the extracted netlist, the times of `make parts-extracted`, the primitives report or the bounce row is missing or cannot be read.
 
-The table below was printed on 2026-12-25 by `analysis/bench_time.tcl` of commit 5409a89. It read copies of the receiver folders of `signoff run signoff/receiver.toml` at commit ac26650, and of the primitives folders of the last primitives run before it, whose benches, cells and faults are the same at ac26650. Other simulations shared the machine during the run, so a single time can move by a few tenths of a second from one timing to the next.
+The tables below were printed on 2026-12-25 by `make bench-time` at commit 641f4f4, which read the folders of `signoff run signoff/receiver.toml` at commit 641f4f4 and of the last primitives run, whose benches, cells and faults are the same there. Other simulations shared the machine during the run, so a single time can move by a few tenths of a second from one timing to the next.
 
 | configuration | bench | runs | fault runs | mean CPU s | largest CPU s | total CPU s | budget |
 |---|---|---|---|---|---|---|---|
-| primitives | inverter | 6 | 3 | 1.44 | 1.91 | 13.0 | under |
-| primitives | mimcap | 3 | 0 | 0.15 | 0.16 | 0.4 | under |
-| primitives | mos | 3 | 3 | 0.33 | 0.40 | 2.0 | under |
-| primitives | resarray | 3 | 3 | 0.28 | 0.33 | 1.7 | under |
-| primitives | schmitt | 6 | 0 | 0.82 | 0.90 | 4.9 | under |
-| primitives | stack | 3 | 3 | 0.19 | 0.21 | 1.2 | under |
-| receiver | delay | 321 | 0 | 0.91 | 1.17 | 292.1 | under |
-| receiver | iq | 241 | 0 | 0.33 | 0.34 | 79.5 | under |
-| receiver | noise | 401 | 0 | 1.20 | 1.31 | 479.9 | under |
-| receiver | trip | 561 | 3 | 6.03 | 6.14 | 3399.0 | over |
+| primitives | inverter | 6 | 3 | 0.84 | 1.34 | 7.6 | under |
+| primitives | mimcap | 3 | 0 | 0.11 | 0.12 | 0.3 | under |
+| primitives | mos | 3 | 3 | 0.22 | 0.29 | 1.3 | under |
+| primitives | resarray | 3 | 3 | 0.18 | 0.21 | 1.1 | under |
+| primitives | schmitt | 6 | 0 | 0.67 | 0.75 | 4.0 | under |
+| primitives | stack | 3 | 3 | 0.21 | 0.24 | 1.2 | under |
+| receiver | delay | 321 | 0 | 0.54 | 0.59 | 174.4 | under |
+| receiver | iq | 241 | 0 | 0.14 | 0.16 | 33.7 | under |
+| receiver | noise | 401 | 0 | 0.61 | 0.64 | 244.6 | under |
+| receiver | trip | 561 | 3 | 2.07 | 2.20 | 1165.6 | under |
 
-The 1563 runs cost 4274 CPU s (71.2 CPU minutes) in all, which projects to 35.6 minutes on two cores. The trip bench holds four fifths of that time. Note that it already takes about 6 CPU s a run on the schematic, twice its budget, before the extracted netlist adds its parasitics. The sampled times of a later timing of the same runs are kept in `tests/cases/benchtime/recorded_ac26650.txt`, and the test `benchtime-recorded` holds them to the budget. It fails on the trip bench and stands as a listed miss on `signoff/pending` until the bench is made cheaper and timed again. A timed `.ci/run` on a clean clone at commit 25f9e4e, held to two cores with `taskset` and with an empty HOME, took 41.1 minutes on 2026-12-25, of which the receiver's spec check took 34.8 minutes beside the projected 35.6 minutes of bench time.
+The same receiver runs on the extracted parts:
+
+| bench | runs | fault runs | mean CPU s | largest CPU s | total CPU s | budget |
+|---|---|---|---|---|---|---|
+| delay | 321 | 0 | 0.82 | 1.00 | 263.2 | under |
+| iq | 241 | 0 | 0.19 | 0.20 | 45.0 | under |
+| noise | 401 | 0 | 0.99 | 1.05 | 397.0 | under |
+| trip | 561 | 3 | 3.60 | 4.33 | 2028.5 | over |
+
+With the estimates for the layout (9.1 CPU s of DRC, 10.9 s of extraction, 34.1 s of fault rebuilds, 360 s of bounce runs and 162 s of start-up runs), the receiver's CI projects to 18.3 minutes on two cores with its benches timed on the schematic and to 27.6 minutes on the extracted parts, within the 45-minute limit. The trip bench is still over its 3 s budget on the extracted parts. The record of this timing is kept in `tests/cases/benchtime/recorded_641f4f4.txt`, and the test `benchtime-recorded` holds it to the budget. It fails on the trip bench and stands as a listed miss on `signoff/pending`, and `doc/receiver.rst` gives the attempts that made the bench cheaper.
 
 ## Drawing a cell
 
