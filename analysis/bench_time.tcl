@@ -130,11 +130,9 @@ proc benchtime::parse_estimate {line} {
 # The result holds the lines of config, bench, runs, fault runs and seconds,
 # the extracted seconds of each config and bench, and the estimates.
 proc benchtime::read_given {path} {
-    if {[catch {open $path} channel]} {
-        return -code error "cannot read $path: $channel"
+    if {[catch {read_text $path} text]} {
+        return -code error $text
     }
-    set text [read $channel]
-    close $channel
     set found {}
     set extracted {}
     set estimates {}
@@ -229,11 +227,9 @@ proc benchtime::layout_complete {data} {
 
 # Read the CPU seconds that make parts-extracted recorded
 proc benchtime::read_parts_times {path} {
-    if {[catch {open $path} channel]} {
+    if {[catch {read_text $path} text]} {
         return -code error "cannot read $path; run make parts-extracted first"
     }
-    set text [read $channel]
-    close $channel
     set found {}
     set number 0
     foreach line [split $text \n] {
@@ -439,7 +435,7 @@ proc benchtime::model_lines {text} {
 # Read a file whole
 proc benchtime::read_text {path} {
     if {[catch {open $path} channel]} {
-        return -code error "cannot read $path"
+        return -code error "cannot read $path: $channel"
     }
     set text [read $channel]
     close $channel
