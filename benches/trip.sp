@@ -8,9 +8,9 @@
 * at the end puts the level above the trip in either direction, since a
 * falling trial starts high and a rising one low. Levels are kept in steps of
 * 10 uV, because ngspice gives six digits when a vector is read into a
-* variable. The receiver's node A is watched for false simulator states, and
-* its filtered input F for the noise margins, so a stand-in receiver must
-* have both nodes too.
+* variable. The receiver's node A and its second-stage output S2 are watched
+* for false simulator states, and its filtered input F for the noise margins,
+* so a stand-in receiver must have these nodes too.
 Xdut in out vdd 0 olitrip_receiver
 Cload out 0 100f
 Vdd vdd 0 {vdd}
@@ -84,8 +84,8 @@ end
 
 * Ramp up and down once
 *
-* A false simulator state shows as extra OUT edges or as node A far above
-* VDD. A ramp that shows either is repeated once with steps of at most 10 ns,
+* A false simulator state shows as extra OUT edges or as node A or S2 far
+* above VDD. A ramp that shows either is repeated once with steps of at most 10 ns,
 * and a real fault of the receiver then remains.
 set ramp_step = 40n
 set ramp_tries = 0
@@ -104,12 +104,13 @@ while $ramp_tries lt 2
   let ramp_ok = ramp_ok and (abs(rises_up - 1) lt 0.5) and (falls_up lt 0.5)
   let ramp_ok = ramp_ok and (rises_down lt 0.5) and (abs(falls_down - 1) lt 0.5)
   let a_top = maximum(v(xdut.a))
-  let ramp_ok = ramp_ok and (a_top lt 1.2 * v(vdd)[0])
+  let s2_top = maximum(v(xdut.s2))
+  let ramp_ok = ramp_ok and (a_top lt 1.2 * v(vdd)[0]) and (s2_top lt 1.2 * v(vdd)[0])
   if ramp_ok
     break
   end
   if $ramp_tries eq 0
-    echo "trip: the ramp with steps of 40 ns failed its edge or node A check, repeated with 10 ns steps"
+    echo "trip: the ramp with steps of 40 ns failed its edge or false-state check, repeated with 10 ns steps"
     destroy all
   end
   set ramp_step = 10n
@@ -129,7 +130,7 @@ if ramp_ok
   meas tran ramp_fall find v(in) when v(out)=mid fall=1
   echo "trip: the ramp crosses at $&ramp_rise V rising and $&ramp_fall V falling"
 else
-  echo "Error: trip: OUT made $&rises_up rising and $&falls_up falling edges on the rising ramp and $&rises_down rising and $&falls_down falling on the falling ramp, not exactly one each way, with node A up to $&a_top V"
+  echo "Error: trip: OUT made $&rises_up rising and $&falls_up falling edges on the rising ramp and $&rises_down rising and $&falls_down falling on the falling ramp, not exactly one each way, with node A up to $&a_top V and S2 up to $&s2_top V"
   quit
 end
 if ramp_rise le ramp_fall
@@ -265,12 +266,14 @@ foreach rising 1 0
     end
     tran 1n $trial_end 0 $this_step
     meas tran a_top max v(xdut.a)
+    meas tran s2_top max v(xdut.s2)
+    let top = max(a_top, s2_top)
 
     * Repeat a trial that reached a false state from a fresh circuit, because
     * without the reset the repeat starts from an operating point that the
     * earlier runs have moved within the Newton tolerance
-    if a_top gt $vdd_top
-      echo "trip: a trial at $volts V reached a false state with node A at $&a_top V, repeated with 5 ns steps after a reset"
+    if top gt $vdd_top
+      echo "trip: a trial at $volts V reached a false state with node A at $&a_top V and S2 at $&s2_top V, repeated with 5 ns steps after a reset"
       destroy all
       reset
       alter @vin[pwl] = [ 0 0 1 0 ]
@@ -283,8 +286,10 @@ foreach rising 1 0
       end
       tran 1n $trial_end 0 5n
       meas tran a_top max v(xdut.a)
-      if a_top gt $vdd_top
-        echo "Error: trip: a trial at $volts V reached a false state with node A at $&a_top V"
+      meas tran s2_top max v(xdut.s2)
+      let top = max(a_top, s2_top)
+      if top gt $vdd_top
+        echo "Error: trip: a trial at $volts V reached a false state with node A at $&a_top V and S2 at $&s2_top V"
         quit
       end
     end

@@ -227,8 +227,9 @@ trip, twice with 100 ns steps and once in a 5 ns repeat of a false state. So
 once a bracket has closed, its end that did not switch is held once more with
 steps of at most 50 ns. If it switches then, that end moves out and the
 bisection goes on, and after three such moves the run is voided. A trial that
-reaches a false state, node A above 1.2 times VDD, is repeated with 5 ns steps
-after a ``reset``, which gives the repeat a fresh operating point.
+reaches a false state, node A or S2 above 1.2 times VDD, is repeated with 5 ns
+steps after a ``reset``, which gives the repeat a fresh operating point, and a
+false state that repeats voids the run. The ramp is watched in the same way.
 
 On the schematic and on the extracted parts the ramp lagged each trip by
 11 mV to 31 mV, and the falling lag was 0.9 to 1.7 times the rising one. The
@@ -241,9 +242,8 @@ bracket has closed on it. An end that fails moves out in growing steps, up to
 level next to a trip switched OUT within 200 ns of the end of its move, it is
 held once more after a move four times as slow. A receiver that then does not
 switch leads its input, and the run is voided. A rising trip below the falling
-one by more than 40 uV, and a false simulator state that repeats with 5 ns
-steps, void the run too. The bench's own cases are in ``tests/trip.test``, with
-stand-in receivers in ``tests/cases/trip``.
+one by more than 40 uV voids the run too. The bench's own cases are in
+``tests/trip.test``, with stand-in receivers in ``tests/cases/trip``.
 
 The hold was checked with half and twice its length at fs_rhigh and ss_rhigh,
 -40 C, where the hysteresis is smallest and the trips slowest, on the

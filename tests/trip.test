@@ -201,6 +201,7 @@ foreach {case word about} {
     creeps        {below its widest} {a held level far below the ramp's crossings switches OUT}
     droops        {above its widest} {a held level far above the ramp's crossings switches OUT low}
     inverted      {below the falling} {the held rising trip lies below the held falling one}
+    s2_false      {false state} {S2 rises above VDD while a level near the trip is held}
 } {
     set name trip-[string map {_ -} $case]
     test $name "the bench voids the run when $about" -body {

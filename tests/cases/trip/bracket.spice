@@ -17,8 +17,10 @@ Bdecide decision VSS V = v(IN,VSS) + 20 * v(slope,VSS) > (v(OUT,VSS) > 0.5 * v(V
 * Drive OUT
 Rout decision OUT 1k
 
-* Hold node A, which the trip bench watches for false simulator states, at VDD
+* Hold node A and S2, which the trip bench watches for false simulator states,
+* at VDD and VSS
 Ra A VDD 1k
+Rs2 S2 VSS 1k
 
 * Filter IN into node F, which the trip bench reads for its noise margins
 Rf IN F 100k

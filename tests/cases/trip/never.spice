@@ -11,8 +11,10 @@ Bdecide decision VSS V = v(IN,VSS) > (v(OUT,VSS) > 0.5 * v(VDD,VSS) ? 1.27 : 1.3
 Rout decision OUT 40k
 Cout OUT VSS 10p
 
-* Hold node A, which the trip bench watches for false simulator states, at VDD
+* Hold node A and S2, which the trip bench watches for false simulator states,
+* at VDD and VSS
 Ra A VDD 1k
+Rs2 S2 VSS 1k
 
 * Filter IN into node F, which the trip bench reads for its noise margins
 Rf IN F 100k
