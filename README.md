@@ -84,7 +84,7 @@ The same receiver runs on the extracted parts:
 | noise | 401 | 0 | 0.99 | 1.05 | 397.0 | under |
 | trip | 561 | 3 | 3.60 | 4.33 | 2028.5 | over |
 
-With the estimates for the layout (9.1 CPU s of DRC, 10.9 s of extraction, 34.1 s of fault rebuilds, 360 s of bounce runs and 162 s of start-up runs), the receiver's CI projects to 18.3 minutes on two cores with its benches timed on the schematic and to 27.6 minutes on the extracted parts, within the 45-minute limit. The trip bench is still over its 3 s budget on the extracted parts. The record of this timing is kept in `tests/cases/benchtime/recorded_641f4f4.txt`, and the test `benchtime-recorded` holds it to the budget. It fails on the trip bench and stands as a listed miss on `signoff/pending`, and `doc/receiver.rst` gives the attempts that made the bench cheaper.
+With the estimates for the layout (9.1 CPU s of DRC, 10.9 s of extraction, 34.1 s of fault rebuilds, 360 s of bounce runs and 162 s of start-up runs), the receiver's CI projects to 18.3 minutes on two cores with its benches timed on the schematic and to 27.6 minutes on the extracted parts, within the 45-minute limit. The trip bench is still over its 3 s budget on the extracted parts. The record of this timing is kept in `tests/cases/benchtime/recorded_641f4f4.txt`, and the test `benchtime-recorded` holds it to the budget. It fails on the trip bench and stands as a listed miss on `signoff/pending`, and `doc/receiver.rst` gives the attempts that made the bench cheaper. A timed `.ci/run` on a clean clone at commit 385316b, held to two cores with `taskset` and with an empty HOME, took 18.7 minutes on 2026-12-25, of which the receiver's spec check took 14.9 minutes beside the 13.6 minutes of bench time that this timing projects for the whole sign-off on the schematic.
 
 ## Drawing a cell
 
