@@ -262,11 +262,9 @@ proc benchtime::read_drc {path} {
     if {[catch {package require json} message]} {
         return -code error "cannot read JSON: $message (Debian package tcllib)"
     }
-    if {[catch {open $path} channel]} {
+    if {[catch {read_text $path} text]} {
         return -code error "cannot read $path; run make test first"
     }
-    set text [read $channel]
-    close $channel
     if {[catch {json::json2dict $text} report]} {
         return -code error "$path is not JSON: $report"
     }
@@ -285,11 +283,7 @@ proc benchtime::read_drc {path} {
 # Only the keys that set the count are read: the [[corner]] tables, and the
 # row's own corners and at lists.
 proc benchtime::row_runs {path row} {
-    if {[catch {open $path} channel]} {
-        return -code error "cannot read $path"
-    }
-    set text [read $channel]
-    close $channel
+    set text [read_text $path]
     set corners 0
     set table ""
     set inside 0
@@ -503,9 +497,7 @@ proc benchtime::time_run {folder copy {extracted ""}} {
     }
 
     # Fail on an error line and on a log without any figure
-    set channel [open $log]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [split [read_text $log] \n]
     set figures 0
     foreach line $lines {
         set line [string trim $line]
@@ -520,9 +512,7 @@ proc benchtime::time_run {folder copy {extracted ""}} {
         return -code error "the run in $copy printed no figure, see $log"
     }
 
-    set channel [open [file join $copy seconds.txt]]
-    set text [read $channel]
-    close $channel
+    set text [read_text [file join $copy seconds.txt]]
     if {[catch {read_seconds $text} seconds]} {
         return -code error "$seconds in [file join $copy seconds.txt]"
     }
