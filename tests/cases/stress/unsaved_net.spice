@@ -1,0 +1,5 @@
+* Stress cells with a device on a net that the bench does not save
+
+.subckt olitrip_receiver IN OUT VDD VSS
+XM0 A BIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=4 W=4
+.ends olitrip_receiver
