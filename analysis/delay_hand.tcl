@@ -55,7 +55,7 @@ proc delayhand::read_log {bench path} {
 #
 # Filter: F falls from 1.07 V towards 0.68 V as 0.68 V + 390 mV exp(-t / RC)
 # and so reaches vil after RC ln(390 mV / (vil - 0.68 V)). C is CF with the
-# gate of M0 at vil, which adds close to a third to CF.
+# gate of M0 at vil.
 #
 # Node A: M0 holds node A at its low level until F reaches vil, and then sinks
 # nothing. M2 stays off while OUT is high, so node A charges through R0 + R1

@@ -35,7 +35,7 @@ Xr2 r2 0 0 olitrip_receiver_r2
 Btemp celsius 0 V=temper
 
 .control
-* Give the W/L of M0 (4 fingers of 4/16) and M3 (2 fingers of 1/0.5)
+* Give the W/L of M0 (one finger of 4/4) and M3 (2 fingers of 1/0.5)
 set m0_ratio = 1
 set m3_ratio = 4
 echo "m0_ratio = $m0_ratio"

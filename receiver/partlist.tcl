@@ -54,10 +54,15 @@ if {[llength $fine_bypass] == 5} {
 }
 
 # List the parts as generator, cell and parameters
+#
+# M0 keeps its W/L of 1 on a small gate. The kit model gives part of M0's
+# channel charge to its drain, and node A, held only by R0, takes it when the
+# pin rises, so a larger gate lifts node A above VDD and stresses the gates of
+# M3 and M5.
 set parts [list \
     resarray olitrip_receiver_rf  {device res_high_po_0p35 unit 4 segments {8} taps {IN 0 F end}} \
     mimcap   olitrip_receiver_cf  {w 30 l 30} \
-    mos      olitrip_receiver_m0  {device nfet_g5v0d10v5 w 4 l 16 nf 4} \
+    mos      olitrip_receiver_m0  {device nfet_g5v0d10v5 w 4 l 4 nf 1} \
     resarray olitrip_receiver_r0c [list device res_xhigh_po_0p35 unit 4 segments {34 3} \
                                        taps {A 0 C end} bypass $coarse_bypass] \
     resarray olitrip_receiver_r0f [list device res_xhigh_po_0p35 unit 4 segments {3 3 3 3 3} \

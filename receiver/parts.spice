@@ -16,10 +16,7 @@ XC1 TOP BOT sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 
 * olitrip_receiver_m0, written by the olitrip generator
 .subckt olitrip_receiver_m0 D G S B
-XM1 D G S B sky130_fd_pr__nfet_g5v0d10v5 L=16 W=4
-XM2 D G S B sky130_fd_pr__nfet_g5v0d10v5 L=16 W=4
-XM3 D G S B sky130_fd_pr__nfet_g5v0d10v5 L=16 W=4
-XM4 D G S B sky130_fd_pr__nfet_g5v0d10v5 L=16 W=4
+XM1 D G S B sky130_fd_pr__nfet_g5v0d10v5 L=4 W=4
 .ends olitrip_receiver_m0
 
 * olitrip_receiver_r0c, written by the olitrip generator
