@@ -59,8 +59,11 @@ if {[llength $fine_bypass] == 5} {
 # channel charge to its drain, and node A, held only by R0, takes it when the
 # pin rises, so a larger gate lifts node A above VDD and stresses the gates of
 # M3 and M5.
+#
+# RF and CF alone set the input filter's RC of about 80 ns at tt, because
+# M0's small gate adds only about 2% to CF.
 set parts [list \
-    resarray olitrip_receiver_rf  {device res_high_po_0p35 unit 4 segments {8} taps {IN 0 F end}} \
+    resarray olitrip_receiver_rf  {device res_high_po_0p35 unit 6 segments {7} taps {IN 0 F end}} \
     mimcap   olitrip_receiver_cf  {w 30 l 30} \
     mos      olitrip_receiver_m0  {device nfet_g5v0d10v5 w 4 l 4 nf 1} \
     resarray olitrip_receiver_r0c [list device res_xhigh_po_0p35 unit 4 segments {34 3} \

@@ -2,11 +2,11 @@
 
 * olitrip_receiver_rf, written by the olitrip generator
 .subckt olitrip_receiver_rf IN F VSS
-XR1 IN F VSS sky130_fd_pr__res_high_po_0p35 L=32
-XD1 VSS VSS VSS sky130_fd_pr__res_high_po_0p35 L=32
-XD2 VSS VSS VSS sky130_fd_pr__res_high_po_0p35 L=32
-XD3 VSS VSS VSS sky130_fd_pr__res_high_po_0p35 L=32
-XD4 VSS VSS VSS sky130_fd_pr__res_high_po_0p35 L=32
+XR1 IN F VSS sky130_fd_pr__res_high_po_0p35 L=42
+XD1 VSS VSS VSS sky130_fd_pr__res_high_po_0p35 L=42
+XD2 VSS VSS VSS sky130_fd_pr__res_high_po_0p35 L=42
+XD3 VSS VSS VSS sky130_fd_pr__res_high_po_0p35 L=42
+XD4 VSS VSS VSS sky130_fd_pr__res_high_po_0p35 L=42
 .ends olitrip_receiver_rf
 
 * olitrip_receiver_cf, written by the olitrip generator
