@@ -16,7 +16,9 @@ Vdd vdd 0 {vdd}
 .options noopiter gminsteps=0
 .options noinit
 
-.param t_lead=0.5u t_hold=1u v_logic=1.8
+* Hold each level for 0.5 us, over four filter time constants at the slowest
+* corner, which settles F and node A before the next edge
+.param t_lead=0.5u t_hold=0.5u v_logic=1.8
 .param edge1=1n edge2=100n edge3=1u edge4=10n
 .param start1={t_lead}
 .param start2={start1 + 2 * edge1 + 2 * t_hold}

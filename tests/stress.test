@@ -121,8 +121,8 @@ foreach {case data cells words} {
 #
 # The stand-in's device has its gate and drain on IN and its source on VSS,
 # and draws no current, so IN follows the drive. At 6.2 V the longest time
-# over a level L is the 1 us hold plus both 1 us edges from L to 6.2 V, 1 us
-# (1 + 2 (6.2 V - L) / 6.2 V). At 1.0 V the 1.8 V drive is the largest.
+# over a level L is the 0.5 us hold plus both 1 us edges from L to 6.2 V,
+# 0.5 us + 2 us (6.2 V - L) / 6.2 V. At 1.0 V the 1.8 V drive is the largest.
 proc stress_bench {case vdd} {
     set standin [file join $::stress_cases $case.spice]
     set folder stress_${case}_$vdd
@@ -135,7 +135,7 @@ proc stress_bench {case vdd} {
 }
 
 foreach {vdd gate over_5v75 over_6v0} {
-    6.2  6.2000  1145.16  1064.52
+    6.2  6.2000  645.16   564.52
     1.0  1.8000  0.00     0.00
 } {
     test stress-bench-$vdd "the bench gives the hand figures on the stand-in at $vdd V" -body {
