@@ -298,9 +298,10 @@ The MIM capacitance follows the cap corner alone. The three plates gave
 Receiver
 --------
 
-The receiver has no layout yet, so its four benches run on the schematic
-netlist that signoff writes for each bench. The script reads it from the
-first tt folder of the bench,
+The receiver has no layout yet, so the crossings run its trip, iq, delay and
+noise benches on the schematic netlist that signoff writes for each bench. Its
+stress bench is not part of ``make crossings`` (see the end of this section). The script reads the netlist
+from the first tt folder of the bench,
 ``build/signoff/receiver/spec/BENCH/tt_temp_-40_vdd_2.0/cells.spice``, and
 every folder of a bench holds the same netlist.
 
@@ -314,15 +315,17 @@ held to the limit of its binding row in ``signoff/receiver.limits.toml``. The
 script prints a miss for each figure past its limit, names the crossing
 closest to each limit, and exits 1 after a miss or a failed run.
 
-The figures below were printed by ``make crossings``, which runs ``tclsh
-analysis/crossings.tcl -j 2 receiver trip iq delay noise``, on 2026-12-25 at
-commit 230b6bd. It ran on the netlists of the whole ``signoff run -j 4
-signoff/receiver.toml`` made just before it at commit ac26650, which ended in
-``SIGNOFF OPEN`` with every schematic item passed. The receiver, its parts
-and its benches are the same at both commits.
+The figures below were printed by the receiver command of ``make crossings``,
+``tclsh analysis/crossings.tcl -j 2 receiver trip iq delay noise``, which was
+run on its own on 2026-12-26 at commit 8092a3e. It read the netlists of the
+whole ``signoff run signoff/receiver.toml`` that ``make test`` made at the
+same commit, which ended in ``SIGNOFF OPEN`` with every schematic item passed.
+These netlists hold M0 as one finger of W 4 um and L 4 um and RF as one 42 um
+segment. The primitive command of ``make crossings`` was not run again, so the
+sections above keep their figures of 2026-12-25.
 
-Every figure stays inside its limit, and no crossing misses. The closest
-crossing to each limit is given below.
+All 132 runs finished with their figures, no crossing misses a limit, and the
+script exited 0. The closest crossing to each limit is given below.
 
 .. list-table::
    :header-rows: 1
@@ -335,33 +338,33 @@ crossing to each limit is given below.
    * - vih
      - at most 1.07 V
      - fs, -40 C, 5.5 V, res low, cap high
-     - 1.0220 V
-     - 48.0 mV
+     - 1.02537 V
+     - 44.63 mV
    * - vil
      - at least 0.68 V
      - sf, 85 C, 2.0 V, res high, cap low
-     - 0.7264 V
-     - 46.4 mV
+     - 0.72186 V
+     - 41.86 mV
    * - hysteresis
      - at least 20 mV
      - fs, -40 C, 2.0 V, res high, cap low
-     - 24.19 mV
-     - 4.19 mV
+     - 23.73 mV
+     - 3.73 mV
    * - iq
      - at most 500 nA
      - fs, 85 C, 5.5 V, res high, cap low
-     - 0.390 nA
+     - 0.372 nA
      - 499.6 nA
    * - rise
      - at most 1000 ns
      - fs, -40 C, 5.5 V, res low, cap high
-     - 212.6 ns
-     - 787.4 ns
+     - 210.1 ns
+     - 789.9 ns
    * - fall
      - at most 1000 ns
      - sf, 85 C, 2.0 V, res high, cap low
-     - 397.6 ns
-     - 602.4 ns
+     - 265.3 ns
+     - 734.7 ns
    * - extra_edges
      - at most 0
      - every crossing
@@ -370,40 +373,50 @@ crossing to each limit is given below.
    * - noise_margin_low
      - at least 0 mV (stretch)
      - sf, 85 C, 2.0 V, res high, cap low
-     - 57.45 mV
-     - 57.45 mV
+     - 52.96 mV
+     - 52.96 mV
    * - noise_margin_high
      - at least 0 mV (stretch)
      - fs, -40 C, 5.5 V, res low, cap high
-     - 47.30 mV
-     - 47.30 mV
+     - 44.87 mV
+     - 44.87 mV
 
 The script judges the seven figures of the binding rows. The two noise
 margins of the trip bench are printed and not judged by the script, and the
 last two lines of the table were read from its output.
-The crossings find no point worse than signoff's corners. The trip points
-and the quiescent current do not depend on the filter capacitor, so each of
-their extremes is the figure of signoff's corner with the same resistors, to
-within the 20 uV steps of the trip search. The hysteresis comes closest to
-its limit, with 24.19 mV at fs, -40 C, 2.0 V and high resistors, where
-signoff's fs_rhigh corner gave 24.2 mV. The delays of a split lie between those
-of signoff's corners with both passives high and both low, because the input
-filter's time constant is longest with both high. The longest rising delay,
-212.6 ns at fs, -40 C, 5.5 V with res low and cap high, is below the 237.4 ns of
-signoff's fs_rhigh corner at that point, and the longest falling delay,
-397.6 ns at sf, 85 C, 2.0 V with res high and cap low, is below the 433.1 ns of
-its sf_rhigh corner.
+For the seven judged figures, the crossings find no point worse than
+signoff's corners. The trip points and the quiescent current do not depend on
+the filter capacitor, so at every crossing they repeat the figures of
+signoff's corner with the same process, resistors, temperature and supply.
+The quiescent current matches to every printed digit and the trip points to
+within 30 uV, inside the 40 uV to which the trip search closes. The
+hysteresis comes closest to its limit, with 23.73 mV at fs, -40 C, 2.0 V and
+high resistors, where signoff's fs_rhigh corner gave 23.67 mV. The delays of
+every split lie between those of signoff's corners with both passives high
+and both low, because the input filter's time constant is longest with both
+high. The longest rising delay, 210.1 ns at fs, -40 C, 5.5 V with res low and
+cap high, is below the 233.8 ns of signoff's fs_rhigh corner at that point,
+and the longest falling delay, 265.3 ns at sf, 85 C, 2.0 V with res high and
+cap low, is below the 319.7 ns of its sf_rhigh corner.
 
-The noise margin on 0.68 V is the one figure that a split makes worse than
-signoff's corners. With the resistors high and the capacitor low, the rising
-trip is as low as at sf_rhigh while the filter passes a larger pulse, and the
-margin falls to 57.45 mV against 61.67 mV at sf_rhigh, 85 C, 2.0 V. No noise
-run of the crossings gave an extra edge. On 1.07 V the split is better than
-signoff's fs_rlow corner (47.30 mV against 41.58 mV), because the low
-resistors that raise the falling trip come with the larger capacitor there.
+The noise margin on 0.68 V is the one figure whose least value is lower at a
+split than at any of signoff's corners. With the resistors high and the
+capacitor low, the rising trip is as low as at sf_rhigh while the filter
+passes a larger pulse, and the margin falls to 52.96 mV against 57.88 mV at
+sf_rhigh, 85 C, 2.0 V. Each split with high resistors and low capacitors
+loses 4.7 mV to 5.4 mV of both margins against signoff's rhigh corner at its
+point, and each split with low resistors and high capacitors gains 6.2 mV to
+7.1 mV against the rlow corner. No noise run of the crossings gave an extra
+edge. On 1.07 V the split is better than signoff's fs_rlow corner at -40 C
+and 5.5 V (44.87 mV against 38.06 mV), because the low resistors that raise
+the falling trip come with the larger capacitor there. Signoff's least margin
+on 1.07 V, 37.97 mV at fs_rlow, -40 C, 3.7 V, lies at a supply that the
+crossings do not run.
 
 The ss run gave signoff's values for its ss_rhigh point, -40 C and 2.0 V, to
-every printed digit.
+every printed digit, as ``build/signoff/receiver/spec/values.csv`` of the
+signoff run holds them. Its two noise margins, 282.157 mV and 91.27 mV, match
+as well.
 
 .. list-table::
    :header-rows: 1
@@ -412,23 +425,23 @@ every printed digit.
      - crossing run
      - signoff
    * - vih
-     - 0.9807 V
-     - 0.9807 V
+     - 0.98291 V
+     - 0.98291 V
    * - vil
-     - 0.955375 V
-     - 0.955375 V
+     - 0.95808 V
+     - 0.95808 V
    * - hysteresis
-     - 25.325 mV
-     - 25.325 mV
+     - 24.83 mV
+     - 24.83 mV
    * - iq
-     - 0.0221101 nA
-     - 0.0221101 nA
+     - 0.0160798 nA
+     - 0.0160798 nA
    * - rise
-     - 192.177 ns
-     - 192.177 ns
+     - 181.831 ns
+     - 181.831 ns
    * - fall
-     - 254.339 ns
-     - 254.339 ns
+     - 110.442 ns
+     - 110.442 ns
    * - extra_edges
      - 0
      - 0
@@ -439,38 +452,38 @@ hysteresis in mV.
 =======  ========  =======  ====  ====  =======  =======  ===============
 process  temp (C)  VDD (V)  res   cap   vih (V)  vil (V)  hysteresis (mV)
 =======  ========  =======  ====  ====  =======  =======  ===============
-ss       -40       2.0      high  low   0.9807   0.9554   25.32
-ss       -40       5.5      high  low   0.9888   0.9621   26.62
-ss       85        2.0      high  low   0.8216   0.7863   35.21
-ss       85        5.5      high  low   0.8349   0.7980   37.00
-ss       -40       2.0      low   high  1.0000   0.9725   27.52
-ss       -40       5.5      low   high  1.0100   0.9807   29.36
-ss       85        2.0      low   high  0.8489   0.8112   37.72
-ss       85        5.5      low   high  0.8651   0.8248   40.26
-ff       -40       2.0      high  low   0.9336   0.9091   24.53
-ff       -40       5.5      high  low   0.9402   0.9147   25.49
-ff       85        2.0      high  low   0.7677   0.7336   34.08
-ff       85        5.5      high  low   0.7800   0.7448   35.16
-ff       -40       2.0      low   high  0.9524   0.9259   26.58
-ff       -40       5.5      low   high  0.9605   0.9326   27.94
-ff       85        2.0      low   high  0.7944   0.7581   36.30
-ff       85        5.5      low   high  0.8089   0.7709   38.02
-sf       -40       2.0      high  low   0.9199   0.8942   25.64
-sf       -40       5.5      high  low   0.9268   0.9000   26.84
-sf       85        2.0      high  low   0.7620   0.7264   35.62
-sf       85        5.5      high  low   0.7738   0.7366   37.23
-sf       -40       2.0      low   high  0.9396   0.9116   27.95
-sf       -40       5.5      low   high  0.9482   0.9186   29.62
-sf       85        2.0      low   high  0.7898   0.7515   38.26
-sf       85        5.5      low   high  0.8041   0.7635   40.56
-fs       -40       2.0      high  low   0.9942   0.9700   24.19
-fs       -40       5.5      high  low   1.0018   0.9765   25.28
-fs       85        2.0      high  low   0.8262   0.7926   33.65
-fs       85        5.5      high  low   0.8403   0.8053   34.99
-fs       -40       2.0      low   high  1.0127   0.9865   26.14
-fs       -40       5.5      low   high  1.0220   0.9943   27.64
-fs       85        2.0      low   high  0.8525   0.8168   35.73
-fs       85        5.5      low   high  0.8692   0.8314   37.75
+ss       -40       2.0      high  low   0.9829   0.9581   24.81
+ss       -40       5.5      high  low   0.9891   0.9631   25.91
+ss       85        2.0      high  low   0.8265   0.7920   34.52
+ss       85        5.5      high  low   0.8368   0.8008   36.02
+ss       -40       2.0      low   high  1.0018   0.9749   26.94
+ss       -40       5.5      low   high  1.0098   0.9812   28.55
+ss       85        2.0      low   high  0.8534   0.8164   36.92
+ss       85        5.5      low   high  0.8662   0.8270   39.13
+ff       -40       2.0      high  low   0.9296   0.9056   23.99
+ff       -40       5.5      high  low   0.9341   0.9093   24.79
+ff       85        2.0      high  low   0.7665   0.7331   33.45
+ff       85        5.5      high  low   0.7753   0.7411   34.22
+ff       -40       2.0      low   high  0.9480   0.9220   26.01
+ff       -40       5.5      low   high  0.9539   0.9268   27.13
+ff       85        2.0      low   high  0.7926   0.7571   35.53
+ff       85        5.5      low   high  0.8035   0.7666   36.89
+sf       -40       2.0      high  low   0.9120   0.8869   25.10
+sf       -40       5.5      high  low   0.9171   0.8910   26.12
+sf       85        2.0      high  low   0.7568   0.7219   34.89
+sf       85        5.5      high  low   0.7656   0.7294   36.23
+sf       -40       2.0      low   high  0.9313   0.9039   27.38
+sf       -40       5.5      low   high  0.9379   0.9091   28.81
+sf       85        2.0      low   high  0.7839   0.7465   37.40
+sf       85        5.5      low   high  0.7950   0.7557   39.37
+fs       -40       2.0      high  low   1.0003   0.9766   23.73
+fs       -40       5.5      high  low   1.0057   0.9812   24.57
+fs       85        2.0      high  low   0.8352   0.8022   33.05
+fs       85        5.5      high  low   0.8457   0.8116   34.10
+fs       -40       2.0      low   high  1.0184   0.9928   25.59
+fs       -40       5.5      low   high  1.0254   0.9985   26.84
+fs       85        2.0      low   high  0.8610   0.8260   35.02
+fs       85        5.5      low   high  0.8739   0.8372   36.66
 =======  ========  =======  ====  ====  =======  =======  ===============
 
 The iq bench gives the supply current in nA with the input held at 0 V.
@@ -478,38 +491,38 @@ The iq bench gives the supply current in nA with the input held at 0 V.
 =======  ========  =======  ====  ====  =======
 process  temp (C)  VDD (V)  res   cap   iq (nA)
 =======  ========  =======  ====  ====  =======
-ss       -40       2.0      high  low   0.0221
-ss       -40       5.5      high  low   0.1811
-ss       85        2.0      high  low   0.0244
-ss       85        5.5      high  low   0.1889
-ss       -40       2.0      low   high  0.0221
-ss       -40       5.5      low   high  0.1811
-ss       85        2.0      low   high  0.0244
-ss       85        5.5      low   high  0.1889
-ff       -40       2.0      high  low   0.0221
-ff       -40       5.5      high  low   0.2641
-ff       85        2.0      high  low   0.0419
-ff       85        5.5      high  low   0.3619
-ff       -40       2.0      low   high  0.0221
-ff       -40       5.5      low   high  0.2641
-ff       85        2.0      low   high  0.0419
-ff       85        5.5      low   high  0.3619
-sf       -40       2.0      high  low   0.0221
-sf       -40       5.5      high  low   0.2147
-sf       85        2.0      high  low   0.0295
-sf       85        5.5      high  low   0.2266
-sf       -40       2.0      low   high  0.0221
-sf       -40       5.5      low   high  0.2147
-sf       85        2.0      low   high  0.0295
-sf       85        5.5      low   high  0.2266
-fs       -40       2.0      high  low   0.0221
-fs       -40       5.5      high  low   0.2147
-fs       85        2.0      high  low   0.0582
-fs       85        5.5      high  low   0.3902
-fs       -40       2.0      low   high  0.0221
-fs       -40       5.5      low   high  0.2147
-fs       85        2.0      low   high  0.0582
-fs       85        5.5      low   high  0.3902
+ss       -40       2.0      high  low   0.0161
+ss       -40       5.5      high  low   0.1633
+ss       85        2.0      high  low   0.0185
+ss       85        5.5      high  low   0.1712
+ss       -40       2.0      low   high  0.0161
+ss       -40       5.5      low   high  0.1633
+ss       85        2.0      low   high  0.0185
+ss       85        5.5      low   high  0.1712
+ff       -40       2.0      high  low   0.0161
+ff       -40       5.5      high  low   0.2462
+ff       85        2.0      high  low   0.0363
+ff       85        5.5      high  low   0.3445
+ff       -40       2.0      low   high  0.0161
+ff       -40       5.5      low   high  0.2462
+ff       85        2.0      low   high  0.0363
+ff       85        5.5      low   high  0.3445
+sf       -40       2.0      high  low   0.0161
+sf       -40       5.5      high  low   0.1968
+sf       85        2.0      high  low   0.0243
+sf       85        5.5      high  low   0.2099
+sf       -40       2.0      low   high  0.0161
+sf       -40       5.5      low   high  0.1968
+sf       85        2.0      low   high  0.0243
+sf       85        5.5      low   high  0.2099
+fs       -40       2.0      high  low   0.0161
+fs       -40       5.5      high  low   0.1968
+fs       85        2.0      high  low   0.0522
+fs       85        5.5      high  low   0.3724
+fs       -40       2.0      low   high  0.0161
+fs       -40       5.5      low   high  0.1968
+fs       85        2.0      low   high  0.0522
+fs       85        5.5      low   high  0.3724
 =======  ========  =======  ====  ====  =======
 
 The delay bench gives the delays in ns from the middle of each input edge to
@@ -518,38 +531,38 @@ OUT at half VDD.
 =======  ========  =======  ====  ====  =========  =========
 process  temp (C)  VDD (V)  res   cap   rise (ns)  fall (ns)
 =======  ========  =======  ====  ====  =========  =========
-ss       -40       2.0      high  low   166.2      245.9
-ss       -40       5.5      high  low   180.1      115.2
-ss       85        2.0      high  low   89.1       311.4
-ss       85        5.5      high  low   95.9       206.2
-ss       -40       2.0      low   high  168.6      188.3
-ss       -40       5.5      low   high  185.1      85.8
-ss       85        2.0      low   high  89.0       238.2
-ss       85        5.5      low   high  96.4       154.4
-ff       -40       2.0      high  low   133.2      252.2
-ff       -40       5.5      high  low   143.5      152.4
-ff       85        2.0      high  low   72.3       377.2
-ff       85        5.5      high  low   79.2       275.7
-ff       -40       2.0      low   high  130.8      194.8
-ff       -40       5.5      low   high  141.7      110.4
-ff       85        2.0      low   high  72.2       280.1
-ff       85        5.5      low   high  79.2       202.6
-sf       -40       2.0      high  low   120.1      255.1
-sf       -40       5.5      high  low   128.1      150.1
-sf       85        2.0      high  low   67.2       397.6
-sf       85        5.5      high  low   72.9       278.0
-sf       -40       2.0      low   high  118.4      197.7
-sf       -40       5.5      low   high  127.0      113.2
-sf       85        2.0      low   high  67.9       290.9
-sf       85        5.5      low   high  73.8       201.8
-fs       -40       2.0      high  low   187.4      242.9
-fs       -40       5.5      high  low   205.7      121.1
-fs       85        2.0      high  low   95.1       305.4
-fs       85        5.5      high  low   103.5      210.5
-fs       -40       2.0      low   high  191.0      183.5
-fs       -40       5.5      low   high  212.6      90.6
-fs       85        2.0      low   high  94.1       234.5
-fs       85        5.5      low   high  102.9      157.2
+ss       -40       2.0      high  low   148.0      99.5
+ss       -40       5.5      high  low   162.7      63.5
+ss       85        2.0      high  low   69.2       172.4
+ss       85        5.5      high  low   78.0       137.1
+ss       -40       2.0      low   high  160.1      79.3
+ss       -40       5.5      low   high  176.3      48.5
+ss       85        2.0      low   high  74.5       137.7
+ss       85        5.5      low   high  83.4       108.9
+ff       -40       2.0      high  low   111.0      112.8
+ff       -40       5.5      high  low   122.1      84.6
+ff       85        2.0      high  low   50.4       243.8
+ff       85        5.5      high  low   58.9       208.1
+ff       -40       2.0      low   high  116.1      91.4
+ff       -40       5.5      low   high  127.0      68.5
+ff       85        2.0      low   high  54.7       188.1
+ff       85        5.5      low   high  63.0       160.2
+sf       -40       2.0      high  low   97.2       121.7
+sf       -40       5.5      high  low   106.4      88.7
+sf       85        2.0      high  low   45.5       265.3
+sf       85        5.5      high  low   52.9       220.7
+sf       -40       2.0      low   high  102.0      99.1
+sf       -40       5.5      low   high  111.2      72.2
+sf       85        2.0      low   high  50.2       200.1
+sf       85        5.5      low   high  57.5       166.5
+fs       -40       2.0      high  low   173.4      92.8
+fs       -40       5.5      high  low   191.9      58.4
+fs       85        2.0      high  low   75.2       164.2
+fs       85        5.5      high  low   85.6       134.2
+fs       -40       2.0      low   high  189.6      73.3
+fs       -40       5.5      low   high  210.1      44.0
+fs       85        2.0      low   high  80.1       131.7
+fs       85        5.5      low   high  90.4       106.9
 =======  ========  =======  ====  ====  =========  =========
 
 The noise bench counted no extra OUT edge at any crossing.
@@ -590,3 +603,13 @@ fs       -40       5.5      low   high  0
 fs       85        2.0      low   high  0
 fs       85        5.5      low   high  0
 =======  ========  =======  ====  ====  ===========
+
+The stress bench was run once at the same 33 crossings, outside ``make
+crossings``, on 2026-12-26 with the deck of commit 9fd97f3 on the schematic
+netlist of the same sign-off run. ``tclsh analysis/crossings.tcl -j 8 receiver
+stress`` wrote and ran the folders, and reported each run as failed because
+the deck prints no figure of its own. ``benches/stress.tcl`` was then run in
+each folder. The largest gate-oxide voltage was 5.959 V (fs, -40 C, 5.5 V,
+res high, cap low), no gate-oxide voltage passed 6.0 V, and the longest time
+above 5.75 V was 7.35 ns (fs, 85 C, 5.5 V, res high, cap low), against 6.5 V
+and 100 ns. Signoff's corners gave 5.970 V and 7.29 ns.

@@ -27,7 +27,8 @@ by reading and with a first-stage ngspice model of its own.
 Row 22 comes from the review of the receiver's schematic that is recorded with
 the plan. That review ran a clean-clone CI on two cores and drew and extracted
 the receiver's parts. Its other findings belong to work of release 0.2 that is
-not done yet, and they are not listed here.
+not done yet, and they are not listed here. Row 23 comes from an issue that drove the pin over its
+whole range.
 
 The primitives of release 0.1 are complete. All seven generators, the ringed
 block, the ringed devices, the ringed stages and the ring check are built, and
@@ -379,3 +380,9 @@ names the part and the release that brings it.
        earlier bench, in the trip bench section of ``doc/receiver.rst``.
        ``make bench-time`` and a timed ``.ci/run`` on two cores, recorded in
        ``README.md``. The trip bench's stand-in cases in ``tests/trip.test``.
+   * - 23
+     - Driving the pin 0 V to 5.5 V, M0's channel charge lifted node A
+       6.7 V above VDD, 12.2 V across M5's gate oxide (commit 86e9584).
+     - serious
+     - M0 is one finger of 4/4.
+     - ``benches/stress.sp`` and its four rows.

@@ -60,10 +60,15 @@ R0 at the trip, and with it the current that M0 must sink, then stays nearly
 constant over VDD, and so does the gate voltage of M0.
 
 M0's gate voltage at its trip current falls by about 150 mV from -40 C to
-85 C, which is the largest term of the window. A long M0 (16 um) holds the
-process spread lower than a short one. A probe of the kit model at tt gave
-the same res_xhigh_po_0p35 resistance within 0.02% at -40 C, 25 C and 85 C,
-so the trip current stays flat over temperature. The hysteresis grows with
+85 C, which is the largest term of the window. M0's gate is kept small, one
+finger of 4 um by 4 um, because the kit model gives part of M0's channel
+charge to its drain as the channel forms. Node A, which only R0 holds up,
+takes that charge when the pin rises and climbs above VDD until M0's current
+pulls it down, and the charge grows with M0's gate area. The short gate costs
+some process spread, since the kit shifts the threshold of a short device
+further at each corner, and about 2 mV of threshold mismatch. A probe of the
+kit model at tt gave the same res_xhigh_po_0p35 resistance within 0.02% at
+-40 C, 25 C and 85 C, so the trip current stays flat over temperature. The hysteresis grows with
 temperature, because M0's gate voltage per e-fold of current does.
 
 Devices
@@ -86,7 +91,7 @@ model at tt, 25 C.
    * - RF
      - ``olitrip_receiver_rf``
      - res_high_po_0p35
-     - one segment of 32 um, 32.8 kOhm
+     - one segment of 42 um, 42.7 kOhm
    * - CF
      - ``olitrip_receiver_cf``
      - cap_mim_m3_1
@@ -94,7 +99,7 @@ model at tt, 25 C.
    * - M0
      - ``olitrip_receiver_m0``
      - nfet_g5v0d10v5
-     - 4 fingers of W 4 um, L 16 um
+     - W 4 um, L 4 um
    * - R0
      - ``olitrip_receiver_r0c``, ``olitrip_receiver_r0f``
      - res_xhigh_po_0p35
@@ -130,9 +135,11 @@ model at tt, 25 C.
      - inverter, ringed
      - NMOS 4 fingers of W 2 um, PMOS 4 fingers of W 6 um, L 0.5 um
 
-The filter's time constant, from a step of IN between 0.68 V and 1.07 V to 63%
-at F, was 78 ns rising and 88 ns falling at tt, 25 C, 3.7 V, with the gate of
-M0 included (run of 2026-12-25 on the schematic of commit b064aeb).
+The filter's time constant, from the middle of a 10 ns step of IN between
+0.68 V and 1.07 V to 63% of the step at F, was 79.4 ns rising and 80.6 ns
+falling at tt, 25 C, 3.7 V, with the gate of M0 included (run of 2026-12-26 on
+the schematic of commit 8092a3e, with a copy of ``benches/delay.sp`` that
+timed F).
 
 Trim straps
 -----------
@@ -146,7 +153,7 @@ The straps are on metal2 in the layout.
 
 ``tclsh analysis/strap_study.tcl`` runs the trip bench at every strap position
 where the trips come nearest their limits and writes ``doc/strap_study.rst``.
-Its run of 2026-12-25 on the schematic of commit 32f4b03 gave the steps below.
+Its run of 2026-12-26 on the schematic of commit 8092a3e gave the steps below.
 Each shorted strap raises both trips.
 
 .. list-table::
@@ -159,26 +166,26 @@ Each shorted strap raises both trips.
      - Coarse strap shorted
    * - rising
      - fs_rlow, -40 C, 5.5 V
-     - 3.7 mV to 5.9 mV
-     - -4.3 mV, +4.8 mV
-     - +141.3 mV
+     - 3.6 mV to 5.7 mV
+     - -4.2 mV, +4.6 mV
+     - +137.2 mV
    * - falling
      - sf_rhigh, 85 C, 2.0 V
-     - 3.0 mV to 3.9 mV
-     - -3.3 mV, +3.4 mV
-     - +56.9 mV
+     - 2.9 mV to 3.8 mV
+     - -3.2 mV, +3.4 mV
+     - +55.7 mV
    * - falling
      - sf_rhigh, 85 C, 5.5 V
-     - 3.0 mV to 4.0 mV
-     - -3.4 mV, +3.5 mV
-     - +59.1 mV
+     - 3.0 mV to 3.9 mV
+     - -3.3 mV, +3.4 mV
+     - +57.5 mV
 
 Shorting the coarse strap takes the rising trip to 1.163 V, so the move is
-almost three times the rising margin of 48.0 mV and must fail vih. It moves the
+about three times the rising margin of 44.6 mV and must fail vih. It moves the
 falling trip away from its limit. The fine steps follow n Vt ln(R / R') within
-0.4 mV, with n Vt taken from the fine positions of the same run (65.8 mV at
--40 C and 75.8 mV at 85 C, 2.0 V). The coarse move on the rising trip is 37%
-larger than that estimate (103 mV), because the estimate holds only near the
+0.4 mV, with n Vt taken from the fine positions of the same run (63.8 mV at
+-40 C and 74.4 mV at 85 C, 2.0 V). The coarse move on the rising trip is 37%
+larger than that estimate (99.8 mV), because the estimate holds only near the
 fine positions.
 
 The first R0 array holds the coarse segment and the first fine one, so a
@@ -231,9 +238,9 @@ reaches a false state, node A or S2 above 1.2 times VDD, is repeated with 5 ns
 steps after a ``reset``, which gives the repeat a fresh operating point, and a
 false state that repeats voids the run. The ramp is watched in the same way.
 
-On the schematic and on the extracted parts the ramp lagged each trip by
-11 mV to 31 mV, and the falling lag was 0.9 to 1.7 times the rising one. The
-rising trip is first sought from 35 mV below its crossing to 5 mV above it,
+In the 561 trip runs of the sign-off run at commit 8092a3e, on the schematic,
+the ramp lagged each trip by 10.6 mV to 24.9 mV, and the falling lag was 0.84
+to 1.29 times the rising one. The rising trip is first sought from 35 mV below its crossing to 5 mV above it,
 and the falling trip from 0.8 to 1.8 times the rising lag above its crossing,
 never above the rising trip. An end that no trial has held yet is tested once
 three trials in a row have moved the other end towards it, or once the
@@ -248,8 +255,9 @@ one by more than 40 uV voids the run too. The bench's own cases are in
 The hold was checked with half and twice its length at fs_rhigh and ss_rhigh,
 -40 C, where the hysteresis is smallest and the trips slowest, on the
 schematic and on the extracted parts. ``make hold-study`` runs it and writes
-``doc/trip_hold.rst``. Half the hold moved trips on the extracted parts by up
-to 0.21 mV, and doubling it moved no trip by 0.05 mV or more.
+``doc/trip_hold.rst``. In its run at commit 8092a3e, half the hold moved
+trips on the extracted parts by up to 0.14 mV, and doubling it moved no trip
+by 0.05 mV or more.
 
 After the trips, the bench adds one noise pulse of the noise bench (1 V, 1 ns
 edges, 1 ns top) to 0.68 V and, downward, to 1.07 V, each from the settled
@@ -382,11 +390,101 @@ samples the least noise margin of its side.
 
 The cases of both benches are in ``tests/delay.test`` and ``tests/noise.test``.
 
+Measuring the device voltages
+-----------------------------
+
+``benches/stress.sp`` drives IN through 50 Ohm from 0 V to VDD and back with
+1 ns, 100 ns and 1 us edges, and then from 0 V to 1.8 V and back with 10 ns
+edges, as a 1.8 V logic output would. Each level is held for 0.5 us, over
+four filter time constants at the slowest corner, and OUT is loaded by
+100 fF. The bench saves the receiver's nets, and ``benches/stress.tcl`` then
+finds every nfet_g5v0d10v5 and pfet_g5v0d10v5 in
+the netlist of the run and reads the voltage from its gate to its drain,
+source and body, and from its drain to its source. It prints the largest
+gate-oxide voltage, the longest time that one gate-oxide voltage stays above
+5.75 V and above 6.0 V, and the largest drain-source voltage, each beside the
+device and the time where it was found.
+
+The kit rates these devices at 5.5 V across the gate oxide in operation. The
+rows take the limits that the kit's model parameters give its other devices on
+the same 5 V gate oxide, and the drain-source rating of 10.5 V:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+   * - stress_gate_max
+     - ``gate_max``
+     - at most 6.5 V
+   * - stress_gate_over_6v0
+     - ``gate_over_6v0_ns``
+     - at most 20 ns
+   * - stress_gate_over_5v75
+     - ``gate_over_5v75_ns``
+     - at most 100 ns
+   * - stress_ds_max
+     - ``ds_max``
+     - at most 10.5 V
+
+Steps are at most 5 ns, and a crossing of a level is placed by linear
+interpolation between two steps. Runs of the same deck with steps of at most
+1 ns, at the two worst points of ``signoff sim signoff/receiver.toml stress``
+at commit 9fd97f3 (fs_rlow, -40 C, 5.5 V and fs_rhigh, 25 C, 5.5 V), read
+the largest gate-oxide voltage 10 mV and 22 mV higher and the time above
+5.75 V 0.03 ns and 0.49 ns longer, which is small against the margins to the
+limits.
+
+The bench is over the plan's 3 CPU s a run on the extracted netlist, and
+``signoff/pending`` keeps it as an open row. One run at fs_rlow, -40 C, 5.5 V,
+on an idle machine, took the ngspice CPU seconds below, on the schematic and
+on the extracted parts of ``make parts-extracted`` (the post script adds about
+0.1 s). Each variant ran at all 81 points with ``signoff sim`` on the
+schematic and was compared with the first row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Schematic
+     - Extracted parts
+     - Figures at the 81 points
+   * - hold 1 us, steps of at most 5 ns
+     - 5.0 s
+     - 7.3 s
+     - the reference
+   * - hold 0.5 us, steps of at most 5 ns
+     - 3.7 s
+     - 5.5 s
+     - the same, kept
+   * - hold 0.5 us, steps of at most 20 ns
+     - 2.6 s
+     - 4.8 s
+     - gate_max up to 22 mV lower, times up to 0.4 ns off
+   * - hold 0.5 us, steps of at most 5 ns, reltol 1e-3
+     - not timed
+     - 4.4 s
+     - false states with nodes near 1e5 V
+   * - hold 0.5 us, steps of at most 20 ns, reltol 1e-3
+     - not timed
+     - 1.7 s
+     - false states with nodes near 1e5 V
+
+Node A sets the worst figures. When F rises through M0's threshold, part of
+M0's channel charge leaves through its drain, and node A, held up by R0 alone,
+rises above VDD until M0's current pulls it down. At 5.5 V the gate of M5 then
+sees node A against its body and drain at VSS. The post script voids the run
+when a device terminal lies on a net that the deck does not save. Its cases
+are in ``tests/stress.test``, where a stand-in device that sees the pin itself
+gives the hand figures of the 1 us edges at 6.2 V, which the test holds within
+0.5 ns.
+
 Results
 -------
 
-Every figure below comes from one whole ``signoff run
-signoff/receiver.toml`` of 2026-12-25 on the schematic of commit ac26650. The
+Every figure below comes from the whole ``signoff run signoff/receiver.toml``
+of ``make test`` on 2026-12-26 at commit 8092a3e, on the schematic. The
 corner rows ran at nine corners, -40, 25 and 85 C and 2.0, 3.7 and 5.5 V, and
 the mismatch rows with 40 fixed-seed samples at their points. Each item was
 met on the schematic. The rows are open on ``signoff/pending`` only for the
@@ -401,80 +499,96 @@ layout, which is not drawn yet.
      - Where
    * - vih
      - at most 1.07 V
-     - 1.0220 V
+     - 1.0254 V
      - fs_rlow, -40 C, 5.5 V
    * - vil
      - at least 0.68 V
-     - 0.72642 V
+     - 0.72186 V
      - sf_rhigh, 85 C, 2.0 V
    * - hysteresis
      - at least 20 mV
-     - 24.20 mV
+     - 23.67 mV
      - fs_rhigh, -40 C, 2.0 V
    * - iq
      - at most 500 nA
-     - 0.39 nA
+     - 0.37 nA
      - fs_rhigh, 85 C, 5.5 V
    * - delay_rise
      - at most 1000 ns
-     - 237.4 ns
+     - 233.8 ns
      - fs_rhigh, -40 C, 5.5 V
    * - delay_fall
      - at most 1000 ns
-     - 433.1 ns
+     - 319.7 ns
      - sf_rhigh, 85 C, 2.0 V
    * - noise_edges
      - at most 0
      - 0
      - every point
+   * - stress_gate_max
+     - at most 6.5 V
+     - 5.970 V
+     - fs_rlow, -40 C, 5.5 V
+   * - stress_gate_over_6v0
+     - at most 20 ns
+     - 0 ns
+     - every point
+   * - stress_gate_over_5v75
+     - at most 100 ns
+     - 7.29 ns
+     - fs_rhigh, 25 C, 5.5 V
+   * - stress_ds_max
+     - at most 10.5 V
+     - 5.970 V
+     - fs_rlow, -40 C, 5.5 V
    * - vih_mismatch
      - at most 1.07 V
-     - 0.97551 V
-     - tt, -40 C, 5.5 V, sample 18
+     - 0.97628 V
+     - tt, -40 C, 5.5 V, sample 5
    * - vil_mismatch
      - at least 0.68 V
-     - 0.76772 V
-     - tt, 85 C, 2.0 V, sample 16
+     - 0.76797 V
+     - tt, 85 C, 2.0 V, sample 28
    * - hysteresis_mismatch
      - at least 20 mV
-     - 25.35 mV
-     - tt, -40 C, 2.0 V, sample 23
+     - 24.93 mV
+     - tt, -40 C, 2.0 V, sample 36
    * - iq_mismatch
      - at most 500 nA
-     - 0.25 nA
-     - tt, 85 C, 5.5 V, sample 4
+     - 0.23 nA
+     - tt, 85 C, 5.5 V, sample 27
    * - delay_rise_mismatch
      - at most 1000 ns
-     - 162.7 ns
+     - 149.8 ns
      - tt, -40 C, 5.5 V, sample 33
    * - delay_fall_mismatch
      - at most 1000 ns
-     - 300.8 ns
-     - tt, 85 C, 2.0 V, sample 40
+     - 186.0 ns
+     - tt, 85 C, 2.0 V, sample 28
    * - noise_edges_mismatch
      - at most 0
      - 0
      - every sample
    * - vih_mismatch_fs_rlow
      - at most 1.07 V
-     - 1.0237 V
-     - fs_rlow, -40 C, 5.5 V, sample 18
+     - 1.0310 V
+     - fs_rlow, -40 C, 5.5 V, sample 5
    * - vih_mismatch_ss_rlow
      - at most 1.07 V
-     - 1.0116 V
-     - ss_rlow, -40 C, 5.5 V, sample 18
+     - 1.0153 V
+     - ss_rlow, -40 C, 5.5 V, sample 5
    * - vil_mismatch_sf_rhigh
      - at least 0.68 V
-     - 0.72305 V
-     - sf_rhigh, 85 C, 2.0 V, sample 16
+     - 0.71616 V
+     - sf_rhigh, 85 C, 2.0 V, sample 28
    * - hysteresis_mismatch_fs_rhigh
      - at least 20 mV
-     - 23.74 mV
-     - fs_rhigh, -40 C, 2.0 V, sample 23
+     - 23.29 mV
+     - fs_rhigh, -40 C, 2.0 V, sample 36
    * - delay_fall_mismatch_sf_rhigh
      - at most 1000 ns
-     - 439.0 ns
-     - sf_rhigh, 85 C, 2.0 V, sample 34
+     - 335.5 ns
+     - sf_rhigh, 85 C, 2.0 V, sample 28
    * - noise_edges_mismatch_sf_rhigh
      - at most 0
      - 0
@@ -485,50 +599,68 @@ layout, which is not drawn yet.
      - every sample at fs_rlow, -40 C
    * - noise_margin_low (stretch)
      - at least 0 mV
-     - 61.67 mV
+     - 57.88 mV
      - sf_rhigh, 85 C, 2.0 V
    * - noise_margin_high (stretch)
      - at least 0 mV
-     - 41.58 mV
-     - fs_rlow, -40 C, 5.5 V
+     - 37.97 mV
+     - fs_rlow, -40 C, 3.7 V
    * - noise_margin_low_mismatch_sf_rhigh (stretch)
      - at least 0 mV
-     - 58.32 mV
-     - sf_rhigh, 85 C, 2.0 V, sample 16
+     - 52.06 mV
+     - sf_rhigh, 85 C, 2.0 V, sample 28
    * - noise_margin_high_mismatch_fs_rlow (stretch)
      - at least 0 mV
-     - 39.19 mV
-     - fs_rlow, -40 C, 5.5 V, sample 18
+     - 32.39 mV
+     - fs_rlow, -40 C, 5.5 V, sample 5
    * - vih_sigma (stretch)
      - at most 5 mV
-     - 1.27 mV
+     - 2.49 mV
      - tt, 85 C, 5.5 V
    * - vil_sigma (stretch)
      - at most 5 mV
-     - 1.20 mV
-     - tt, 85 C, 2.0 V
+     - 2.43 mV
+     - tt, 85 C, 5.5 V
 
-The rising trip moves by 12 mV to 17 mV over the supply range at each corner
-and temperature, and the falling trip by 10 mV to 15 mV. Over temperature the
-rising trip moves by 146 mV to 164 mV at 3.7 V, and the hysteresis grows from
-24.2 mV at the coldest point to 40.6 mV at the hottest.
+The rising trip moves by 4.9 mV to 12.9 mV over the supply range at each
+corner and temperature, and the falling trip by 4.2 mV to 11.2 mV. Over
+temperature the rising trip moves by 144 mV to 161 mV at 3.7 V, and the
+hysteresis grows from 23.7 mV at the coldest point to 39.4 mV at the hottest.
 
 The falling delay is longest at sf_rhigh, 85 C, 2.0 V, where the falling trip
-lies nearest 0.68 V and the filter's RC is largest, and it stays under half
-the 1000 ns limit there with mismatch. The rising delay is longest at fs_rhigh,
--40 C, 5.5 V, where a high rising trip meets the larger filter RC. No run gave an extra OUT edge.
-The smallest noise margin, 39.2 mV with mismatch, is on 1.07 V at fs_rlow,
--40 C, 5.5 V, where the filtered pulse is largest (about 35 mV) and the
+lies nearest 0.68 V and the filter's RC is largest, and it stays under 350 ns
+there with mismatch. The rising delay is longest at fs_rhigh, -40 C, 5.5 V,
+where a high rising trip meets the larger filter RC. No run gave an extra OUT
+edge. The smallest noise margin, 32.4 mV with mismatch, is on 1.07 V at
+fs_rlow, -40 C, 5.5 V, where the filtered pulse is largest (33.4 mV) and the
 falling trip highest.
+
+The stress rows above come from the bench of commit 8092a3e, which held each
+level for 1 us. ``signoff sim signoff/receiver.toml stress`` at commit
+9fd97f3, with the 0.5 us hold, gave the same four figures at all 81 points.
+The largest gate-oxide voltage is always M5's, from its gate on node A to its
+body, and it comes on the 1 ns edges, where node A peaks 0.47 V above VDD at
+fs_rlow, -40 C, 5.5 V. No gate-oxide voltage passes 6.0 V, and the longest
+time above 5.75 V is 7.29 ns. Read from the waveforms of the run at commit
+9fd97f3, node A's highest peak for each drive is 5.97 V on the 1 ns edges,
+5.76 V on the 100 ns edges, 5.57 V on the 1 us edges and 5.70 V from the
+1.8 V driver, each at 5.5 V. The extracted parts of ``make parts-extracted``
+at commit 8092a3e carry 3.2 fF of wiring on node A inside the parts, beside
+the 20 fF routing stand-in. The deck and post script of commit 9fd97f3, run
+on them outside signoff at the same 81 points, gave at most 5.659 V from a gate to its body or drain and
+across a drain and source (ss_rlow, -40 C, 5.5 V), and no gate-oxide voltage
+above 5.75 V.
 
 The worst-corner mismatch rows sit where the corner run puts each row's worst
 value, and ``checks/worstpoint.tcl`` found all six rows that it checks (vih,
 vil, hysteresis, the falling delay and the two noise rows) at their worst
-points in the same run. Note that the
-thick-oxide NMOS is slowest at fs, so the highest rising trip falls at fs_rlow
-and not at ss_rlow, 12 mV higher at -40 C and 5.5 V. ``vih_mismatch_ss_rlow``
-is kept beside the fs_rlow row. The lowest hysteresis falls at fs_rhigh, where
-the row now samples it. ff_rhigh, -40 C, 2.0 V comes within 0.4 mV of it.
+points in the same run. The least noise margin at 1.07 V falls at fs_rlow,
+-40 C, 3.7 V, 0.09 mV below the 5.5 V point that the noise row samples, which
+the check's 1 mV tolerance covers. Note that the thick-oxide NMOS is slowest at
+fs, so the highest rising trip falls at fs_rlow and not at ss_rlow, 16 mV
+higher at -40 C and 5.5 V. ``vih_mismatch_ss_rlow`` is kept beside the fs_rlow
+row. The lowest hysteresis falls at fs_rhigh, where the row now samples it.
+ff_rhigh, -40 C, 2.0 V comes within 0.4 mV of it.
 
 Faults
 ------
@@ -551,18 +683,18 @@ same run as the results above.
    * - strap_moved
      - shorts the coarse strap of R0
      - vih_strap_point, fs_rlow, -40 C, 5.5 V
-     - 1.0220 V
-     - 1.1633 V
+     - 1.0254 V
+     - 1.1626 V
    * - r2_shorted
      - ties both ends of R2 to VSS
      - vih_r2_point, fs_rlow, -40 C, 5.5 V
-     - 1.0220 V
-     - 1.0991 V
+     - 1.0254 V
+     - 1.1025 V
    * - bypass_drain_open
      - leaves the drain of M2 on a net of its own
      - hysteresis_bypass_point, fs_rhigh, -40 C, 2.0 V
-     - 24.2 mV
-     - 0 mV
+     - 23.7 mV
+     - 0.02 mV
 
 With R2 shorted the second stage's threshold no longer follows VDD, so node A
 must fall further and the rising trip climbs with the supply. With the drain
@@ -585,21 +717,22 @@ parasitics. The same run gives:
      - With mismatch
      - Set by
    * - rising, to 1.07 V
-     - 48.0 mV
-     - 46.3 mV
+     - 44.6 mV
+     - 39.0 mV
      - fs_rlow, -40 C, 5.5 V
    * - falling, to 0.68 V
-     - 46.4 mV
-     - 43.1 mV
+     - 41.9 mV
+     - 36.2 mV
      - sf_rhigh, 85 C, 2.0 V
 
-The rising edge meets the target. The falling edge misses it by 1.9 mV. One
-more fine strap shorted raised the rising trip by 4.8 mV and the falling trip
-by 3.4 mV at these points in the strap study. That would give the falling edge
-about 46.5 mV but leave the rising edge at about 41.5 mV, so the straps are
-kept as they are. The remaining terms
-are M0's temperature drift and the kit's process spread, which resizing the
-stages does not remove.
+Both edges miss the target with mismatch, the rising one by 6.0 mV and the
+falling one by 8.8 mV, because the short M0 spreads both trips further over
+process and mismatch. One more fine strap shorted raised the rising trip by
+4.6 mV and the falling trip by 3.4 mV at these points in the strap study. That
+would give the falling edge about 39.6 mV but leave the rising edge at about
+34.4 mV, so the straps are kept as they are. The remaining terms are M0's
+temperature drift and the kit's process spread, which resizing the stages does
+not remove.
 
 Falling delay against the hand estimate
 ---------------------------------------
@@ -617,7 +750,7 @@ The estimate has three parts:
 - Filter. After the input step, F falls from 1.07 V towards 0.68 V as
   0.68 V + 390 mV exp(-t / RC), so it reaches the falling trip vil after
   RC ln(390 mV / (vil - 0.68 V)). C is CF together with the gate of M0 at
-  vil, which loads F with close to a third of CF.
+  vil.
 - Node A. M0 is taken to hold node A at its low level VA_low until F reaches
   vil, and to sink nothing after that. OUT is still high, so M2 is off and node
   A charges through R0 + R1 as VDD - (VDD - VA_low) exp(-t / ((R0 + R1) CA)).
@@ -647,8 +780,8 @@ The same deck also runs the delay bench's falling step on the whole receiver
 and splits it where F crosses vil and where node A crosses VA_trip. The split
 is printed beside the estimate and is not judged.
 
-The run below is ``make delay-hand`` of 2026-12-25 at commit 230b6bd, on the
-schematic.
+The run below is the ``make delay-hand`` of ``make test`` on 2026-12-26 at
+commit 8092a3e, on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -658,52 +791,49 @@ schematic.
      - Hand estimate
      - Split of the simulated step
    * - filter
-     - 39.895 kOhm x (2.0406 pF + 0.5870 pF) x ln(390 mV / 64.80 mV), with
-       vil = 0.74480 V
-     - 188.2 ns
-     - 211.7 ns
+     - 52.011 kOhm x (2.0408 pF + 0.0473 pF) x ln(390 mV / 61.09 mV), with
+       vil = 0.74109 V
+     - 201.3 ns
+     - 203.2 ns
    * - node A
-     - 2305.5 kOhm x 13.312 fF x ln((5.5 V - 0.0906 V) / (5.5 V - 4.6988 V))
-     - 58.6 ns
-     - 78.4 ns
+     - 2305.5 kOhm x 9.521 fF x ln((5.5 V - 0.0878 V) / (5.5 V - 4.6988 V))
+     - 41.9 ns
+     - 31.4 ns
    * - stages 2 to 4
      - simulated, node A driven
-     - 12.3 ns
-     - 20.3 ns
+     - 11.7 ns
+     - 20.2 ns
    * - total
      -
-     - 259.1 ns
-     - 310.3 ns
+     - 254.9 ns
+     - 254.7 ns
    * - delay bench, ``fall``
      -
-     - 310.3 ns
+     - 254.7 ns
      -
    * - ratio of the fall to the estimate
      - band 0.7 to 1.4
-     - 1.197
+     - 0.999
      -
 
-The fall is 1.197 times the estimate, inside the band.
+The fall is 0.999 times the estimate, inside the band.
 
 The filter part is the largest, and it is the one that the budget must get
-right. Without M0's gate the filter's RC would be 81.4 ns and the estimate
-fall outside the band (1.43 times). With it the RC is 104.8 ns, the "about
-104 ns" of the architecture's delay budget. The filter still takes longer in
-the split than in the estimate, because M0's gate capacitance is larger while
-M0 is in triode early in the step.
+right. Its RC is 108.6 ns at this corner, near the "about 104 ns" of the
+architecture's delay budget, and M0's gate adds only 2.3% to CF. The estimate
+and the split of the filter agree within 2 ns.
 
-The node-A part is short as well. In the simulated step node A has already
-risen to 3.92 V when F crosses vil, while M0 still sinks most of its trip
-current and slows the rest of the climb. The estimate starts node A from
-0.09 V and lets M0 stop at vil, and these two errors partly cancel (58.6 ns
-against 78.4 ns). Stages 2 to 4 take 20.3 ns in the whole receiver against
-12.3 ns with the estimate's climb, because node A crosses the threshold more
-slowly there.
+The node-A part is short. In the simulated step node A has already risen to
+4.50 V when F crosses vil, while M0 still sinks most of its trip current and
+slows the rest of the climb. The estimate starts node A from 0.09 V and lets
+M0 stop at vil, and these two errors partly cancel (41.9 ns against 31.4 ns).
+Stages 2 to 4 take 20.2 ns in the whole receiver against 11.7 ns with the
+estimate's climb, because node A crosses the threshold more slowly there.
 
-Note that node A's capacitance at the trip bias itself is 33.5 fF. The second
+Note that node A's capacitance at the trip bias itself is 29.8 fF. The second
 stage sits at its threshold there, and its Miller gain multiplies the
 gate-drain capacitance of M3 and M5, which holds only over the last tens of
-millivolts of the climb. With that value the node-A part would be about 147 ns,
-twice its split, so the estimate takes CA halfway up the climb instead. The
+millivolts of the climb. With that value the node-A part would be about 131 ns,
+four times its split, so the estimate takes CA halfway up the climb instead. The
 layout will add the extracted capacitance of the R0 and R1 arrays to node A,
 so the comparison must be repeated on the RC extraction.
