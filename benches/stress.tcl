@@ -143,8 +143,8 @@ proc stress::read_waveforms {path} {
             fail "a line of $path has [llength $values] values, not $count: $line"
         }
         foreach value $values {
-            if {![string is double -strict $value]} {
-                fail "a line of $path holds $value, which is no number"
+            if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+                fail "a line of $path holds $value, which is no finite number"
             }
         }
         set time [lindex $values 0]

@@ -100,7 +100,9 @@ foreach {case data cells words} {
     missing_cells    peak_6v01       nothing         {cannot read the cells netlist}
     no_time          no_time         one_nfet        {does not begin with a time column}
     current_column   current_column  one_nfet        {is no node voltage}
-    garbled_value    garbled_value   one_nfet        {which is no number}
+    garbled_value    garbled_value   one_nfet        {which is no finite number}
+    nan_value        nan_value       one_nfet        {holds nan, which is no finite number}
+    inf_value        inf_value       one_nfet        {holds inf, which is no finite number}
     short_line       short_line      one_nfet        {has 2 values, not 3}
     time_back        time_back       one_nfet        {time does not rise}
     one_point        one_point       one_nfet        {fewer than two time points}
