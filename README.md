@@ -84,7 +84,7 @@ The same receiver runs on the extracted parts:
 | noise | 401 | 0 | 0.99 | 1.05 | 397.0 | under |
 | trip | 561 | 3 | 3.60 | 4.33 | 2028.5 | over |
 
-With the estimates for the layout (9.1 CPU s of DRC, 10.9 s of extraction, 34.1 s of fault rebuilds, 360 s of bounce runs and 162 s of start-up runs), the receiver's CI projects to 18.3 minutes on two cores with its benches timed on the schematic and to 27.6 minutes on the extracted parts, within the 45-minute limit. The trip bench is still over its 3 s budget on the extracted parts. The record of this timing is kept in `tests/cases/benchtime/recorded_641f4f4.txt`, and the test `benchtime-recorded` holds it to the budget. It fails on the trip bench and stands as a listed miss on `signoff/pending`, and `doc/receiver.rst` gives the attempts that made the bench cheaper. A timed `.ci/run` on a clean clone at commit 385316b, held to two cores with `taskset` and with an empty HOME, took 18.7 minutes on 2026-12-25, of which the receiver's spec check took 14.9 minutes beside the 13.6 minutes of bench time that this timing projects for the whole sign-off on the schematic.
+With the estimates for the layout (9.1 CPU s of DRC, 10.9 s of extraction, 34.1 s of fault rebuilds, 360 s of bounce runs and 162 s of start-up runs), the receiver's CI projects to 18.3 minutes on two cores with its benches timed on the schematic and to 27.6 minutes on the extracted parts, within the 45-minute limit. The trip bench is still over its 3 s budget on the extracted parts. The record of this timing is kept in `tests/cases/benchtime/recorded_641f4f4.txt`, and the test `benchtime-recorded` holds it to the budget. It fails on the trip bench and stands as a listed miss on `signoff/pending`, and `doc/receiver.rst` gives the attempts that made the bench cheaper. A timed `.ci/run` on a clean clone at commit 385316b, held to two cores with `taskset` and with an empty HOME, took 18.7 minutes on 2026-12-25, of which the receiver's spec check took 14.9 minutes beside the 13.6 minutes of bench time that this timing projects for the whole sign-off on the schematic. The same timed run at commit 7c157ab, with the stress bench added and on a slower machine, took 45.8 minutes on 2026-12-26 and exited 0, of which the receiver's spec check took 35.9 minutes. On that machine one trip run of commit 4dc6460 at tt, 25 C, 3.7 V took 4.84 CPU s with one ngspice thread, against the 2.07 s mean of the timing above, and the same run of commit 7c157ab took 4.01 s, so most of the difference is the machine's. `make bench-time` was not run again for the stress bench.
 
 ## Drawing a cell
 
