@@ -27,15 +27,15 @@ by reading and with a first-stage ngspice model of its own.
 Row 22 comes from the review of the receiver's schematic that is recorded with
 the plan. That review ran a clean-clone CI on two cores and drew and extracted
 the receiver's parts. Its other findings belong to work of release 0.2 that is
-not done yet, and they are not listed here. Row 23 comes from an issue that drove the pin over its
-whole range.
+not done yet, and they are not listed here. Row 23 comes from an issue that
+drove the pin over its whole range.
 
 The primitives of release 0.1 are complete. All seven generators, the ringed
 block, the ringed devices, the ringed stages and the ring check are built, and
 ``signoff run signoff/primitives.toml`` ends in ``SIGNOFF PASS`` with no pending
-row. Of the receiver of release 0.2, the schematic with its trip, iq, delay
-and noise benches and its three electrical faults is built and met on the
-schematic. Its layout and its bounce bench are not built yet, so some of the
+row. Of the receiver of release 0.2, the schematic with its trip, iq, delay,
+noise and stress benches and its four electrical faults is built and met on
+the schematic. Its layout and its bounce bench are not built yet, so some of the
 tests and runs in the last column do not exist yet. Each of those entries
 names the part and the release that brings it.
 
@@ -385,4 +385,4 @@ names the part and the release that brings it.
        6.7 V above VDD, 12.2 V across M5's gate oxide (commit 86e9584).
      - serious
      - M0 is one finger of 4/4.
-     - ``benches/stress.sp`` and its four rows.
+     - ``benches/stress.sp``, its four rows and the m0_long fault.

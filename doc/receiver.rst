@@ -665,12 +665,14 @@ ff_rhigh, -40 C, 2.0 V comes within 0.4 mV of it.
 Faults
 ------
 
-Three faults in ``signoff/receiver.toml`` show that the rows can tell a broken
+Four faults in ``signoff/receiver.toml`` show that the rows can tell a broken
 receiver from a good one. Each patch under ``tests/faults/`` breaks a copy of
 the schematic, and signoff checks that the named row then fails. Each row
-holds the specification's limit at the one point where the fault must show,
-so a fault costs one run of the trip bench. The figures below are from the
-same run as the results above.
+holds the limit of its corner row at the one point where the fault must show,
+so a fault costs one run of its bench. The figures of the first three are
+from the same run as the results above. The broken figure of m0_long is from
+its fault run in ``signoff run signoff/receiver.toml --only faults`` at commit
+d0e75ce, and its good figure from the stress run at commit 9fd97f3.
 
 .. list-table::
    :header-rows: 1
@@ -695,12 +697,18 @@ same run as the results above.
      - hysteresis_bypass_point, fs_rhigh, -40 C, 2.0 V
      - 23.7 mV
      - 0.02 mV
+   * - m0_long
+     - puts M0 back to four fingers of 4 um by 16 um
+     - stress_gate_max_point, fs_rlow, -40 C, 5.5 V
+     - 5.970 V
+     - 11.30 V
 
 With R2 shorted the second stage's threshold no longer follows VDD, so node A
 must fall further and the rising trip climbs with the supply. With the drain
 of M2 open the first stage has the same pull-up in both directions, and both
-trips meet. The layout will extend the R2 and bypass patches to the drawn
-cells.
+trips meet. With the long M0 its channel charge lifts node A far above VDD
+on the 1 ns edges. The layout will extend the R2, bypass and long M0 patches
+to the drawn cells.
 
 Margins to the window
 ---------------------

@@ -511,7 +511,7 @@ In the values file a mismatch sample carries its number after the point, as in `
 | guardring | closed p+ ring to VSS, or n-well ring to VDD or VCCD | 0.1 | built and passes DRC and LVS round the device that each ring set ties |
 | ring check (`checks/ringcheck.tcl`) | reports every missing or open guard ring, with the domain rule on listed blocks | 0.1 | built, clean on the ringed block and the six ringed stages, with three ring-deletion faults on the ringed block |
 | worst-point check (`checks/worstpoint.tcl`) | fails when a worst-corner mismatch row does not sample the worst point of its corner row | 0.2 | built, and passes on the receiver's schematic run |
-| receiver (`olitrip_receiver`) | the input receiver, its benches and faults | 0.2 | schematic with the trip, iq, delay, noise and stress benches and three faults, met on the schematic at every corner and mismatch sample; layout and bounce bench not built yet |
+| receiver (`olitrip_receiver`) | the input receiver, its benches and faults | 0.2 | schematic with the trip, iq, delay, noise and stress benches and four faults, met on the schematic at every corner and mismatch sample; layout and bounce bench not built yet |
 | core side | down-level stage into VCCD, XSPICE flip-flops, edge counter | 0.3 | not built yet |
 
 ## Repository layout
