@@ -39,9 +39,12 @@ Rdrive drive in 50
 
 .control
 
+* List the saved nets once, for the run and the data file
+set nets = ( v(in) v(out) v(vdd) v(xdut.f) v(xdut.a) v(xdut.b) v(xdut.c) v(xdut.s2) v(xdut.s3) v(xdut.t2) )
+
 * Run with steps of at most 5 ns, so that a time over a gate limit is read
 * to about a nanosecond
-save v(in) v(out) v(vdd) v(xdut.f) v(xdut.a) v(xdut.b) v(xdut.c) v(xdut.s2) v(xdut.s3) v(xdut.t2)
+save $nets
 tran 1n $&t_stop 0 5n
 
 * Void a run that stopped short, since its waveforms would miss an episode
@@ -54,6 +57,6 @@ end
 * Write the nets for the post script
 set wr_singlescale
 set wr_vecnames
-wrdata stress.data v(in) v(out) v(vdd) v(xdut.f) v(xdut.a) v(xdut.b) v(xdut.c) v(xdut.s2) v(xdut.s3) v(xdut.t2)
+wrdata stress.data $nets
 .endc
 .end

@@ -265,7 +265,7 @@ proc stress::main {argv} {
     set ds_pairs {}
     foreach {device nets} $devices {
         foreach net $nets terminal {D G S B} {
-            if {![string match *.* $net] || $net in $::stress::grounded} {
+            if {![string match *.* $net]} {
                 continue
             }
             fail "$device $terminal is on $net, a net inside a part, which the bench cannot probe"

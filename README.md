@@ -461,7 +461,7 @@ The receiver has five benches:
 | `benches/noise.sp` | extra_edges, every OUT edge of a run with 1 V pulses on both held levels less the one expected step edge |
 | `benches/stress.sp` | the largest voltage from a thick-oxide gate to its drain, source or body (gate_max) and from a drain to its source (ds_max), and the longest time that one gate voltage stays above 5.75 V and above 6.0 V, while the pin is driven from 0 V to VDD and back through 50 Ohm with 1 ns, 100 ns and 1 us edges, and from 0 V to 1.8 V with 10 ns edges |
 
-The delay bench voids its run unless OUT makes exactly one edge after each step and none before them, and the noise bench voids its run when the expected step edge is missing, so neither figure can pass by being short. The stress bench writes the receiver's nets to `stress.data` in its run folder, and signoff then runs `tclsh benches/stress.tcl`, which finds every nfet_g5v0d10v5 and pfet_g5v0d10v5 of `olitrip_receiver` in the run's `cells.spice` and prints the four figures with the device and time where each was found. The script voids the run when a device terminal lies on a net that the deck does not save, so a new net of the receiver must be added to the deck's `save` and `wrdata` lines. Its cases are in `tests/stress.test`. `signoff run signoff/receiver.toml` runs all five over every corner and the mismatch samples. A whole run with the four earlier benches took 18 minutes with `-j 4` at commit ac26650. While you work on the design, run one bench at a few points:
+The delay bench voids its run unless OUT makes exactly one edge after each step and none before them, and the noise bench voids its run when the expected step edge is missing, so neither figure can pass by being short. The stress bench writes the receiver's nets to `stress.data` in its run folder, and signoff then runs `tclsh benches/stress.tcl`, which finds every nfet_g5v0d10v5 and pfet_g5v0d10v5 of `olitrip_receiver` in the run's `cells.spice` and prints the four figures with the device and time where each was found. The script voids the run when a device terminal lies on a net that the deck does not save, so a new net of the receiver must be added to the deck's list of saved nets, `nets`. Its cases are in `tests/stress.test`. `signoff run signoff/receiver.toml` runs all five over every corner and the mismatch samples. A whole run with the four earlier benches took 18 minutes with `-j 4` at commit ac26650. While you work on the design, run one bench at a few points:
 
     signoff sim signoff/receiver.toml trip --schematic --corner fs_rlow --samples 0 --at temp=-40 --at vdd=5.5
 
