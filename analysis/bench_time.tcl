@@ -456,9 +456,30 @@ proc benchtime::check_substitution {folder} {
     }
 }
 
+# Give back the folder and command of a run's post script, or nothing
+#
+# signoff runs a bench's post script after the deck and writes its command to
+# post.log.cmd in the run folder, as cd ROOT && bash -e -o pipefail -c 'CMD'.
+proc benchtime::post_command {folder} {
+    set path [file join $folder post.log.cmd]
+    if {![file exists $path]} {
+        return {}
+    }
+    set text [string trim [read_text $path]]
+    if {![regexp {^cd (\S+) && bash -e -o pipefail -c '([^']+)'$} $text -> root command]} {
+        return -code error "$path is not cd ROOT && bash -e -o pipefail -c 'COMMAND'"
+    }
+    if {![file isdirectory $root]} {
+        return -code error "$path runs its post script in $root, which does not exist"
+    }
+    return [list $root $command]
+}
+
 # Run one deck in a scratch copy of its folder and give back its user seconds
 #
-# With an extracted netlist, the copy's cells.spice is replaced by it.
+# With an extracted netlist, the copy's cells.spice is replaced by it. When
+# signoff ran a post script after the deck, it runs again on the copy, with
+# SIGNOFF_DIR set to the copy, and its user seconds are added to the deck's.
 proc benchtime::time_run {folder copy {extracted ""}} {
     variable timer
     variable figure_pattern
@@ -471,6 +492,7 @@ proc benchtime::time_run {folder copy {extracted ""}} {
     if {$extracted ne ""} {
         check_substitution $folder
     }
+    set post [post_command $folder]
     file delete -force $copy
     file mkdir [file dirname $copy]
     file copy $folder $copy
@@ -496,15 +518,47 @@ proc benchtime::time_run {folder copy {extracted ""}} {
         return -code error "cannot run ngspice in $copy: $message"
     }
 
-    # Fail on an error line and on a log without any figure
+    # Fail on an error line of the deck
     set lines [split [read_text $log] \n]
+    foreach line $lines {
+        if {[regexp -nocase {^error|simulation\(s\) aborted} [string trim $line]]} {
+            return -code error "ngspice printed '[string trim $line]' in $copy"
+        }
+    }
+
+    # Run the post script from the folder that signoff ran it in
+    if {[llength $post] > 0} {
+        lassign $post root command
+        set log [file join $copy post.log]
+        set had [info exists ::env(SIGNOFF_DIR)]
+        if {$had} {
+            set kept $::env(SIGNOFF_DIR)
+        }
+        set ::env(SIGNOFF_DIR) $copy
+        cd $root
+        set status [catch {exec $timer -f %U -o [file join $copy post_seconds.txt] \
+                               bash -e -o pipefail -c $command >& $log} message options]
+        cd $here
+        if {$had} {
+            set ::env(SIGNOFF_DIR) $kept
+        } else {
+            unset ::env(SIGNOFF_DIR)
+        }
+        if {$status} {
+            set code [dict get $options -errorcode]
+            if {[lindex $code 0] eq "CHILDSTATUS"} {
+                return -code error "the post script '$command' exited with status\
+                    [lindex $code 2] in $copy, see $log"
+            }
+            return -code error "cannot run the post script '$command' in $copy: $message"
+        }
+        lappend lines {*}[split [read_text $log] \n]
+    }
+
+    # Fail on a run without any figure, from the deck or its post script
     set figures 0
     foreach line $lines {
-        set line [string trim $line]
-        if {[regexp -nocase {^error|simulation\(s\) aborted} $line]} {
-            return -code error "ngspice printed '$line' in $copy"
-        }
-        if {[regexp $figure_pattern $line]} {
+        if {[regexp $figure_pattern [string trim $line]]} {
             incr figures
         }
     }
@@ -512,11 +566,15 @@ proc benchtime::time_run {folder copy {extracted ""}} {
         return -code error "the run in $copy printed no figure, see $log"
     }
 
-    set text [read_text [file join $copy seconds.txt]]
-    if {[catch {read_seconds $text} seconds]} {
-        return -code error "$seconds in [file join $copy seconds.txt]"
+    set seconds 0.0
+    foreach name [expr {[llength $post] > 0 ? {seconds post_seconds} : {seconds}}] {
+        set path [file join $copy $name.txt]
+        if {[catch {read_seconds [read_text $path]} value]} {
+            return -code error "$value in $path"
+        }
+        set seconds [expr {$seconds + $value}]
     }
-    return $seconds
+    return [format %.2f $seconds]
 }
 
 # Count and time every bench of one configuration
@@ -802,7 +860,8 @@ proc benchtime::main {project arguments} {
             }
         }
 
-        puts "bench-time: timing user CPU seconds of ngspice with $timer, one run at a time"
+        puts "bench-time: timing user CPU seconds of ngspice and of any post script with $timer,\
+            one run at a time"
         set data [dict create lines {} extracted {} estimates $estimates]
         foreach config $configs {
             set netlist [expr {$config eq $layout_config ? [file normalize $extracted] : ""}]

@@ -436,8 +436,12 @@ the largest gate-oxide voltage 10 mV and 22 mV higher and the time above
 5.75 V 0.03 ns and 0.49 ns longer, which is small against the margins to the
 limits.
 
-The bench is over the plan's 3 CPU s a run on the extracted netlist, and
-``signoff/pending`` keeps it as an open row. One run at fs_rlow, -40 C, 5.5 V,
+The bench is over the plan's 3 CPU s a run on the extracted netlist. In the
+timing of ``make bench-time`` of the sign-off runs at commit 8e1f19d, on a
+slower machine and with its post script, its largest sampled run took 3.17 CPU
+s on the schematic and 7.14 s on the extracted parts. That timing fails
+``benchtime-recorded-8e1f19d`` in ``tests/benchtime.test``, which stands as a
+listed miss on ``signoff/pending``. One run at fs_rlow, -40 C, 5.5 V,
 on an idle machine, took the ngspice CPU seconds below, on the schematic and
 on the extracted parts of ``make parts-extracted`` (the post script adds about
 0.1 s). Each variant ran at all 81 points with ``signoff sim`` on the

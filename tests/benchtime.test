@@ -118,6 +118,17 @@ test benchtime-recorded {every bench of the recorded timing at 641f4f4 stays wit
     set status
 } -result 0
 
+# The timing of the sign-off runs at 8e1f19d, the first with the stress bench,
+# was made on a machine that ran the trip bench about 2.6 times as slow as the
+# one of 641f4f4. The trip and stress benches are over the budget on the
+# schematic and on the extracted parts, and the delay and noise benches on the
+# extracted parts, so this case fails and stands as a listed miss.
+test benchtime-recorded-8e1f19d {every bench of the recorded timing at 8e1f19d stays within its budget} -body {
+    lassign [run_script [list --given [case recorded_8e1f19d]]] status output
+    puts [lindex [split [string trim $output] \n] end]
+    set status
+} -result 0
+
 test benchtime-given-missing {a given file that does not exist fails} -body {
     lindex [run_script [list --given [file join $run_folder nothing.txt]]] 0
 } -result 2
@@ -219,6 +230,75 @@ test benchtime-make-missing {make bench-time fails when there are no run folders
 test benchtime-usage {a run without a configuration fails} -body {
     lindex [run_script {}] 0
 } -result 2
+
+# Post scripts
+#
+# A stand-in deck writes v(out) of a 1k/1k divider at 3.7 V to half.txt and
+# prints no figure, so only the post script, run again on the copy, can give
+# one.
+proc post_folder {name command} {
+    set folder [file join $::run_folder post $name]
+    file delete -force $folder
+    file mkdir $folder
+    set channel [open [file join $folder run.sp] w]
+    puts $channel "* post stand-in\nR1 vdd out 1k\nR2 out 0 1k\nVdd vdd 0 3.7\n.control\nop\n\
+        echo \$&v(out) > half.txt\n.endc\n.end"
+    close $channel
+    set channel [open [file join $folder post.log.cmd] w]
+    puts $channel "cd $::project_root && bash -e -o pipefail -c '$command'"
+    close $channel
+    return $folder
+}
+
+proc read_number {path} {
+    set channel [open $path]
+    set text [string trim [read $channel]]
+    close $channel
+    return $text
+}
+
+test benchtime-post {the post script runs on the copy and its seconds are added} -body {
+    set folder [post_folder good "tclsh tests/cases/benchtime/post/half.tcl"]
+    set copy [file join $scratch post good]
+    set seconds [benchtime::time_run $folder $copy]
+    set channel [open [file join $copy post.log]]
+    set log [read $channel]
+    close $channel
+    list [string trim $log] \
+        [near $seconds [expr {[read_number [file join $copy seconds.txt]] \
+                                  + [read_number [file join $copy post_seconds.txt]]}]] \
+        [file exists [file join $folder half.txt]] [info exists ::env(SIGNOFF_DIR)]
+} -result {{half = 1.85} 1 0 0}
+
+test benchtime-post-fails {a post script that exits with an error fails} -body {
+    set folder [post_folder fails "exit 3"]
+    catch {benchtime::time_run $folder [file join $scratch post fails]} message
+    set message
+} -match glob -result {the post script 'exit 3' exited with status 3 in *}
+
+test benchtime-post-silent {a deck and post script that print no figure fail} -body {
+    set folder [post_folder silent "tclsh tests/cases/benchtime/post/nothing.tcl"]
+    catch {benchtime::time_run $folder [file join $scratch post silent]} message
+    set message
+} -match glob -result {the run in * printed no figure, see *post.log}
+
+test benchtime-post-garbled {a post command that does not read as signoff writes it fails} -body {
+    set folder [post_folder garbled "tclsh tests/cases/benchtime/post/half.tcl"]
+    set channel [open [file join $folder post.log.cmd] w]
+    puts $channel "tclsh tests/cases/benchtime/post/half.tcl"
+    close $channel
+    catch {benchtime::time_run $folder [file join $scratch post garbled]} message
+    set message
+} -match glob -result {*post.log.cmd is not cd ROOT && bash -e -o pipefail -c 'COMMAND'}
+
+test benchtime-post-no-root {a post command whose folder does not exist fails} -body {
+    set folder [post_folder no_root "tclsh tests/cases/benchtime/post/half.tcl"]
+    set channel [open [file join $folder post.log.cmd] w]
+    puts $channel "cd [file join $run_folder nothing] && bash -e -o pipefail -c 'true'"
+    close $channel
+    catch {benchtime::time_run $folder [file join $scratch post no_root]} message
+    set message
+} -match glob -result {*runs its post script in *nothing, which does not exist}
 
 # Receiver CI with its layout
 #

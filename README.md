@@ -40,7 +40,7 @@ If you run ngspice on the kit models yourself, outside signoff, put `set ngbehav
 
 ### Bench run time
 
-`make bench-time` measures what the benches of sign-off cost and projects that cost onto a CI machine with two cores. Run it after `make test` and `make parts-extracted` (see The receiver), because it reads the run folders that the last `signoff run` of `primitives` and `receiver` left in `build/signoff/NAME`, and the receiver's extracted parts. It counts the run folders of each bench under `spec/`, and the fault runs under `faults/` with their bench. It then runs the first, middle and last folder of each bench, in dictionary order, once more and one at a time. Each of these runs is made in a copy under `build/bench_time` with `set ngbehavior=hsa` and `set num_threads=1` in its `.spiceinit`, and the user CPU seconds of ngspice are read from `/usr/bin/time` (Debian package `time`). The total of a bench costs every run at the mean of its sample, and the projection of the bench time is the sum over all benches divided by two. To read the run folders of another checkout, copy them and pass `BENCH_RUNS=DIR`.
+`make bench-time` measures what the benches of sign-off cost and projects that cost onto a CI machine with two cores. Run it after `make test` and `make parts-extracted` (see The receiver), because it reads the run folders that the last `signoff run` of `primitives` and `receiver` left in `build/signoff/NAME`, and the receiver's extracted parts. It counts the run folders of each bench under `spec/`, and the fault runs under `faults/` with their bench. It then runs the first, middle and last folder of each bench, in dictionary order, once more and one at a time. Each of these runs is made in a copy under `build/bench_time` with `set ngbehavior=hsa` and `set num_threads=1` in its `.spiceinit`, and the user CPU seconds of ngspice are read from `/usr/bin/time` (Debian package `time`). When signoff ran a post script after the deck, as it does for the stress bench, the command that it wrote to the run folder's `post.log.cmd` runs again from the same folder, with `SIGNOFF_DIR` set to the copy, and its user CPU seconds are added to those of ngspice. The total of a bench costs every run at the mean of its sample, and the projection of the bench time is the sum over all benches divided by two. To read the run folders of another checkout, copy them and pass `BENCH_RUNS=DIR`.
 
 Each sampled run of the receiver is timed a second time with the copy's `cells.spice` replaced by `build/parts_extracted/olitrip_receiver.spice`. The models must be loaded by `run.sp`, which must include `cells.spice`. A folder that breaks either rule stops the target, and so does a `cells.spice` that loads models of its own, because they would be lost with it.
 
@@ -58,33 +58,35 @@ The projection on the extracted parts must stay within 45 minutes. The tcltest s
 
     tclsh analysis/bench_time.tcl --given build/bench_time/timing.txt
 
-Every bench run must take less than 3 CPU seconds on the extracted netlist (the bounce run less than 10), and the largest run of each sample, on the schematic and on the extracted parts, is judged against that budget. The target exits 1 when a bench is over its budget or the receiver's CI on the extracted parts is over 45 minutes. It stops with exit 2 when sign-off has not run or did not finish, when a run folder has no `run.sp`, when ngspice prints an error or no figure, when a time cannot be read, and when the extracted netlist, the times of `make parts-extracted`, the primitives report or the bounce row is missing or cannot be read.
+Every bench run must take less than 3 CPU seconds on the extracted netlist (the bounce run less than 10), and the largest run of each sample, on the schematic and on the extracted parts, is judged against that budget. The target exits 1 when a bench is over its budget or the receiver's CI on the extracted parts is over 45 minutes. It stops with exit 2 when sign-off has not run or did not finish, when a run folder has no `run.sp`, when ngspice prints an error, when neither the deck nor its post script prints a figure, when a post script fails or its command in `post.log.cmd` cannot be read, when a time cannot be read, and when the extracted netlist, the times of `make parts-extracted`, the primitives report or the bounce row is missing or cannot be read.
 
-The tables below were printed on 2026-12-25 by `make bench-time` at commit 641f4f4, which read the folders of `signoff run signoff/receiver.toml` at commit 641f4f4 and of the last primitives run, whose benches, cells and faults are the same there. Other simulations shared the machine during the run, so a single time can move by a few tenths of a second from one timing to the next.
+The tables below were printed on 2026-12-26 by `make bench-time`, which read the folders of `make test` at commit 8e1f19d. The machine was otherwise idle, but a single time still moved by up to a third between two timings of the same folders that day (the largest trip run on the extracted parts was 10.59 s in the first and 13.30 s in the second, which is printed here).
 
 | configuration | bench | runs | fault runs | mean CPU s | largest CPU s | total CPU s | budget |
 |---|---|---|---|---|---|---|---|
-| primitives | inverter | 6 | 3 | 0.84 | 1.34 | 7.6 | under |
-| primitives | mimcap | 3 | 0 | 0.11 | 0.12 | 0.3 | under |
-| primitives | mos | 3 | 3 | 0.22 | 0.29 | 1.3 | under |
-| primitives | resarray | 3 | 3 | 0.18 | 0.21 | 1.1 | under |
-| primitives | schmitt | 6 | 0 | 0.67 | 0.75 | 4.0 | under |
-| primitives | stack | 3 | 3 | 0.21 | 0.24 | 1.2 | under |
-| receiver | delay | 321 | 0 | 0.54 | 0.59 | 174.4 | under |
-| receiver | iq | 241 | 0 | 0.14 | 0.16 | 33.7 | under |
-| receiver | noise | 401 | 0 | 0.61 | 0.64 | 244.6 | under |
-| receiver | trip | 561 | 3 | 2.07 | 2.20 | 1165.6 | under |
+| primitives | inverter | 6 | 3 | 2.93 | 4.82 | 26.3 | over |
+| primitives | mimcap | 3 | 0 | 0.39 | 0.41 | 1.2 | under |
+| primitives | mos | 3 | 3 | 0.57 | 0.72 | 3.4 | under |
+| primitives | resarray | 3 | 3 | 0.52 | 0.55 | 3.1 | under |
+| primitives | schmitt | 6 | 0 | 2.24 | 2.31 | 13.4 | under |
+| primitives | stack | 3 | 3 | 0.45 | 0.49 | 2.7 | under |
+| receiver | delay | 321 | 0 | 1.38 | 1.79 | 441.9 | under |
+| receiver | iq | 241 | 0 | 0.67 | 0.71 | 162.3 | under |
+| receiver | noise | 401 | 0 | 2.22 | 2.65 | 891.6 | under |
+| receiver | stress | 81 | 1 | 3.04 | 3.17 | 249.6 | over |
+| receiver | trip | 561 | 3 | 5.41 | 6.73 | 3053.1 | over |
 
 The same receiver runs on the extracted parts:
 
 | bench | runs | fault runs | mean CPU s | largest CPU s | total CPU s | budget |
 |---|---|---|---|---|---|---|
-| delay | 321 | 0 | 0.82 | 1.00 | 263.2 | under |
-| iq | 241 | 0 | 0.19 | 0.20 | 45.0 | under |
-| noise | 401 | 0 | 0.99 | 1.05 | 397.0 | under |
-| trip | 561 | 3 | 3.60 | 4.33 | 2028.5 | over |
+| delay | 321 | 0 | 2.75 | 3.08 | 882.8 | over |
+| iq | 241 | 0 | 0.94 | 0.99 | 226.5 | under |
+| noise | 401 | 0 | 3.21 | 4.13 | 1287.2 | over |
+| stress | 81 | 1 | 5.33 | 7.14 | 437.3 | over |
+| trip | 561 | 3 | 9.66 | 13.30 | 5448.2 | over |
 
-With the estimates for the layout (9.1 CPU s of DRC, 10.9 s of extraction, 34.1 s of fault rebuilds, 360 s of bounce runs and 162 s of start-up runs), the receiver's CI projects to 18.3 minutes on two cores with its benches timed on the schematic and to 27.6 minutes on the extracted parts, within the 45-minute limit. The trip bench is still over its 3 s budget on the extracted parts. The record of this timing is kept in `tests/cases/benchtime/recorded_641f4f4.txt`, and the test `benchtime-recorded` holds it to the budget. It fails on the trip bench and stands as a listed miss on `signoff/pending`, and `doc/receiver.rst` gives the attempts that made the bench cheaper. A timed `.ci/run` on a clean clone at commit 385316b, held to two cores with `taskset` and with an empty HOME, took 18.7 minutes on 2026-12-25, of which the receiver's spec check took 14.9 minutes beside the 13.6 minutes of bench time that this timing projects for the whole sign-off on the schematic. The same timed run at commit 7c157ab, with the stress bench added and on a slower machine, took 45.8 minutes on 2026-12-26 and exited 0, of which the receiver's spec check took 35.9 minutes. On that machine one trip run of commit 4dc6460 at tt, 25 C, 3.7 V took 4.84 CPU s with one ngspice thread, against the 2.07 s mean of the timing above, and the same run of commit 7c157ab took 4.01 s, so most of the difference is the machine's. `make bench-time` was not run again for the stress bench.
+The projected bench time of the whole sign-off on two cores is 40.4 minutes. With the estimates for the layout (10.3 CPU s of DRC, 25.0 s of extraction, 106.2 s of fault rebuilds, 360 s of bounce runs and 162 s of start-up runs), the receiver's CI projects to 45.5 minutes on two cores with its benches timed on the schematic and to 74.5 minutes on the extracted parts, over the 45-minute limit. This machine ran the trip bench 2.6 times as slow as the one of the earlier timing at commit 641f4f4 (mean 5.41 s against 2.07 s on the schematic), where the receiver's CI projected to 27.6 minutes on the extracted parts and only the trip bench was over its budget there (4.33 s). The record of each timing is kept in `tests/cases/benchtime/` (`recorded_641f4f4.txt` and `recorded_8e1f19d.txt`), and the tests `benchtime-recorded` and `benchtime-recorded-8e1f19d` hold them to the budget. Both fail and stand as listed misses on `signoff/pending`, and `doc/receiver.rst` gives the attempts that made the trip and stress benches cheaper. A timed `.ci/run` on a clean clone at commit 385316b, held to two cores with `taskset` and with an empty HOME, took 18.7 minutes on 2026-12-25, of which the receiver's spec check took 14.9 minutes beside the 13.6 minutes of bench time that the timing at 641f4f4 projected for the whole sign-off on the schematic. The same timed run at commit 7c157ab, with the stress bench added and on a slower machine, took 45.8 minutes on 2026-12-26 and exited 0, of which the receiver's spec check took 35.9 minutes. On that machine one trip run of commit 4dc6460 at tt, 25 C, 3.7 V took 4.84 CPU s with one ngspice thread, against the 2.07 s mean of the timing at 641f4f4, and the same run of commit 7c157ab took 4.01 s, so most of the difference is the machine's.
 
 ## Drawing a cell
 
