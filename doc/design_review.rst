@@ -28,7 +28,8 @@ Row 22 comes from the review of the receiver's schematic that is recorded with
 the plan. That review ran a clean-clone CI on two cores and drew and extracted
 the receiver's parts. Its other findings belong to work of release 0.2 that is
 not done yet, and they are not listed here. Row 23 comes from an issue that
-drove the pin over its whole range.
+drove the pin over its whole range, and row 24 from an issue that read the
+receiver's datasheet.
 
 The primitives of release 0.1 are complete. All seven generators, the ringed
 block, the ringed devices, the ringed stages and the ring check are built, and
@@ -386,3 +387,10 @@ names the part and the release that brings it.
      - serious
      - M0 is one finger of 4/4.
      - ``benches/stress.sp``, its four rows and the m0_long fault.
+   * - 24
+     - The datasheet called R0 to R2 flat over temperature from a probe, where
+       ngspice drops the card's coefficient, and offered three strap steps up,
+       where two can be written.
+     - minor
+     - Both statements corrected.
+     - ``doc/receiver.rst``.

@@ -66,10 +66,12 @@ charge to its drain as the channel forms. Node A, which only R0 holds up,
 takes that charge when the pin rises and climbs above VDD until M0's current
 pulls it down, and the charge grows with M0's gate area. The short gate costs
 some process spread, since the kit shifts the threshold of a short device
-further at each corner, and about 2 mV of threshold mismatch. A probe of the
-kit model at tt gave the same res_xhigh_po_0p35 resistance within 0.02% at
--40 C, 25 C and 85 C, so the trip current stays flat over temperature. The hysteresis grows with
-temperature, because M0's gate voltage per e-fold of current does.
+further at each corner, and about 2 mV of threshold mismatch. ngspice drops
+the temperature coefficient that the kit's model card gives res_xhigh_po,
+because the kit writes its value as an expression, so R0, R1 and R2 are flat
+over temperature in every figure of this datasheet, while the card has them
+fall as the temperature rises. The hysteresis grows with temperature, because
+M0's gate voltage per e-fold of current does.
 
 Devices
 -------
@@ -148,8 +150,13 @@ R0 is an option chain. ``receiver/straps.tcl`` gives the strap of each of its
 segments, open or shorted, and ``receiver/partlist.tcl`` builds the bypass
 lists of the two R0 arrays from it, so a strap move is one line of that file.
 The coarse segment is 79% of R0 and each of the six fine segments 7%. Three fine
-segments are shorted, which leaves three steps each way to centre the window.
-The straps are on metal2 in the layout.
+segments are shorted. A step opens or shorts one more fine strap. Three steps
+down can be written, but only two steps up, because ``receiver/parts.tcl``
+refuses the third step up, where the last five fine segments are all shorted.
+Only the committed straps are signed off: at the moved positions the strap
+study below runs the trip bench alone, at the three points where the trips
+come nearest their limits, and no other row. The straps are on metal2 in the
+layout.
 
 ``tclsh analysis/strap_study.tcl`` runs the trip bench at every strap position
 where the trips come nearest their limits and writes ``doc/strap_study.rst``.
@@ -240,17 +247,18 @@ false state that repeats voids the run. The ramp is watched in the same way.
 
 In the 561 trip runs of the sign-off run at commit 8092a3e, on the schematic,
 the ramp lagged each trip by 10.6 mV to 24.9 mV, and the falling lag was 0.84
-to 1.29 times the rising one. The rising trip is first sought from 35 mV below its crossing to 5 mV above it,
-and the falling trip from 0.8 to 1.8 times the rising lag above its crossing,
-never above the rising trip. An end that no trial has held yet is tested once
-three trials in a row have moved the other end towards it, or once the
-bracket has closed on it. An end that fails moves out in growing steps, up to
-5 mV beyond the other crossing, and a trip beyond that voids the run. When the
-level next to a trip switched OUT within 200 ns of the end of its move, it is
-held once more after a move four times as slow. A receiver that then does not
-switch leads its input, and the run is voided. A rising trip below the falling
-one by more than 40 uV voids the run too. The bench's own cases are in
-``tests/trip.test``, with stand-in receivers in ``tests/cases/trip``.
+to 1.29 times the rising one. The rising trip is first sought from 35 mV below
+its crossing to 5 mV above it, and the falling trip from 0.8 to 1.8 times the
+rising lag above its crossing, never above the rising trip. An end that no
+trial has held yet is tested once three trials in a row have moved the other
+end towards it, or once the bracket has closed on it. An end that fails moves
+out in growing steps, up to 5 mV beyond the other crossing, and a trip beyond
+that voids the run. When the level next to a trip switched OUT within 200 ns of
+the end of its move, it is held once more after a move four times as slow. A
+receiver that then does not switch leads its input, and the run is voided. A
+rising trip below the falling one by more than 40 uV voids the run too. The
+bench's own cases are in ``tests/trip.test``, with stand-in receivers in
+``tests/cases/trip``.
 
 The hold was checked with half and twice its length at fs_rhigh and ss_rhigh,
 -40 C, where the hysteresis is smallest and the trips slowest, on the
@@ -626,10 +634,14 @@ layout, which is not drawn yet.
      - 2.43 mV
      - tt, 85 C, 5.5 V
 
-The rising trip moves by 4.9 mV to 12.9 mV over the supply range at each
-corner and temperature, and the falling trip by 4.2 mV to 11.2 mV. Over
-temperature the rising trip moves by 144 mV to 161 mV at 3.7 V, and the
-hysteresis grows from 23.7 mV at the coldest point to 39.4 mV at the hottest.
+At each corner and temperature, the rising trip spreads by 4.9 mV to 12.9 mV
+over the three supplies (largest less smallest), and the falling trip by 4.2 mV
+to 11.2 mV. Both spreads are least at ff_rhigh, -40 C and largest at fs_rlow,
+85 C. Over temperature the rising trip moves by 144 mV to 161 mV at 3.7 V, and
+the hysteresis grows from 23.7 mV at the coldest point to 39.4 mV at the
+hottest. These two temperature figures hold for R0, R1 and R2 flat over
+temperature, as ngspice runs them (section Circuit), and not for resistors that
+follow the kit's model card.
 
 The falling delay is longest at sf_rhigh, 85 C, 2.0 V, where the falling trip
 lies nearest 0.68 V and the filter's RC is largest, and it stays under 350 ns
@@ -640,20 +652,20 @@ fs_rlow, -40 C, 5.5 V, where the filtered pulse is largest (33.4 mV) and the
 falling trip highest.
 
 The stress rows above come from the bench of commit 8092a3e, which held each
-level for 1 us. ``signoff sim signoff/receiver.toml stress`` at commit
-9fd97f3, with the 0.5 us hold, gave the same four figures at all 81 points.
-The largest gate-oxide voltage is always M5's, from its gate on node A to its
-body, and it comes on the 1 ns edges, where node A peaks 0.47 V above VDD at
-fs_rlow, -40 C, 5.5 V. No gate-oxide voltage passes 6.0 V, and the longest
-time above 5.75 V is 7.29 ns. Read from the waveforms of the run at commit
-9fd97f3, node A's highest peak for each drive is 5.97 V on the 1 ns edges,
-5.76 V on the 100 ns edges, 5.57 V on the 1 us edges and 5.70 V from the
-1.8 V driver, each at 5.5 V. The extracted parts of ``make parts-extracted``
-at commit 8092a3e carry 3.2 fF of wiring on node A inside the parts, beside
-the 20 fF routing stand-in. The deck and post script of commit 9fd97f3, run
-on them outside signoff at the same 81 points, gave at most 5.659 V from a gate to its body or drain and
-across a drain and source (ss_rlow, -40 C, 5.5 V), and no gate-oxide voltage
-above 5.75 V.
+level for 1 us. ``signoff sim signoff/receiver.toml stress`` at commit 9fd97f3,
+with the 0.5 us hold, gave the same four figures at all 81 points. The largest
+gate-oxide voltage is always M5's, from its gate on node A to its body, and it
+comes on the 1 ns edges, where node A peaks 0.47 V above VDD at fs_rlow, -40 C,
+5.5 V. No gate-oxide voltage passes 6.0 V, and the longest time above 5.75 V is
+7.29 ns. Read from the waveforms of the run at commit 9fd97f3, node A's highest
+peak for each drive is 5.97 V on the 1 ns edges, 5.76 V on the 100 ns edges,
+5.57 V on the 1 us edges and 5.70 V from the 1.8 V driver, each at 5.5 V. The
+extracted parts of ``make parts-extracted`` at commit 8092a3e carry 3.2 fF of
+wiring on node A inside the parts, beside the 20 fF routing stand-in. The deck
+and post script of commit 9fd97f3, run on them outside signoff at the same 81
+points, gave at most 5.659 V from a gate to its body or drain and across a
+drain and source (ss_rlow, -40 C, 5.5 V), and no gate-oxide voltage above
+5.75 V.
 
 The worst-corner mismatch rows sit where the corner run puts each row's worst
 value, and ``checks/worstpoint.tcl`` found all six rows that it checks (vih,
