@@ -86,7 +86,7 @@ The same receiver runs on the extracted parts:
 | stress | 81 | 1 | 5.33 | 7.14 | 437.3 | over |
 | trip | 561 | 3 | 9.66 | 13.30 | 5448.2 | over |
 
-The projected bench time of the whole sign-off on two cores is 40.4 minutes. With the estimates for the layout (10.3 CPU s of DRC, 25.0 s of extraction, 106.2 s of fault rebuilds, 360 s of bounce runs and 162 s of start-up runs), the receiver's CI projects to 45.5 minutes on two cores with its benches timed on the schematic and to 74.5 minutes on the extracted parts, over the 45-minute limit. This machine ran the trip bench 2.6 times as slow as the one of the earlier timing at commit 641f4f4 (mean 5.41 s against 2.07 s on the schematic), where the receiver's CI projected to 27.6 minutes on the extracted parts and only the trip bench was over its budget there (4.33 s). The record of each timing is kept in `tests/cases/benchtime/` (`recorded_641f4f4.txt` and `recorded_8e1f19d.txt`), and the tests `benchtime-recorded` and `benchtime-recorded-8e1f19d` hold them to the budget. Both fail and stand as listed misses on `signoff/pending`, and `doc/receiver.rst` gives the attempts that made the trip and stress benches cheaper. A timed `.ci/run` on a clean clone at commit 385316b, held to two cores with `taskset` and with an empty HOME, took 18.7 minutes on 2026-12-25, of which the receiver's spec check took 14.9 minutes beside the 13.6 minutes of bench time that the timing at 641f4f4 projected for the whole sign-off on the schematic. The same timed run at commit 7c157ab, with the stress bench added and on a slower machine, took 45.8 minutes on 2026-12-26 and exited 0, of which the receiver's spec check took 35.9 minutes. On that machine one trip run of commit 4dc6460 at tt, 25 C, 3.7 V took 4.84 CPU s with one ngspice thread, against the 2.07 s mean of the timing at 641f4f4, and the same run of commit 7c157ab took 4.01 s, so most of the difference is the machine's.
+The projected bench time of the whole sign-off on two cores is 40.4 minutes. With the estimates for the layout (10.3 CPU s of DRC, 25.0 s of extraction, 106.2 s of fault rebuilds, 360 s of bounce runs and 162 s of start-up runs), the receiver's CI projects to 45.5 minutes on two cores with its benches timed on the schematic and to 74.5 minutes on the extracted parts, over the 45-minute limit. This machine ran the trip bench 2.6 times as slow as the one of the earlier timing at commit 641f4f4 (mean 5.41 s against 2.07 s on the schematic), where the receiver's CI projected to 27.6 minutes on the extracted parts and only the trip bench was over its budget there (4.33 s). The record of each timing is kept in `tests/cases/benchtime/` (`recorded_641f4f4.txt` and `recorded_8e1f19d.txt`), and the tests `benchtime-recorded` and `benchtime-recorded-8e1f19d` hold them to the budget. Both fail and stand as listed misses on `signoff/pending`, and `doc/receiver.rst` gives the attempts that made the trip and stress benches cheaper. A timed `.ci/run` on a clean clone at commit 385316b, held to two cores with `taskset` and with an empty HOME, took 18.7 minutes on 2026-12-25, of which the receiver's spec check took 14.9 minutes beside the 13.6 minutes of bench time that the timing at 641f4f4 projected for the whole sign-off on the schematic. The same timed run at commit 7c157ab, with the stress bench added and on a slower machine, took 45.8 minutes on 2026-12-26 and exited 0, of which the receiver's spec check took 35.9 minutes. On that machine one trip run of commit 4dc6460 at tt, 25 C, 3.7 V took 4.84 CPU s with one ngspice thread, against the 2.07 s mean of the timing at 641f4f4, and the same run of commit 7c157ab took 4.01 s, so most of the difference is the machine's. The same timed run at commit 49e817c, on the machine of the timing at 8e1f19d, took 54.6 minutes on 2026-12-26 and exited 0, of which the receiver's spec check took 44.6 minutes; an all-core `.ci/run` on the other six cores shared the machine for its first 25 minutes. That clone had no locked files beside it, so signoff's lock check gave N/A there; `signoff lock` was run on its own in another clean clone of the same commit with the locked files beside it, and passed.
 
 ## Drawing a cell
 
