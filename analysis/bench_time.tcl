@@ -530,20 +530,11 @@ proc benchtime::time_run {folder copy {extracted ""}} {
     if {[llength $post] > 0} {
         lassign $post root command
         set log [file join $copy post.log]
-        set had [info exists ::env(SIGNOFF_DIR)]
-        if {$had} {
-            set kept $::env(SIGNOFF_DIR)
-        }
-        set ::env(SIGNOFF_DIR) $copy
         cd $root
-        set status [catch {exec $timer -f %U -o [file join $copy post_seconds.txt] \
+        set status [catch {exec env SIGNOFF_DIR=$copy \
+                               $timer -f %U -o [file join $copy post_seconds.txt] \
                                bash -e -o pipefail -c $command >& $log} message options]
         cd $here
-        if {$had} {
-            set ::env(SIGNOFF_DIR) $kept
-        } else {
-            unset ::env(SIGNOFF_DIR)
-        }
         if {$status} {
             set code [dict get $options -errorcode]
             if {[lindex $code 0] eq "CHILDSTATUS"} {

@@ -446,8 +446,8 @@ limits.
 
 The bench is over the plan's 3 CPU s a run on the extracted netlist. In the
 timing of ``make bench-time`` of the sign-off runs at commit 8e1f19d, on a
-slower machine and with its post script, its largest sampled run took 3.17 CPU
-s on the schematic and 7.14 s on the extracted parts. That timing fails
+slower machine and with its post script, its largest sampled run took
+3.17 CPU s on the schematic and 7.14 s on the extracted parts. That timing fails
 ``benchtime-recorded-8e1f19d`` in ``tests/benchtime.test``, which stands as a
 listed miss on ``signoff/pending``. One run at fs_rlow, -40 C, 5.5 V,
 on an idle machine, took the ngspice CPU seconds below, on the schematic and

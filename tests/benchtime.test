@@ -233,40 +233,28 @@ test benchtime-usage {a run without a configuration fails} -body {
 
 # Post scripts
 #
-# A stand-in deck writes v(out) of a 1k/1k divider at 3.7 V to half.txt and
-# prints no figure, so only the post script, run again on the copy, can give
-# one.
+# The stand-in deck tests/cases/benchtime/post/run.sp writes v(out) of a
+# 1k/1k divider at 3.7 V to half.txt and prints no figure, so only the post
+# script, run again on the copy, can give one. post.log.cmd names the project's
+# root, so it is written here in the form that signoff writes it.
 proc post_folder {name command} {
     set folder [file join $::run_folder post $name]
     file delete -force $folder
     file mkdir $folder
-    set channel [open [file join $folder run.sp] w]
-    puts $channel "* post stand-in\nR1 vdd out 1k\nR2 out 0 1k\nVdd vdd 0 3.7\n.control\nop\n\
-        echo \$&v(out) > half.txt\n.endc\n.end"
-    close $channel
+    file copy [file join $::cases post run.sp] $folder
     set channel [open [file join $folder post.log.cmd] w]
     puts $channel "cd $::project_root && bash -e -o pipefail -c '$command'"
     close $channel
     return $folder
 }
 
-proc read_number {path} {
-    set channel [open $path]
-    set text [string trim [read $channel]]
-    close $channel
-    return $text
-}
-
 test benchtime-post {the post script runs on the copy and its seconds are added} -body {
     set folder [post_folder good "tclsh tests/cases/benchtime/post/half.tcl"]
     set copy [file join $scratch post good]
     set seconds [benchtime::time_run $folder $copy]
-    set channel [open [file join $copy post.log]]
-    set log [read $channel]
-    close $channel
-    list [string trim $log] \
-        [near $seconds [expr {[read_number [file join $copy seconds.txt]] \
-                                  + [read_number [file join $copy post_seconds.txt]]}]] \
+    list [string trim [benchtime::read_text [file join $copy post.log]]] \
+        [near $seconds [expr {[benchtime::read_text [file join $copy seconds.txt]] \
+                                  + [benchtime::read_text [file join $copy post_seconds.txt]]}]] \
         [file exists [file join $folder half.txt]] [info exists ::env(SIGNOFF_DIR)]
 } -result {{half = 1.85} 1 0 0}
 
